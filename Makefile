@@ -1,0 +1,41 @@
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+LEAVES = leaf/res_unit.mag leaf/res_dummy.mag leaf/ring_seg.mag leaf/ring_corner.mag
+LIBRARY = lib/ladder/ladder.tcl lib/ladder/pkgIndex.tcl
+LAYOUTS = build/mag/ladder16.mag
+NETLISTS = leaf/leaf.spice netlist/seg16.spice netlist/ladder16.spice
+
+.PHONY: all layout netlist signoff test leaves sizing doc clean
+
+all: signoff
+
+# LAYOUT
+layout: $(LAYOUTS)
+
+build/mag/%.mag: designs/%/build.tcl $(LEAVES) $(LIBRARY)
+	$(MAGIC) $< </dev/null
+
+# The netlists are hand-written sources, so there is nothing to build, only
+# a check that each one is there.
+netlist: $(NETLISTS)
+
+# SIGN-OFF
+signoff: layout netlist
+	signoff run signoff/rstring8.toml
+
+# TESTS
+test:
+	tclsh tests/run.tcl
+
+# GENERATED SOURCES
+# Both are committed, and the tests hold the committed copies to a rerun.
+sizing:
+	tclsh sizing/sizing.tcl
+
+leaves: sizing/unit.tcl
+	cd leaf && $(MAGIC) paint.tcl </dev/null
+
+doc: sizing
+
+clean:
+	rm -rf build

@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan of ``rstring8`` was reviewed before any design work by reviewers who had no part in it and who were given the requirements, the plan, the locked limits, the reference document and the signoff manual. They worked concrete cases by hand calculation, numpy and small ngspice runs of one transmission gate or one eight-switch path. Nobody simulated the whole DAC or an extracted netlist at that stage. A second reading of the plan and the specification added case SR1, which nothing simulated either.
+
+Each finding below has the failing case, its severity, the fix that was made to the plan and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR1
+     - high
+     - The faults double_mid_unit and open_tree_switch patch the layout. Under a layout fault signoff probes only nets labelled in the top cell, so a dc bench that probes taps inside ``seg16`` is voided and the fault counts as not caught.
+     - The taps are top-level nets of ``rstring8`` and are labelled on metal in the top cell by ``ladder::pins``.
+     - Not built yet (both faults need ``rstring8``). ``ladder16`` already labels T1 to T15 on metal in its top cell, and signoff's LVS matches its 18 ports.
+   * - DR2
+     - high
+     - With the level-0 switch of T128 cut, a plain ``.dc`` sweep leaves OUT floating and gmin pulls it to VDD/2, which is T128. Code 128 then reads 127.70 LSB at tt and every dc row passes.
+     - The dc bench sweeps twice, with +1 nA and -1 nA into OUT, and counts a code as driven only if it moves by less than 0.25 LSB. The tran chain holds 127 to 128, where the 1 pF keeps the old level.
+     - Not built yet. The fault open_tree_switch must fail spec:resolution at every corner, and a small tree deck in tests/cases must show a floating code counted as missing.
+   * - DR3
+     - high
+     - At ss, -40 C and 1.62 V a 4/8 um gate peaks at 249 kohm near 0.9 V, and the step from code 0 to 145 takes 2.31 us with 16 um gates and 1.03 us with 64 um. No width settles 1 pF in 1 us there.
+     - Switch sizing is a study of on-resistance and leakage per level at every corner and crossing. The body-tied gate ``sw_tg_iso`` on the lower levels is the first mend to try. A crossing still missed after three recorded attempts is listed with its best figure.
+     - Not built yet (switch study, crossings run).
+   * - DR4
+     - high
+     - At ff, 125 C and 1.62 V the off p-switch next to the code-127 path leaks into the 40 kohm tap source. With 12/24 um gates code 127 reads 1.9 LSB high and DNL(128) is -1.89. At the locked ss corner model_gap passes 0.1 LSB once the p-switch is wider than about 30 um.
+     - The switch study bounds leakage times tap source resistance under 0.05 LSB at ss, 125 C and at the hot crossing. Width goes to the body-tied lower levels, and narrow or longer-channel devices go to the upper levels.
+     - Not built yet (switch study, crossings run, model_gap at ss in CI, a hand check of off-current times source resistance at code 127).
+   * - DR5
+     - high
+     - The settling steps ended only at codes 0, 127, 128 and 255, but the gates' resistance peaks at codes 142 to 147 at 1.62 V. At the cold crossing 0 to 128 settles in 0.41 us while 0 to 145 takes 2.31 us, so the bench would pass a DAC that fails.
+     - The tran chain adds 0 to K and 255 to K for K = 136, 144 and 152.
+     - Not built yet (tran bench, crossings run).
+   * - DR6
+     - medium
+     - A transient with 38 holds for all row boundaries, and faults priced without their re-extraction, put one serial signoff run at 62 to 97 minutes against 60.
+     - The tran chain has about 14 holds, benches use nodesets, each fault is priced as rebuild, extraction and bench at every corner, and the first full run is timed on two cores.
+     - Not built yet (the timed run comes with ``ladder256``). The present run of ``signoff run signoff/rstring8.toml`` on ``ladder16`` takes about 20 s.
+   * - DR7
+     - medium
+     - Rows in the order slot s holds row [0, 15, 1, 14, ...][s] leave 0.193 LSB for a 1 % gradient across 16 rows, the inverse mapping 0.080 LSB and sequential 0.339 LSB. The inverse order needs 120 row pitches of straps on 15 tracks, which the floorplan had no room for.
+     - ``ladder::order`` maps string position to slot and reports the gradient residual, the ordering is chosen by that residual with strap resistance included, the strap channel is part of the floorplan, and the documents say "reduces".
+     - ``ladder::order`` is not built yet. The tcltest ``array-slots-direction`` pins the direction in which ``ladder::array`` reads its slots (string row r at slot r).
+   * - DR8
+     - medium
+     - Deleting a dummy from the top dummy row, or a row-end dummy, passes a check that looks for bodies beside each unit in its row, because the next body then looks like the row end.
+     - The layout check finds units by their tap labels, requires a body at the unit pitch on all four sides of every unit, and compares the body count with 256 plus the expected dummies.
+     - Not built yet (own layout check, GDS cases without a dummy-row dummy and without a row-end dummy).
+   * - DR9
+     - medium
+     - With VREFH at 1.8 V and VDD at 1.62 V the off p-switches at the top taps get 0.18 V of drive, and code 127 moves by 7.3 LSB at ff and 125 C.
+     - VREFH must not exceed VDD, written as an operating condition in the datasheet, and benches tie VREFH to VDD.
+     - Not built yet (one dc run outside CI with VREFH at 1.8 V and VDD at 1.62 V at ss and ff, both at 125 C).
+   * - DR10
+     - low
+     - Magic writes the save time into every cell and every use, so two builds of the same sources differ in those lines.
+     - Determinism is claimed with the timestamp lines set aside.
+     - tcltest ``build-deterministic`` in tests/tcl/build.test builds ``ladder16`` twice from copies of the sources and compares the cells without timestamp lines.
+   * - DR11
+     - medium
+     - The document's relation gives the sigma of the INL at mid-scale, but the rows judge the largest \|INL\| over all codes, whose mean + 3 sigma is about 3.3 times that sigma. A unit at the document's bound (sigma_e = 2.08 %) gives about 0.54 LSB and fails inl_mc.
+     - Sizing targets sigma_e at or under 1 %.
+     - The sizing tests in tests/tcl/sizing.test, and inl_mc once the mc bench exists.
+   * - DR12
+     - low
+     - The document's random generator returns twice the standard deviation that it is given, so its "Random LSB" setting is half the true sigma.
+     - Any reproduction of the document's examples accounts for the factor of 2.
+     - Not built yet (the study of the document's examples).
+   * - SR1
+     - high
+     - The corners were to be closed by running each block's shortest bench at the crossings. For ``rstring8`` that is the supply bench, one operating point at code 128, which sees neither the slow settling at ss, -40 C, 1.62 V nor the leakage error at ff, 125 C, 1.62 V, so both expected failures would pass.
+     - The crossings run of ``rstring8`` runs the dc and tran benches on the extracted netlist at every crossing, with each figure held against its row. The rule stands in the crossings row of ``signoff/pending``.
+     - Not built yet (crossings run).

@@ -1,0 +1,117 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set scratch [makeDirectory build_scratch]
+
+# A copy of the sources that a build reads, so that tests never touch build/.
+proc sourceCopy {name} {
+    set copy [file join $::scratch $name]
+    file delete -force $copy
+    file mkdir $copy
+    foreach folder {leaf lib designs sizing} {
+        file copy [file join $::root $folder] $copy
+    }
+    return $copy
+}
+
+proc runMagic {folder script} {
+    set here [pwd]
+    cd $folder
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $::magicrc $script </dev/null 2>@1
+    } output options]
+    cd $here
+    set code [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}]
+    return [list $code $output]
+}
+
+proc readText {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Magic writes the save time into every cell and every use.
+proc withoutTimestamps {text} {
+    return [join [lsearch -all -inline -not -regexp [split $text \n] {^timestamp }] \n]
+}
+
+# BUILD
+test build-deterministic {two builds of ladder16 give the same cell but for timestamps} -body {
+    set first [sourceCopy first]
+    set second [sourceCopy second]
+    lassign [runMagic $first [file join $first designs ladder16 build.tcl]] code1
+    after 1100
+    lassign [runMagic $second [file join $second designs ladder16 build.tcl]] code2
+    set one [readText [file join $first build mag ladder16.mag]]
+    set two [readText [file join $second build mag ladder16.mag]]
+    list $code1 $code2 [expr {[withoutTimestamps $one] eq [withoutTimestamps $two]}] \
+        [expr {[regexp -all {(?n)^timestamp } $one] > 1}]
+} -result {0 0 1 1}
+
+test build-missing-leaf {a missing leaf stops the build by name and leaves no layout} -body {
+    set copy [sourceCopy missing]
+    file delete [file join $copy leaf res_dummy.mag]
+    lassign [runMagic $copy [file join $copy designs ladder16 build.tcl]] code output
+    list [expr {$code != 0}] [string match "*leaf 'res_dummy' not found*" $output] \
+        [glob -nocomplain -directory [file join $copy build] -type f */*] \
+        [glob -nocomplain -directory [file join $copy build] -type d */.partial*]
+} -result {1 1 {} {}}
+
+test build-stale-removed {a failed build removes the layout of an earlier one} -body {
+    set copy [sourceCopy stale]
+    lassign [runMagic $copy [file join $copy designs ladder16 build.tcl]] code1
+    set before [file exists [file join $copy build mag ladder16.mag]]
+    file delete [file join $copy leaf ring_seg.mag]
+    lassign [runMagic $copy [file join $copy designs ladder16 build.tcl]] code2 output
+    list $code1 $before [expr {$code2 != 0}] [string match "*leaf 'ring_seg' not found*" $output] \
+        [file exists [file join $copy build mag ladder16.mag]]
+} -result {0 1 1 1 0}
+
+# LEAVES
+test leaves-repainted {the committed leaves equal a fresh run of leaf/paint.tcl} -body {
+    set copy [sourceCopy repaint]
+    foreach leaf [glob -directory [file join $copy leaf] *.mag] {
+        file delete $leaf
+    }
+    lassign [runMagic $copy [file join $copy leaf paint.tcl]] code
+    set differ {}
+    foreach leaf [lsort [glob -tails -directory [file join $root leaf] *.mag]] {
+        set fresh [file join $copy leaf $leaf]
+        if {![file exists $fresh] || [withoutTimestamps [readText $fresh]] ne
+                [withoutTimestamps [readText [file join $root leaf $leaf]]]} {
+            lappend differ $leaf
+        }
+    }
+    list $code $differ
+} -result {0 {}}
+
+test leaves-generated-note {each painted leaf says that it is generated} -body {
+    set missing {}
+    foreach leaf [lsort [glob -directory [file join $root leaf] *.mag]] {
+        if {![string match "*painted by leaf/paint.tcl*" [readText $leaf]]} {
+            lappend missing [file tail $leaf]
+        }
+    }
+    set missing
+} -result {}
+
+# The leaf netlist is hand-written, so it is held to the sizing pick here.
+test leaf-netlist-size {leaf.spice uses the unit that sizing picked} -body {
+    source [file join $root sizing unit.tcl]
+    set text [readText [file join $root leaf leaf.spice]]
+    set lines [regexp -all -inline -line {^XR .* (sky130_fd_pr__res_high_po\S*) l=(\S+)$} $text]
+    set wrong {}
+    foreach {line model length} $lines {
+        if {$model ne $unit_model || $length != $unit_l} {
+            lappend wrong $line
+        }
+    }
+    list [expr {[llength $lines] / 3}] $wrong
+} -result {2 {}}
+
+removeDirectory build_scratch
+cleanupTests
