@@ -853,7 +853,12 @@ ngspice runs on one thread." ""
         [list "mean R" [format "%.2f ohm (model %.2f ohm)" [dict get $simulated mean] [dict get $typicalUnit r]]] \
         [list "sigma / mean" [format "%s %% (predicted %s %%)" [percent [dict get $simulated sigma]] [percent [dict get $pick sigma]]]]]] ""
     lappend out "With [dict get $simulated count] samples the relative scatter of a sigma estimate is about\
-[format %.1f [expr {100.0 / sqrt(2.0 * ([dict get $simulated count] - 1))}]] %, and the test allows 20 %."
+[format %.1f [expr {100.0 / sqrt(2.0 * ([dict get $simulated count] - 1))}]] %, and the test allows 20 %." ""
+    lappend out "The string current and the settling estimate are held to second simulations in tests/tcl/sizing.test." \
+        "Test sizing-ngspice-2 runs 256 units of netlist/seg16.spice from 1.8 V in the kit sections hl (125 C) and ll\
+(-40 C), which pair the resistor corners with typical transistors, and allows 0.3 % against the unit model there." \
+        "Test sizing-ngspice-3 measures an RC step of 70 kohm into 1 pF settling to 0.5 LSB of a half-scale step\
+and allows 1 % against the estimate."
     return "[join $out \n]\n"
 }
 

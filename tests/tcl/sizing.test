@@ -234,15 +234,15 @@ test sizing-broken-3 {garbled head sheet} -body {
 test sizing-broken-4 {garbled width expression} -body {
     set folder [kitCopy garbledWidth]
     edit $folder continuous/models_resistors.spice {weff = \{w\+} "weff = \{w#+"
-    set kit [sizing::read_kit $folder]
-    failure {sizing::design $kit [sizing::read_corners $::sizing::limits_file]}
+    set brokenKit [sizing::read_kit $folder]
+    failure {sizing::design $brokenKit [sizing::read_corners $::sizing::limits_file]}
 } -match glob -result {*continuous/models_resistors.spice: parameter weff has an unparsable value*}
 
 test sizing-broken-5 {garbled sheet of the high resistor corner} -body {
     set folder [kitCopy garbledSheet]
     edit $folder continuous/parameters_res_high.spice {corner_factor\*45\.0} {corner_factor*4x5.0}
-    set kit [sizing::read_kit $folder]
-    failure {sizing::design $kit [sizing::read_corners $::sizing::limits_file]}
+    set brokenKit [sizing::read_kit $folder]
+    failure {sizing::design $brokenKit [sizing::read_corners $::sizing::limits_file]}
 } -match glob -result {*continuous/parameters_res_high.spice: parameter sw_sky130_fd_pr__res_high_po_rs has an unparsable value*}
 
 test sizing-broken-6 {body mismatch with another area law} -body {
@@ -311,6 +311,45 @@ test sizing-ngspice-1 {sigma_e and mean R against an ngspice Monte Carlo of the 
         [expr {[dict get $::simulated distinct] == [dict get $::simulated count]}] \
         [expr {$ratio > 0.8 && $ratio < 1.2}] [expr {abs($mean - 1.0) < 0.02}]
 } -result {1 1 1 1}
+
+# Second simulations of the current and settling figures. The kit sections
+# hl and ll pair the resistor corners with typical transistors, so the unit
+# model is taken there with sw_polycd = 0.
+proc ngspiceValue {deck name} {
+    if {[catch {exec ngspice -b $deck 2>@1} output]} {
+        error "ngspice -b $deck failed: [lindex [split $output \n] end]"
+    }
+    if {[regexp -nocase -line {^.*(error|fatal).*$} $output line]} {
+        error "ngspice -b $deck: $line"
+    }
+    if {![regexp -line "^\\s*[string map {( \\( ) \\)} $name]\\s*=\\s*(\\S+)" $output -> value]
+            || ![string is double -strict $value]} {
+        error "ngspice -b $deck printed no $name"
+    }
+    return $value
+}
+
+test sizing-ngspice-2 {string current at high and low resistors against ngspice} -body {
+    set pick [dict get [freshDesign] pick]
+    cd $root
+    set models [sizing::read_kit [kitFolder]]
+    set result {}
+    foreach {section temp} {hl 125 ll -40} {
+        set values [sizing::corner_values $models [dict create process $section res typ]]
+        set unit [sizing::unit $models [dict get $pick w] [dict get $pick l] $values $temp]
+        set predicted [sizing::string_current [dict get $unit r]]
+        set measured [ngspiceValue tests/cases/sizing_string_$section.sp -i(vref)]
+        lappend result $section [expr {abs($measured / $predicted - 1.0) < 0.003}]
+    }
+    set result
+} -result {hl 1 ll 1}
+
+test sizing-ngspice-3 {settling estimate against an RC transient} -body {
+    cd $root
+    set unit [expr {(70e3 - $::sizing::tree_resistance) / 64.0}]
+    set measured [ngspiceValue tests/cases/sizing_settle_rc.sp settle]
+    expr {abs($measured / [sizing::settling_time $unit] - 1.0) < 0.01}
+} -result 1
 
 test sizing-doc-1 {doc/sizing.rst is what the script writes from the kit as it is} -body {
     if {![info exists ::simulated]} {error "the ngspice run did not complete"}
