@@ -5,7 +5,7 @@ namespace eval sizing {
     variable sigma_max 0.01                 ;# unit mismatch target
     variable current_max 20e-6              ;# string_current row, A
     variable settle_max 500e-9              ;# half of the settling row, s
-    variable tree_resistance [expr {8 * 4e3}] ;# eight 4/8 um gates at ss, 1.62 V, ohm
+    variable tree_resistance [expr {8 * 4e3}] ;# eight 4/8 um gates at ss, 125 C, 1.62 V, ohm
     variable load 1e-12                     ;# on OUT, F
     variable length_first 0.50              ;# drawn length sweep, um
     variable length_step 0.01
@@ -805,10 +805,15 @@ unit by [join $shifts { and }] against the sheet and head corners alone." ""
     lappend out "The settling estimate is ln($size) * ($size/4 * R + R_tree) * C_load." \
         "Here $size/4 * R is the source resistance of the mid-scale tap (R * k * ($size - k) / $size at k = [expr {$size / 2}]),\
 and ln($size) time constants settle a half-scale step to 0.5 LSB." \
-        "R_tree = [format %.0f [expr {$tree_resistance / 1e3}]] kohm is eight 4/8 um gates at ss and 1.62 V, an estimate kept\
-until the switch study replaces it, and it is used at every corner." \
+        "R_tree = [format %.0f [expr {$tree_resistance / 1e3}]] kohm is eight 4/8 um gates at ss, 125 C and 1.62 V, an estimate kept\
+until the switch study replaces it." \
         "C_load = [format %.0f [expr {$load * 1e12}]] pF." \
-        "The other half of the settling row is kept for the tree's own capacitance and the cold crossing." ""
+        "The other half of the settling row is kept for the tree's own capacitance." "" \
+        "Note that R_tree holds only where the gates are hot." \
+        "At 1.62 V and lower temperatures a 4/8 um gate peaks far above 4 kohm (the design review, finding DR13),\
+so the tree and not the string sets the settling time there." \
+        "The string's term, [format %.0f [expr {$size / 4.0}]] R, is then a few percent of the path, and no unit size recovers it." \
+        "This case belongs to the switch study and the crossings run, and stands in signoff/pending." ""
 
     lappend out "Candidates" "----------" ""
     lappend out "For each fixed width the drawn length is swept from [format %.2f $length_first] um in\

@@ -279,6 +279,18 @@ proc ladder::ring {{given {}}} {
         ladder::place $segment 270 $x1 $y ${prefix}ring_east_$i
     }
 
+    # The box is rarely a whole number of segments, so metal 1 fills the gap
+    # between the lip and the box. Without it the dummy bars that end on the
+    # box edge float.
+    foreach {fx0 fy0 fx1 fy1} [list $x0 $y0 $x1 $by0  $x0 $by1 $x1 $y1 \
+                                   $x0 $by0 $bx0 $by1  $bx1 $by0 $x1 $by1] {
+        if {$fx1 > $fx0 && $fy1 > $fy0} {
+            box values $fx0 $fy0 $fx1 $fy1
+            paint metal1
+        }
+    }
+    select clear
+
     set outer [list [expr {$x0 - $depth}] [expr {$y0 - $depth}] \
                    [expr {$x1 + $depth}] [expr {$y1 + $depth}]]
     set south [list $x0 [expr {$y0 - $depth}] $x1 $y0]

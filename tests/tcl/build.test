@@ -71,6 +71,72 @@ test build-stale-removed {a failed build removes the layout of an earlier one} -
         [file exists [file join $copy build mag ladder16.mag]]
 } -result {0 1 1 1 0}
 
+# DUMMY AND STRING TIES
+# LVS drops shorted dummies on both sides, so these tests hold the built
+# layout to checks/ties.tcl on Magic's flat extraction instead.
+proc ties {copy} {
+    set here [pwd]
+    cd $copy
+    set ::env(EXTRACT_CELL) ladder16
+    set ::env(EXTRACT_FOLDER) build/mag
+    set ::env(EXTRACT_LEAVES) leaf
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $::magicrc checks/extract_flat.tcl </dev/null 2>@1
+        exec tclsh checks/ties.tcl build/mag/flat_ladder16.spice 16 38 2>@1
+    } output]
+    cd $here
+    set lines [lsearch -all -inline -regexp [split $output \n] {^(ties|extract_flat):}]
+    return [list $status [lindex $lines end]]
+}
+
+proc withChecks {copy} {
+    file copy [file join $::root checks] $copy
+    return $copy
+}
+
+test ties-ladder16 {every dummy of ladder16 has both heads on VSS and the units form one string} -body {
+    set copy [withChecks [sourceCopy ties]]
+    lassign [runMagic $copy [file join $copy designs ladder16 build.tcl]] code
+    list $code {*}[ties $copy]
+} -result {0 0 {ties: 16 units in one string from VREFL to VREFH, 38 dummies on VSS}}
+
+test ties-floating-dummies {a ring that leaves a gap to the array floats the dummies, and the check says so} -body {
+    set copy [withChecks [sourceCopy floating]]
+    exec patch -p1 -d $copy -i [file join $root tests cases ring_without_fill.patch]
+    lassign [runMagic $copy [file join $copy designs ladder16 build.tcl]] code
+    lassign [ties $copy] status message
+    list $code $status $message
+} -match glob -result {0 1 {ties: * units found, 16 expected*}}
+
+test ties-missing-netlist {a netlist that is not there fails} -body {
+    list [catch {exec tclsh [file join $root checks ties.tcl] [file join $scratch nonetlist.spice] 16 38 2>@1} message] $message
+} -match glob -result {1 {ties: cannot read *nonetlist.spice*}}
+
+test ties-garbled-device {a device line that cannot be read fails} -body {
+    set netlist [makeFile "* garbled\nX0 VSS VSS sky130_fd_pr__res_high_po_2p85 l=3.19\n" garbled.spice $scratch]
+    list [catch {exec tclsh [file join $root checks ties.tcl] $netlist 16 38 2>@1} message] $message
+} -match glob -result {1 {ties: unreadable device line*}}
+
+test ties-half-tied {a dummy with one head on VSS fails} -body {
+    set netlist [makeFile "X0 VSS T1 VSS sky130_fd_pr__res_high_po_2p85 l=3.19\n" half.spice $scratch]
+    list [catch {exec tclsh [file join $root checks ties.tcl] $netlist 1 1 2>@1} message] $message
+} -match glob -result {1 {ties: X0 has one head on VSS*}}
+
+test ties-dummy-count {one dummy fewer than expected fails, and one more} -body {
+    set text "X0 VREFL VREFH VSS sky130_fd_pr__res_high_po_2p85 l=3.19\nX1 VSS VSS VSS sky130_fd_pr__res_high_po_2p85 l=3.19\n"
+    set netlist [makeFile $text count.spice $scratch]
+    set fewer [catch {exec tclsh [file join $root checks ties.tcl] $netlist 1 2 2>@1} first]
+    set more [catch {exec tclsh [file join $root checks ties.tcl] $netlist 1 0 2>@1} second]
+    set exact [catch {exec tclsh [file join $root checks ties.tcl] $netlist 1 1 2>@1} third]
+    list $fewer $first $more $exact
+} -match glob -result {1 {ties: 1 dummies have both heads on VSS, 2 expected*} 1 0}
+
+test ties-order {a string with two taps swapped fails} -body {
+    set text "X0 VREFL T2 VSS sky130_fd_pr__res_high_po_2p85 l=3.19\nX1 T2 T1 VSS sky130_fd_pr__res_high_po_2p85 l=3.19\nX2 T1 VREFH VSS sky130_fd_pr__res_high_po_2p85 l=3.19\n"
+    set netlist [makeFile $text order.spice $scratch]
+    list [catch {exec tclsh [file join $root checks ties.tcl] $netlist 3 0 2>@1} message] $message
+} -match glob -result {1 {ties: no unit between T1 and VREFL*}}
+
 # LEAVES
 test leaves-repainted {the committed leaves equal a fresh run of leaf/paint.tcl} -body {
     set copy [sourceCopy repaint]
