@@ -3,6 +3,8 @@ Design review
 
 The plan of ``rstring8`` was reviewed before any design work by reviewers who had no part in it and who were given the requirements, the plan, the locked limits, the reference document and the signoff manual. They worked concrete cases by hand calculation, numpy and small ngspice runs of one transmission gate or one eight-switch path. Nobody simulated the whole DAC or an extracted netlist at that stage. A second reading of the plan and the specification added case SR1, which nothing simulated either.
 
+The changes made while building ``ladder16`` (the unit size, the arrangement of units in a row, the dummy ties and the ring, the ports of ``ladder16``) were reviewed in the same way by a reviewer who had no part in them. It read the requirements, the plan, the list of changes and the built sources, ran ngspice sweeps of one 4/8 um transmission gate, an operating point of the extracted ``ladder16`` and numpy estimates, and found DR13 to DR16. It found the unit pick, the string current, the mismatch statistics, the row orderings' residuals, the mirroring of every other unit, the ring clearances and the jumper geometry sound. It did not check the tree's capacitance, the body-tied gate, the CI budget, density or antennas.
+
 Each finding below has the failing case, its severity, the fix that was made to the plan and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part is listed in ``signoff/pending``.
 
 .. list-table::
@@ -43,7 +45,7 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - medium
      - A transient with 38 holds for all row boundaries, and faults priced without their re-extraction, put one serial signoff run at 62 to 97 minutes against 60.
      - The tran chain has about 14 holds, benches use nodesets, each fault is priced as rebuild, extraction and bench at every corner, and the first full run is timed on two cores.
-     - Not built yet (the timed run comes with ``ladder256``). The present run of ``signoff run signoff/rstring8.toml`` on ``ladder16`` takes about 20 s.
+     - Not built yet (the timed run comes with ``ladder256``). The present run of ``signoff run signoff/rstring8.toml``, with ``ladder16`` alone, took 12.2 s on two cores at commit d81bda2 (doc/ladder16.rst).
    * - DR7
      - medium
      - Rows in the order slot s holds row [0, 15, 1, 14, ...][s] leave 0.193 LSB for a 1 % gradient across 16 rows, the inverse mapping 0.080 LSB and sequential 0.339 LSB. The inverse order needs 120 row pitches of straps on 15 tracks, which the floorplan had no room for.
@@ -79,3 +81,23 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - The corners were to be closed by running each block's shortest bench at the crossings. For ``rstring8`` that is the supply bench, one operating point at code 128, which sees neither the slow settling at ss, -40 C, 1.62 V nor the leakage error at ff, 125 C, 1.62 V, so both expected failures would pass.
      - The crossings run of ``rstring8`` runs the dc and tran benches on the extracted netlist at every crossing, with each figure held against its row. The rule stands in the crossings row of ``signoff/pending``.
      - Not built yet (crossings run).
+   * - DR13
+     - high
+     - The sizing's settling budget takes 32 kohm for the tree (eight 4/8 um gates) at every corner, but that holds only at ss and 125 C. In the review's ngspice sweeps at 1.62 V one gate peaks at 22.0 kohm at ss and 27 C, 28.9 kohm at ff and -40 C, 90.3 kohm at tt and -40 C and 259 kohm at ss and -40 C, which estimates 1.18 us, 1.43 us, 4.2 us and 11.7 us for the worst step, all inside the specification's ranges. The string's 64 R is about 2 % of the cold path, so no unit size mends it, and the sizing note's claim that half of the budget covered the cold crossing was false.
+     - The sizing note no longer makes that claim and says where R_tree holds. The mend belongs to the switch study, which must settle the tree before the ``ladder256`` floorplan fixes where the trees go. Low-threshold devices measured 3.4 kohm cold but leak 1.55 uA at ff and 125 C, and the requirements name nfet_01v8 and pfet_01v8, so that option is not taken without the user's word. A case still missed after three recorded attempts stays listed with its best figure.
+     - Not built yet (switch study, crossings run). doc/sizing.rst is regenerated with the corrected text, and tests/tcl/sizing.test holds it to the script.
+   * - DR14
+     - medium
+     - ``ladder::ring`` grows the box to whole 1 um segments and splits the excess, which left the north and south ring edges 0.195 um short of the array. The dummy bars end on the array edge, so all 38 dummies floated on 34 nets. LVS still passed, because it drops shorted dummies on both sides.
+     - ``ladder::ring`` fills the gap between its lip and the box with metal 1 on every side.
+     - tcltest ``ties-ladder16`` builds ``ladder16`` and holds Magic's flat extraction to ``checks/ties.tcl`` (38 dummies with both heads on VSS, 16 units in one string). ``ties-floating-dummies`` applies tests/cases/ring_without_fill.patch to a copy and requires the check to fail.
+   * - DR15
+     - medium
+     - With every row running left to right, each row ends on the right and the next starts on the left, so each of the 15 straps of ``ladder256`` also crosses about 63 um of array. That adds about 945 um to the 944 um of vertical strap, and the longest strap (about 186 um) needs 9.2 um of metal 2 to stay under 0.5 % of a unit.
+     - Odd rows are to be mirrored left to right, so that row ends alternate sides and the straps split into two channels of 8 and 7, all vertical. The review's estimate moves the x-gradient residual from 0.021 to 0.026 LSB for 1 % across a row.
+     - Not built yet (``ladder256``).
+   * - DR16
+     - low
+     - The 0.5 % wiring rule per element does not match the extraction. The extracted string adds 10.65 ohm to an upright unit and 5.80 ohm to a turned one (2.1 % and 1.1 %), from Magic's contact resistance on top of the kit's head model. The strap rule (width L/24 on metal 2) gives 3.0 ohm, 0.59 % of the new unit at tt and 0.70 % at ff.
+     - Wiring is budgeted by its effect on INL and DNL. The alternating unit values give steps of 113.03 mV and 111.97 mV, a DNL of 0.0047 LSB of the 16-unit string, which does not accumulate.
+     - ``ngspice -b bench/ladder16_taps.sp`` on the extracted ``ladder16``, quoted in doc/ladder16.rst. The strap check by hand comes with ``ladder256``.

@@ -714,7 +714,7 @@ Monte Carlo deck $deckName." \
             [expr {$size * $r / 1e3}] [expr {[string_current $r] * 1e6}]]]
     }
     lappend rows [list "settling estimate" [format "%.0f ns (%s)" [expr {[dict get $pick settle] * 1e9}] [dict get $pick settle_corner]]]
-    lappend rows [list "largest |INL|, mean + 3 sigma" [format "%.2f LSB (predicted, see below)" $at_pick]]
+    lappend rows [list "largest \\|INL\\|, mean + 3 sigma" [format "%.2f LSB (predicted, see below)" $at_pick]]
     lappend out [rst_table {Figure Value} $rows] ""
     lappend out "The head is [format %.0f [expr {100.0 * [dict get $typicalUnit r_head] / [dict get $typicalUnit r]}]] %\
 of the unit but carries most of its mismatch, so a longer body lowers sigma_e only slowly." ""
@@ -730,15 +730,15 @@ rows against the document's text." ""
     }
     lappend out [rst_table {B "sigma_INLmax / sigma_e" "SQNR (dB)"} $rows] ""
     lappend out "Asking 3 * sigma_INLmax <= 0.5 LSB at B = $bits gives sigma_e <= [format %.2f [expr {100 * $bound}]] %." \
-        "That relation is the sigma at mid-scale, while inl_mc judges the largest |INL| over all codes,\
+        "That relation is the sigma at mid-scale, while inl_mc judges the largest \\|INL\\| over all codes,\
 as mean + 3 sigma of its samples." \
         "A fixed-seed Monte Carlo in Tcl (sizing::string_monte_carlo) of [dict get $strings count] strings of\
 $size units, sigma_e = [percent [dict get $strings sigma_e]] %, seed [dict get $strings seed], with the\
 endpoint fit through codes 0 and [expr {$size - 1}] and LSB = (V[expr {$size - 1}] - V0)/[expr {$size - 1}], gives the\
 following, in units of the document's mid-scale sigma:" ""
     lappend out [rst_table {Statistic Value} [list \
-        [list "mean of largest |INL|" [format %.3f [dict get $strings mean]]] \
-        [list "sigma of largest |INL|" [format %.3f [dict get $strings sigma]]] \
+        [list "mean of largest \\|INL\\|" [format %.3f [dict get $strings mean]]] \
+        [list "sigma of largest \\|INL\\|" [format %.3f [dict get $strings sigma]]] \
         [list "mean + 3 sigma" [format %.3f $factor]] \
         [list "sigma of INL([expr {$size / 2}]) / sigma_e" [format "%.3f (document: %s)" [dict get $strings mid_sigma] [js_number $ratio]]]]] ""
     lappend out "A unit on the [format %.2f [expr {100 * $bound}]] % bound would therefore give about\
@@ -799,7 +799,7 @@ unit by [join $shifts { and }] against the sheet and head corners alone." ""
 
     lappend out "Bounds" "------" ""
     lappend out [rst_table {Bound Limit Reason} [list \
-        [list sigma_e "<= [percent $sigma_max] % at $typical" "largest |INL| under mismatch, above"] \
+        [list sigma_e "<= [percent $sigma_max] % at $typical" "largest \\|INL\\| under mismatch, above"] \
         [list "string current" "<= [format %.0f [expr {$current_max * 1e6}]] uA at every corner" "string_current row, VREFH = VDD = 1.8 V at every corner"] \
         [list settling "<= [format %.0f [expr {$settle_max * 1e9}]] ns at every corner" "half of the settling row"]]] ""
     lappend out "The settling estimate is ln($size) * ($size/4 * R + R_tree) * C_load." \

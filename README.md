@@ -28,6 +28,8 @@ The flow runs on a machine with the SKY130 PDK under `$PDK_ROOT` (sky130A) and t
 | `make sizing` | reruns `sizing/sizing.tcl`, which writes `doc/sizing.rst` and `sizing/unit.tcl` |
 | `make leaves` | repaints the leaves in `leaf/` from `sizing/unit.tcl` |
 
+LVS drops shorted dummies, so it cannot see a dummy that floats. `checks/ties.tcl` reads Magic's flat extraction of a built layout (made by `checks/extract_flat.tcl`) and requires every dummy to have both heads on VSS and the units to form one string from VREFL to VREFH. The tests run it on `ladder16`.
+
 The netlists under `netlist/` and `leaf/leaf.spice` are hand-written and are read as they are. The leaves, `sizing/unit.tcl` and `doc/sizing.rst` are generated and committed, and the tests hold each committed copy to a fresh run of its generator.
 
 CI runs `.ci/run`, which checks for the tools, runs `make test` and `make signoff`, prints `signoff/pending` and fails when either make target fails.
