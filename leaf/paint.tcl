@@ -66,7 +66,7 @@ foreach name {res_unit res_dummy} {
     lassign [metalIn $rx0 0 $rx1 $ry1] tx0 ty0 tx1 ty1
 
     if {$name eq "res_unit"} {
-        # jumpers: A reaches the left edge at the bottom head, B the right edge at the top
+        # jumpers to the cell edges
         paintBox metal1 -$halfX $by0 $bx0 $by1
         paintBox metal1 $tx1 $ty0 $halfX $ty1
         box values -$halfX $by0 $bx0 $by1
@@ -76,6 +76,7 @@ foreach name {res_unit res_dummy} {
         label B c metal1
         port make 2
     } else {
+        # tie bar over both heads, edge to edge
         set half [expr {[internal $barWidth] / 2}]
         paintBox metal1 -$half -$halfY $half $halfY
         box values -$half -$halfY $half $halfY
@@ -96,6 +97,8 @@ set total [expr {$depth + $lip}]
 
 # A segment runs along x with the stripe at the bottom and the lip on top,
 # the side that faces the array.
+# The contacts stop 0.10 um short of the segment ends, so that the cuts of
+# two abutting segments keep their spacing.
 startCell ring_seg
 paintBox psd 0 0 $length $depth
 paintBox li 0 0 $length $depth

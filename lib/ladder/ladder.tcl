@@ -1,7 +1,7 @@
 package provide ladder 0.1
 
+# Nothing is exported, because ladder::array would shadow Tcl's own array.
 namespace eval ladder {
-    namespace export array ring pins leaf
     variable leafPath {}
 }
 
@@ -182,7 +182,7 @@ proc ladder::array {{given {}}} {
     if {$slots eq ""} {
         for {set row 0} {$row < $rows} {incr row} {lappend slots $row}
     }
-    if {[lsort -integer -unique $slots] ne [lsort -integer [ladder::range $rows]] \
+    if {[catch {lsort -integer -unique $slots} sorted] || $sorted ne [ladder::range $rows] \
             || [llength $slots] != $rows} {
         error "ladder::array: slots must place each of the $rows rows once, got '$slots'"
     }

@@ -58,6 +58,10 @@ test array-slots-short {fewer slots than rows are refused} -body {
     errorOf {ladder::array {rows 3 slots {0 1}}}
 } -match glob -result "*slots must place each of the 3 rows once*"
 
+test array-slots-text {slots that are not numbers are refused by name} -body {
+    errorOf {ladder::array {rows 2 slots {0 one}}}
+} -match glob -result "*slots must place each of the 2 rows once, got '0 one'*"
+
 test array-missing-dummy {a dummy leaf that is missing is named} -body {
     errorOf {ladder::array {dummy res_nosuchdummy}}
 } -match glob -result "*leaf 'res_nosuchdummy' not found*"
