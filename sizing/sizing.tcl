@@ -603,16 +603,22 @@ proc sizing::deck_text {model length temp count seed section} {
     return "[join $lines \n]\n"
 }
 
-proc sizing::run_deck {deck} {
-    variable root
+# Runs a deck in batch mode and returns what it printed, failing on any
+# error line, so that a broken run is never read as figures.
+proc sizing::ngspice {deck} {
     if {[catch {exec ngspice -b $deck 2>@1} output]} {
         error "ngspice -b $deck failed: [lindex [split $output \n] end]"
     }
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted} $line]} {
+        if {[regexp -nocase {error|fatal|simulation\(s\) aborted} $line]} {
             error "ngspice -b $deck: $line"
         }
     }
+    return $output
+}
+
+proc sizing::run_deck {deck} {
+    set output [ngspice $deck]
     set currents [dict create]
     foreach {-> index value} [regexp -all -line -inline {^v(\d+)#branch\s*=\s*(\S+)\s*$} $output] {
         dict set currents $index [number $value $deck "v$index#branch"]

@@ -10,7 +10,7 @@ proc sourceCopy {name} {
     set copy [file join $::scratch $name]
     file delete -force $copy
     file mkdir $copy
-    foreach folder {leaf lib designs sizing} {
+    foreach folder {leaf lib designs sizing checks} {
         file copy [file join $::root $folder] $copy
     }
     return $copy
@@ -89,19 +89,14 @@ proc ties {copy} {
     return [list $status [lindex $lines end]]
 }
 
-proc withChecks {copy} {
-    file copy [file join $::root checks] $copy
-    return $copy
-}
-
 test ties-ladder16 {every dummy of ladder16 has both heads on VSS and the units form one string} -body {
-    set copy [withChecks [sourceCopy ties]]
+    set copy [sourceCopy ties]
     lassign [runMagic $copy [file join $copy designs ladder16 build.tcl]] code
     list $code {*}[ties $copy]
 } -result {0 0 {ties: 16 units in one string from VREFL to VREFH, 38 dummies on VSS}}
 
 test ties-floating-dummies {a ring that leaves a gap to the array floats the dummies, and the check says so} -body {
-    set copy [withChecks [sourceCopy floating]]
+    set copy [sourceCopy floating]
     exec patch -p1 -d $copy -i [file join $root tests cases ring_without_fill.patch]
     lassign [runMagic $copy [file join $copy designs ladder16 build.tcl]] code
     lassign [ties $copy] status message

@@ -316,12 +316,7 @@ test sizing-ngspice-1 {sigma_e and mean R against an ngspice Monte Carlo of the 
 # hl and ll pair the resistor corners with typical transistors, so the unit
 # model is taken there with sw_polycd = 0.
 proc ngspiceValue {deck name} {
-    if {[catch {exec ngspice -b $deck 2>@1} output]} {
-        error "ngspice -b $deck failed: [lindex [split $output \n] end]"
-    }
-    if {[regexp -nocase -line {^.*(error|fatal).*$} $output line]} {
-        error "ngspice -b $deck: $line"
-    }
+    set output [sizing::ngspice $deck]
     if {![regexp -line "^\\s*[string map {( \\( ) \\)} $name]\\s*=\\s*(\\S+)" $output -> value]
             || ![string is double -strict $value]} {
         error "ngspice -b $deck printed no $name"
