@@ -1,9 +1,9 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LEAVES = leaf/res_unit.mag leaf/res_dummy.mag leaf/ring_seg.mag leaf/ring_corner.mag
-LIBRARY = lib/ladder/ladder.tcl lib/ladder/pkgIndex.tcl
-LAYOUTS = build/mag/ladder16.mag
-NETLISTS = leaf/leaf.spice netlist/seg16.spice netlist/ladder16.spice
+LIBRARY = lib/ladder/ladder.tcl lib/ladder/order.tcl lib/ladder/pkgIndex.tcl
+LAYOUTS = build/mag/ladder16.mag build/mag/ladder256.mag
+NETLISTS = leaf/leaf.spice netlist/seg16.spice netlist/ladder16.spice netlist/ladder256.spice
 
 .PHONY: all layout netlist signoff test leaves sizing doc clean
 
@@ -15,9 +15,12 @@ layout: $(LAYOUTS)
 build/mag/%.mag: designs/%/build.tcl $(LEAVES) $(LIBRARY)
 	$(MAGIC) $< </dev/null
 
-# The netlists are hand-written sources, so there is nothing to build, only
-# a check that each one is there.
+# The netlists are sources, hand-written but for ladder256.spice, which
+# netlist/ladder256.tcl types out and which is committed with it.
 netlist: $(NETLISTS)
+
+netlist/ladder256.spice: netlist/ladder256.tcl
+	tclsh $<
 
 # SIGN-OFF
 signoff: layout netlist

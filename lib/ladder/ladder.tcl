@@ -5,6 +5,8 @@ namespace eval ladder {
     variable leafPath {}
 }
 
+source [file join [file dirname [info script]] order.tcl]
+
 # SETUP
 
 proc ladder::setLeafPath {folders} {
@@ -65,18 +67,30 @@ proc ladder::leaf {name} {
 
     load $name -silent
     set bbox [property FIXED_BBOX]
+    if {![ladder::integers $bbox 4]} {
+        load $top -silent
+        error "ladder: leaf '$name' has no FIXED_BBOX abutment box"
+    }
+
+    # A port's pad is the metal 1 across the whole cell in the label's band,
+    # which for a unit is the jumper and the head it leaves from.
+    lassign $bbox bx0 by0 bx1 by1
     set labels {}
+    set pads {}
     foreach {match label} $names {
         box values 0 0 0 0
         findlabel $label
-        dict set labels $label [box values]
+        set labelBox [box values]
+        dict set labels $label $labelBox
+        box values $bx0 [lindex $labelBox 1] $bx1 [lindex $labelBox 3]
+        select area metal1
+        set pad [select bbox]
+        select clear
+        dict set pads $label [expr {[ladder::integers $pad 4] ? $pad : $labelBox}]
     }
     load $top -silent
     select clear
-    if {![ladder::integers $bbox 4]} {
-        error "ladder: leaf '$name' has no FIXED_BBOX abutment box"
-    }
-    set leafBox($name) [dict create bbox $bbox labels $labels]
+    set leafBox($name) [dict create bbox $bbox labels $labels pads $pads]
     return $leafBox($name)
 }
 
@@ -159,20 +173,24 @@ proc ladder::place {leafName orient x y instance} {
     identify $instance
     select clear
     set ports {}
+    set pads {}
     dict for {label labelBox} [dict get $info labels] {
         dict set ports $label [ladder::mapBox $orient $labelBox $dx $dy]
+        dict set pads $label [ladder::mapBox $orient [dict get $info pads $label] $dx $dy]
     }
-    return [dict create bbox [ladder::mapBox $orient [dict get $info bbox] $dx $dy] ports $ports]
+    return [dict create bbox [ladder::mapBox $orient [dict get $info bbox] $dx $dy] \
+                ports $ports pads $pads orient $orient]
 }
 
 # ARRAY
-# String position k sits in row k / columns at column k % columns, rows
-# running left to right. Odd columns are turned upside down, so each
-# unit's B jumper meets the next unit's A jumper at their shared edge.
+# String position k sits in string row k / columns. A row runs left to
+# right, or right to left where mirrored, and every other unit in it is
+# turned upside down, so each unit's B jumper meets the next unit's A
+# jumper at their shared edge.
 
 proc ladder::array {{given {}}} {
     set defaults {
-        rows 1 columns 16 slots {} unit res_unit dummy res_dummy
+        rows 1 columns 16 slots {} mirrored {} unit res_unit dummy res_dummy
         origin {0 0} prefix {}
     }
     set p [ladder::parameters ladder::array $defaults $given]
@@ -180,11 +198,17 @@ proc ladder::array {{given {}}} {
     ladder::requireCount ladder::array rows $rows
     ladder::requireCount ladder::array columns $columns
     if {$slots eq ""} {
-        for {set row 0} {$row < $rows} {incr row} {lappend slots $row}
+        set slots [ladder::range $rows]
     }
     if {[catch {lsort -integer -unique $slots} sorted] || $sorted ne [ladder::range $rows] \
             || [llength $slots] != $rows} {
         error "ladder::array: slots must place each of the $rows rows once, got '$slots'"
+    }
+    if {$mirrored eq ""} {
+        set mirrored [lrepeat $rows 0]
+    }
+    if {[llength $mirrored] != $rows || [lsearch -all -inline -not -regexp $mirrored {^[01]$}] ne ""} {
+        error "ladder::array: mirrored must give 0 or 1 for each of the $rows rows, got '$mirrored'"
     }
     if {![ladder::integers $origin 2]} {
         error "ladder::array: origin must be two integers, got '$origin'"
@@ -213,19 +237,36 @@ proc ladder::array {{given {}}} {
 
     # units
     set units {}
+    set rowList {}
     for {set row 0} {$row < $rows} {incr row} {
-        set y [expr {$y0 + ([lindex $slots $row] + 1) * $pitchY}]
-        for {set column 0} {$column < $columns} {incr column} {
-            set position [expr {$row * $columns + $column}]
-            set orient [expr {$column % 2 ? "v" : "0"}]
+        set slot [lindex $slots $row]
+        set mirror [lindex $mirrored $row]
+        set y [expr {$y0 + ($slot + 1) * $pitchY}]
+        for {set index 0} {$index < $columns} {incr index} {
+            set position [expr {$row * $columns + $index}]
+            if {$mirror} {
+                set column [expr {$columns - 1 - $index}]
+                set orient [expr {$index % 2 ? "180" : "h"}]
+            } else {
+                set column $index
+                set orient [expr {$index % 2 ? "v" : "0"}]
+            }
             set x [expr {$x0 + ($column + 1) * $pitchX}]
             lappend units [ladder::place $unit $orient $x $y ${prefix}unit_$position]
         }
+        set ends [expr {$mirror ? {right left} : {left right}}]
+        lappend rowList [dict create slot $slot mirrored $mirror \
+            first [expr {$row * $columns}] last [expr {($row + 1) * $columns - 1}] \
+            start [lindex $ends 0] end [lindex $ends 1] \
+            band [list [expr {$y0 + ($slot + 1) * $pitchY}] [expr {$y0 + ($slot + 2) * $pitchY}]]]
     }
 
     set bbox [list $x0 $y0 [expr {$x0 + ($columns + 2) * $pitchX}] \
                   [expr {$y0 + ($rows + 2) * $pitchY}]]
-    return [dict create bbox $bbox units $units pitch [list $pitchX $pitchY]]
+    set inner [list [expr {$x0 + $pitchX}] [expr {$y0 + $pitchY}] \
+                   [expr {$x0 + ($columns + 1) * $pitchX}] [expr {$y0 + ($rows + 1) * $pitchY}]]
+    return [dict create bbox $bbox inner $inner units $units rows $rowList \
+                pitch [list $pitchX $pitchY]]
 }
 
 proc ladder::range {count} {
@@ -295,6 +336,309 @@ proc ladder::ring {{given {}}} {
                    [expr {$x1 + $depth}] [expr {$y1 + $depth}]]
     set south [list $x0 [expr {$y0 - $depth}] $x1 $y0]
     return [dict create bbox $outer inner [list $x0 $y0 $x1 $y1] south $south]
+}
+
+# SHEET RESISTANCE
+# Read from the extraction section of Magic's technology file, in ohms per
+# square. Its first block is the default style, the one that signoff's
+# extraction uses.
+
+proc ladder::sheet {layer} {
+    set types {li allli metal1 allm1 metal2 allm2 metal3 allm3 metal4 allm4 metal5 allm5}
+    if {![dict exists $types $layer]} {
+        error "ladder::sheet: '$layer' is not a metal layer"
+    }
+    set file [tech filename]
+    if {[catch {open $file} channel]} {
+        error "ladder::sheet: cannot read the technology file '$file'"
+    }
+    set text [read $channel]
+    close $channel
+    set start [string first "\nextract" $text]
+    set pattern "\n\\s*resist\\s+\\([dict get $types $layer]\\)/\\S+\\s+(\\d+)"
+    if {$start < 0 || ![regexp -start $start $pattern $text -> milliohms]} {
+        error "ladder::sheet: no resistance for '$layer' in '$file'"
+    }
+    return [expr {$milliohms / 1000.0}]
+}
+
+proc ladder::internal {um} {
+    return [expr {round($um / [cif scale out])}]
+}
+
+proc ladder::shrink {box by} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 + $by}] [expr {$y0 + $by}] [expr {$x1 - $by}] [expr {$y1 - $by}]]
+}
+
+proc ladder::paintBox {layer box} {
+    box values {*}$box
+    paint $layer
+}
+
+# The contact from a metal down to the one below it.
+proc ladder::contactBelow {layer} {
+    set contacts {metal2 via1 metal3 via2 metal4 via3 metal5 via4}
+    if {![dict exists $contacts $layer]} {
+        error "ladder: no via below '$layer'"
+    }
+    return [dict get $contacts $layer]
+}
+
+# Stacks vias from metal 1 up to layer over a pad, each contact inset from
+# the pad so that every metal encloses it.
+proc ladder::viaStack {pad layer inset} {
+    set cut [ladder::shrink $pad $inset]
+    foreach {metal contact} {metal2 via1 metal3 via2 metal4 via3 metal5 via4} {
+        ladder::paintBox $metal $pad
+        ladder::paintBox $contact $cut
+        if {$metal eq $layer} {
+            return
+        }
+    }
+    error "ladder: cannot stack vias up to '$layer'"
+}
+
+# STRAPS
+# Each strap joins the end of string row r to the start of row r + 1 in a
+# channel beside the array, on the side where both lie. A strap is a stub
+# out of each row end and a vertical track between them. Tracks are placed
+# from the array outwards, shortest first, so that no stub crosses another
+# strap's track, and each track is as wide as its length needs for the
+# given resistance. The ends of the string get straps of their own that run
+# out past every track, under them on the crossing layer where they must.
+
+proc ladder::strap {{given {}}} {
+    set defaults {
+        array {} clear {} layer metal3 cross metal2 sheet {} resistance 1.0
+        spacing 0.5 gap 0.5 width 0.5 pin 1.0 ends {VREFL VREFH}
+    }
+    set p [ladder::parameters ladder::strap $defaults $given]
+    dict with p {}
+    foreach key {units rows pitch bbox} {
+        if {[catch {dict exists $array $key} found] || !$found} {
+            error "ladder::strap: array must be the result of ladder::array, got no '$key'"
+        }
+    }
+    if {![ladder::integers $clear 4]} {
+        error "ladder::strap: clear must be four integers, got '$clear'"
+    }
+    foreach key {sheet resistance spacing gap width pin} {
+        set value [set $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "ladder::strap: $key must be a positive number, got '$value'"
+        }
+    }
+    if {[catch {ladder::contactBelow $layer}]} {
+        error "ladder::strap: layer '$layer' is not a metal with a via below it"
+    }
+    if {[catch {ladder::contactBelow $cross}] || $cross eq $layer} {
+        error "ladder::strap: cross '$cross' must be another metal with a via below it"
+    }
+    if {[llength $ends] != 2} {
+        error "ladder::strap: ends must name the bottom and the top of the string, got '$ends'"
+    }
+    set space [ladder::internal $spacing]
+    set half [expr {$space / 2}]
+    set units [dict get $array units]
+    set rows [dict get $array rows]
+    set pitchY [lindex [dict get $array pitch] 1]
+    lassign $clear cx0 cy0 cx1 cy1
+
+    # the end of each row, with the band of its slot shrunk for spacing
+    set endPoints {}
+    foreach row $rows {
+        set band [dict get $row band]
+        set shrunk [list [expr {[lindex $band 0] + $half}] [expr {[lindex $band 1] - $half}]]
+        foreach {which port} {start A end B} {
+            set unit [lindex $units [dict get $row [expr {$which eq "start" ? "first" : "last"}]]]
+            lappend endPoints [dict create side [dict get $row $which] slot [dict get $row slot] \
+                pad [dict get $unit pads $port] cell [dict get $unit bbox] band $shrunk]
+        }
+    }
+
+    # STRAP LIST
+    set straps {}
+    for {set r 0} {$r < [llength $rows] - 1} {incr r} {
+        set from [lindex $endPoints [expr {2 * $r + 1}]]
+        set to [lindex $endPoints [expr {2 * $r + 2}]]
+        if {[dict get $from side] ne [dict get $to side]} {
+            error "ladder::strap: string row $r ends on the [dict get $from side] and row [expr {$r + 1}]\
+                starts on the [dict get $to side], so mirror every other row"
+        }
+        set low [expr {min([dict get $from slot], [dict get $to slot])}]
+        set high [expr {max([dict get $from slot], [dict get $to slot])}]
+        set length [expr {($high - $low) * $pitchY}]
+        set drawn [expr {max([ladder::internal $width], int(ceil($sheet * $length / $resistance)))}]
+        lappend straps [dict create row $r side [dict get $from side] low $low high $high \
+            ends [list $from $to] width $drawn length $length]
+    }
+
+    # TRACKS
+    # Shortest first, each on the innermost track where it neither overlaps a
+    # strap of that track nor has a stub that crosses an inner track, nor
+    # crosses with its own track the stub of a strap already placed outside.
+    set order [lsort -integer -index 1 [lmap strap $straps {
+        list [dict get $strap row] [expr {[dict get $strap high] - [dict get $strap low]}]
+    }]]
+    set placed {}
+    foreach item $order {
+        set index [lindex $item 0]
+        set strap [lindex $straps $index]
+        set side [dict get $strap side]
+        set low [dict get $strap low]
+        set high [dict get $strap high]
+        for {set track 0} {1} {incr track} {
+            set free 1
+            foreach {other otherTrack} $placed {
+                set o [lindex $straps $other]
+                if {[dict get $o side] ne $side} continue
+                set oLow [dict get $o low]
+                set oHigh [dict get $o high]
+                if {$otherTrack == $track && $low <= $oHigh && $oLow <= $high} {set free 0}
+                if {$otherTrack < $track && ($oLow <= $low && $low <= $oHigh || $oLow <= $high && $high <= $oHigh)} {set free 0}
+                if {$otherTrack > $track && ($low <= $oLow && $oLow <= $high || $low <= $oHigh && $oHigh <= $high)} {set free 0}
+            }
+            if {$free} break
+        }
+        lappend placed $index $track
+        lset straps $index [dict set strap track $track]
+    }
+
+    # track widths and places, from the clear box outwards
+    set result {}
+    set pins {}
+    set outerX [dict create left $cx0 right $cx1]
+    foreach side {left right} {
+        set widths {}
+        foreach strap $straps {
+            if {[dict get $strap side] ne $side} continue
+            set track [dict get $strap track]
+            if {![dict exists $widths $track] || [dict get $widths $track] < [dict get $strap width]} {
+                dict set widths $track [dict get $strap width]
+            }
+        }
+        set edge [expr {$side eq "right" ? $cx1 + [ladder::internal $gap] - $space : $cx0 - [ladder::internal $gap] + $space}]
+        set places {}
+        foreach track [lsort -integer [dict keys $widths]] {
+            set trackWidth [dict get $widths $track]
+            if {$side eq "right"} {
+                set x0 [expr {$edge + $space}]
+                set x1 [expr {$x0 + $trackWidth}]
+                set edge $x1
+            } else {
+                set x1 [expr {$edge - $space}]
+                set x0 [expr {$x1 - $trackWidth}]
+                set edge $x0
+            }
+            dict set places $track [list $x0 $x1]
+        }
+        dict set outerX $side $edge
+        dict set trackPlaces $side $places
+    }
+
+    # DRAWING
+    foreach strap $straps {
+        set side [dict get $strap side]
+        lassign [dict get $trackPlaces $side [dict get $strap track]] x0 x1
+        set yLow {}
+        set yHigh {}
+        foreach end [dict get $strap ends] {
+            ladder::stub $end $layer $side [expr {$side eq "right" ? $x1 : $x0}] $space
+            lappend yLow [lindex [dict get $end band] 0]
+            lappend yHigh [lindex [dict get $end band] 1]
+        }
+        set track [list $x0 [tcl::mathfunc::min {*}$yLow] $x1 [tcl::mathfunc::max {*}$yHigh]]
+        ladder::paintBox $layer $track
+        set squares [expr {double([dict get $strap length]) / ($x1 - $x0)}]
+        lappend result [dict merge [dict remove $strap ends] \
+            [dict create box $track squares $squares resistance [expr {$sheet * $squares}]]]
+    }
+
+    # string ends, out past every track
+    foreach name $ends end [list [lindex $endPoints 0] [lindex $endPoints end]] {
+        set side [dict get $end side]
+        set slot [dict get $end slot]
+        set metal $layer
+        foreach strap $straps {
+            if {[dict get $strap side] eq $side && [dict get $strap low] <= $slot && $slot <= [dict get $strap high]} {
+                set metal $cross
+            }
+        }
+        set reach [dict get $outerX $side]
+        set reach [expr {$side eq "right" ? $reach + $space + [ladder::internal $pin] : $reach - $space - [ladder::internal $pin]}]
+        set stub [ladder::stub $end $metal $side $reach $space]
+        lassign $stub sx0 sy0 sx1 sy1
+        if {$side eq "right"} {
+            set sx0 [expr {$sx1 - [ladder::internal $pin]}]
+        } else {
+            set sx1 [expr {$sx0 + [ladder::internal $pin]}]
+        }
+        dict set pins $name [list $metal $sx0 $sy0 $sx1 $sy1]
+        dict set outerX $side $reach
+    }
+    select clear
+
+    set bbox [list [dict get $outerX left] [tcl::mathfunc::min $cy0 {*}[lmap strap $result {lindex [dict get $strap box] 1}]] \
+                  [dict get $outerX right] [tcl::mathfunc::max $cy1 {*}[lmap strap $result {lindex [dict get $strap box] 3}]]]
+    return [dict create straps $result pins $pins bbox $bbox]
+}
+
+# Draws the via stack on a row end's pad and a stub from the end unit's
+# outer edge to reach, as tall as the row's band. Returns the stub's box.
+proc ladder::stub {end layer side reach space} {
+    set pad [dict get $end pad]
+    ladder::viaStack $pad $layer [ladder::internal 0.06]
+    lassign [dict get $end cell] ux0 uy0 ux1 uy1
+    lassign [dict get $end band] y0 y1
+    if {$side eq "right"} {
+        set stub [list $ux1 $y0 $reach $y1]
+        ladder::paintBox $layer [list [lindex $pad 0] [lindex $pad 1] $ux1 [lindex $pad 3]]
+    } else {
+        set stub [list $reach $y0 $ux0 $y1]
+        ladder::paintBox $layer [list $ux0 [lindex $pad 1] [lindex $pad 2] [lindex $pad 3]]
+    }
+    ladder::paintBox $layer $stub
+    return $stub
+}
+
+# RAILS
+# Each rail is painted over its box and, where tie is set, strapped to the
+# metal below along its whole length by one via array.
+
+proc ladder::rail {{given {}}} {
+    set defaults {boxes {} layer metal2 tie 1 inset 0.06}
+    set p [ladder::parameters ladder::rail $defaults $given]
+    dict with p {}
+    if {[llength $boxes] == 0} {
+        error "ladder::rail: boxes must list at least one box"
+    }
+    foreach railBox $boxes {
+        if {![ladder::integers $railBox 4]} {
+            error "ladder::rail: each box must be four integers, got '$railBox'"
+        }
+        lassign $railBox x0 y0 x1 y1
+        if {$x1 <= $x0 || $y1 <= $y0} {
+            error "ladder::rail: box '$railBox' is empty"
+        }
+    }
+    if {[catch {ladder::contactBelow $layer} contact]} {
+        error "ladder::rail: layer '$layer' is not a metal with a via below it"
+    }
+    if {$tie ni {0 1}} {
+        error "ladder::rail: tie must be 0 or 1, got '$tie'"
+    }
+    if {![string is double -strict $inset] || $inset < 0} {
+        error "ladder::rail: inset must be a number of um, got '$inset'"
+    }
+    foreach railBox $boxes {
+        ladder::paintBox $layer $railBox
+        if {$tie} {
+            ladder::paintBox $contact [ladder::shrink $railBox [ladder::internal $inset]]
+        }
+    }
+    select clear
+    return $boxes
 }
 
 # PINS

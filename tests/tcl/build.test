@@ -10,7 +10,7 @@ proc sourceCopy {name} {
     set copy [file join $::scratch $name]
     file delete -force $copy
     file mkdir $copy
-    foreach folder {leaf lib designs sizing checks} {
+    foreach folder {leaf lib designs sizing checks netlist} {
         file copy [file join $::root $folder] $copy
     }
     return $copy
@@ -74,15 +74,15 @@ test build-stale-removed {a failed build removes the layout of an earlier one} -
 # DUMMY AND STRING TIES
 # LVS drops shorted dummies on both sides, so these tests hold the built
 # layout to checks/ties.tcl on Magic's flat extraction instead.
-proc ties {copy} {
+proc ties {copy {cell ladder16} {units 16} {dummies 38}} {
     set here [pwd]
     cd $copy
-    set ::env(EXTRACT_CELL) ladder16
+    set ::env(EXTRACT_CELL) $cell
     set ::env(EXTRACT_FOLDER) build/mag
     set ::env(EXTRACT_LEAVES) leaf
     set status [catch {
         exec magic -dnull -noconsole -rcfile $::magicrc checks/extract_flat.tcl </dev/null 2>@1
-        exec tclsh checks/ties.tcl build/mag/flat_ladder16.spice 16 38 2>@1
+        exec tclsh checks/ties.tcl build/mag/flat_$cell.spice $units $dummies 2>@1
     } output]
     cd $here
     set lines [lsearch -all -inline -regexp [split $output \n] {^(ties|extract_flat):}]
@@ -94,6 +94,12 @@ test ties-ladder16 {every dummy of ladder16 has both heads on VSS and the units 
     lassign [runMagic $copy [file join $copy designs ladder16 build.tcl]] code
     list $code {*}[ties $copy]
 } -result {0 0 {ties: 16 units in one string from VREFL to VREFH, 38 dummies on VSS}}
+
+test ties-ladder256 {every dummy of ladder256 has both heads on VSS and the units form one string through the straps} -body {
+    set copy [sourceCopy ties256]
+    lassign [runMagic $copy [file join $copy designs ladder256 build.tcl]] code
+    list $code {*}[ties $copy ladder256 256 68]
+} -result {0 0 {ties: 256 units in one string from VREFL to VREFH, 68 dummies on VSS}}
 
 test ties-floating-dummies {a ring that leaves a gap to the array floats the dummies, and the check says so} -body {
     set copy [sourceCopy floating]
@@ -131,6 +137,14 @@ test ties-order {a string with two taps swapped fails} -body {
     set netlist [makeFile $text order.spice $scratch]
     list [catch {exec tclsh [file join $root checks ties.tcl] $netlist 3 0 2>@1} message] $message
 } -match glob -result {1 {ties: no unit between T1 and VREFL*}}
+
+# NETLISTS
+test netlist-ladder256-rewritten {the committed ladder256 netlist equals a fresh run of its script} -body {
+    set copy [sourceCopy netlist]
+    file delete [file join $copy netlist ladder256.spice]
+    exec tclsh [file join $copy netlist ladder256.tcl]
+    expr {[readText [file join $copy netlist ladder256.spice]] eq [readText [file join $root netlist ladder256.spice]]}
+} -result 1
 
 # LEAVES
 test leaves-repainted {the committed leaves equal a fresh run of leaf/paint.tcl} -body {

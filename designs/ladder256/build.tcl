@@ -1,0 +1,61 @@
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root lib]
+package require ladder
+
+set out [file join $root build mag]
+
+set status [catch {
+    ladder::setLeafPath [list [file join $root leaf]]
+    ladder::begin ladder256
+
+    # ORDERING
+    # Every ordering is judged with the straps at the resistance that
+    # ladder::strap draws them to, as a fraction of the unit at ff, the
+    # corner with the lowest unit.
+    set strapOhms 1.0
+    set unitOhms 426.5
+    set choices {sequential serpentine interleaved}
+    set ordering [ladder::bestOrder $choices [list straps [expr {$strapOhms / $unitOhms}]]]
+    set order [ladder::order [list ordering $ordering]]
+
+    # ARRAY, RING AND RAILS
+    set array [ladder::array [list rows 16 columns 16 \
+        slots [dict get $order slots] mirrored [dict get $order mirrored]]]
+    set ring [ladder::ring [list box [dict get $array bbox]]]
+    lassign [dict get $ring bbox] ox0 oy0 ox1 oy1
+    lassign [dict get $ring inner] ix0 iy0 ix1 iy1
+    set rails [ladder::rail [list layer metal2 boxes [list \
+        [list $ox0 $oy0 $ox1 $iy0] [list $ox0 $iy1 $ox1 $oy1]]]]
+
+    # STRAPS
+    set straps [ladder::strap [list array $array clear [dict get $ring bbox] \
+        sheet [ladder::sheet metal3] resistance $strapOhms]]
+
+    puts "ladder256: ordering $ordering, straps drawn to $strapOhms ohm of track"
+    foreach strap [dict get $straps straps] {
+        dict with strap {
+            puts [format "ladder256: strap %2d %-5s track %d slots %2d-%2d width %.2f um, %.2f squares, %.3f ohm" \
+                $row $side $track $low $high [expr {$width * [cif scale out]}] $squares $resistance]
+        }
+    }
+
+    # PORTS
+    # T0 is VREFL and T256 is VREFH, so neither is a port of its own.
+    set units [dict get $array units]
+    set pins [dict get $straps pins]
+    dict set pins VSS [list metal2 {*}[lindex $rails 0]]
+    for {set tap 1} {$tap < 256} {incr tap} {
+        dict set pins T$tap [list metal1 {*}[dict get [lindex $units $tap] ports A]]
+    }
+    ladder::pins $pins
+
+    file mkdir $out
+    ladder::write $out
+} message]
+
+if {$status} {
+    file delete -force [file join $out ladder256.mag] [file join $out .partial-ladder256]
+    puts stderr "ladder256: build failed: $message"
+    exit 1
+}
+exit 0
