@@ -20,7 +20,7 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - high
      - The faults double_mid_unit and open_tree_switch patch the layout. Under a layout fault signoff probes only nets labelled in the top cell, so a dc bench that probes taps inside ``seg16`` is voided and the fault counts as not caught.
      - The taps are top-level nets of ``rstring8`` and are labelled on metal in the top cell by ``ladder::pins``.
-     - Not built yet (both faults need ``rstring8``). ``ladder16`` already labels T1 to T15 on metal in its top cell, and signoff's LVS matches its 18 ports.
+     - Not built yet (both faults need ``rstring8``). ``ladder16`` labels T1 to T15 and ``ladder256`` T1 to T255 on metal 1 in their top cells, and signoff's LVS matches their 18 and 258 ports. T0 is the VREFL port and T256 the VREFH port (doc/ladder256.rst).
    * - DR2
      - high
      - With the level-0 switch of T128 cut, a plain ``.dc`` sweep leaves OUT floating and gmin pulls it to VDD/2, which is T128. Code 128 then reads 127.70 LSB at tt and every dc row passes.
@@ -45,12 +45,12 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - medium
      - A transient with 38 holds for all row boundaries, and faults priced without their re-extraction, put one serial signoff run at 62 to 97 minutes against 60.
      - The tran chain has about 14 holds, benches use nodesets, each fault is priced as rebuild, extraction and bench at every corner, and the first full run is timed on two cores.
-     - Not built yet (the timed run comes with ``ladder256``). The present run of ``signoff run signoff/rstring8.toml``, with ``ladder16`` alone, took 12.2 s on two cores at commit d81bda2 (doc/ladder16.rst).
+     - ``taskset -c 0,1 signoff run signoff/rstring8.toml`` with ``ladder16`` and ``ladder256`` took 19.4 s at commit 2c69d08, with per-check times in doc/ladder256.rst. The run with ``rstring8`` and its benches is projected there at 57 core minutes and is not measured, so it stays in ``signoff/pending``.
    * - DR7
      - medium
      - Rows in the order slot s holds row [0, 15, 1, 14, ...][s] leave 0.193 LSB for a 1 % gradient across 16 rows, the inverse mapping 0.080 LSB and sequential 0.339 LSB. The inverse order needs 120 row pitches of straps on 15 tracks, which the floorplan had no room for.
      - ``ladder::order`` maps string position to slot and reports the gradient residual, the ordering is chosen by that residual with strap resistance included, the strap channel is part of the floorplan, and the documents say "reduces".
-     - ``ladder::order`` is not built yet. The tcltest ``array-slots-direction`` pins the direction in which ``ladder::array`` reads its slots (string row r at slot r).
+     - tcltests ``order-direction-slots`` and ``order-direction-residual`` in tests/tcl/order.test pin the mapping (0.080 LSB, the opposite reading 0.193). ``array-slots-direction`` pins how ``ladder::array`` reads the slots. tests/tcl/gradient.test computes the residual of the built ``ladder256`` a second way, from its unit positions and an ngspice operating point. ``ladder::bestOrder`` picks the ordering with the straps counted, and the channels are part of ``ladder256`` (doc/ladder256.rst).
    * - DR8
      - medium
      - Deleting a dummy from the top dummy row, or a row-end dummy, passes a check that looks for bodies beside each unit in its row, because the next body then looks like the row end.
@@ -65,7 +65,7 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - low
      - Magic writes the save time into every cell and every use, so two builds of the same sources differ in those lines.
      - Determinism is claimed with the timestamp lines set aside.
-     - tcltest ``build-deterministic`` in tests/tcl/build.test builds ``ladder16`` twice from copies of the sources and compares the cells without timestamp lines.
+     - tcltest ``build-deterministic`` in tests/tcl/build.test builds ``ladder16`` and ``ladder256`` twice from copies of the sources and compares the cells without timestamp lines.
    * - DR11
      - medium
      - The document's relation gives the sigma of the INL at mid-scale, but the rows judge the largest \|INL\| over all codes, whose mean + 3 sigma is about 3.3 times that sigma. A unit at the document's bound (sigma_e = 2.08 %) gives about 0.54 LSB and fails inl_mc.
@@ -94,10 +94,10 @@ Each finding below has the failing case, its severity, the fix that was made to 
    * - DR15
      - medium
      - With every row running left to right, each row ends on the right and the next starts on the left, so each of the 15 straps of ``ladder256`` also crosses about 63 um of array. That adds about 945 um to the 944 um of vertical strap, and the longest strap (about 186 um) needs 9.2 um of metal 2 to stay under 0.5 % of a unit.
-     - Odd rows are to be mirrored left to right, so that row ends alternate sides and the straps split into two channels of 8 and 7, all vertical. The review's estimate moves the x-gradient residual from 0.021 to 0.026 LSB for 1 % across a row.
-     - Not built yet (``ladder256``).
+     - Odd rows are mirrored left to right, so that row ends alternate sides and the straps split into two channels of 8 and 7, all vertical. The review's estimate moves the x-gradient residual from 0.021 to 0.026 LSB for 1 % across a row.
+     - ``ladder256`` mirrors every odd string row (tcltests ``array-mirrored-jumpers`` and ``order-sides-interleaved``), and its straps lie in two nested channels. It passes signoff's drc, lvs and pex, and ``ties-ladder256`` holds its flat extraction to one string of 256 units with 68 dummies on VSS. The residuals are 0.026 LSB in x and 0.080 LSB in y (doc/ladder256.rst).
    * - DR16
      - low
      - The 0.5 % wiring rule per element does not match the extraction. The extracted string adds 10.65 ohm to an upright unit and 5.80 ohm to a turned one (2.1 % and 1.1 %), from Magic's contact resistance on top of the kit's head model. The strap rule (width L/24 on metal 2) gives 3.0 ohm, 0.59 % of the new unit at tt and 0.70 % at ff.
      - Wiring is budgeted by its effect on INL and DNL. The alternating unit values give steps of 113.03 mV and 111.97 mV, a DNL of 0.0047 LSB of the 16-unit string, which does not accumulate.
-     - ``ngspice -b bench/ladder16_taps.sp`` on the extracted ``ladder16``, quoted in doc/ladder16.rst. The strap check by hand comes with ``ladder256``.
+     - ``ngspice -b bench/ladder16_taps.sp`` on the extracted ``ladder16``, quoted in doc/ladder16.rst. For ``ladder256`` the longest strap is 1.73 ohm by hand and 1.64 ohm extracted (0.38 % of an ff unit), and it moves DNL(16) by 0.0032 LSB (``bench/ladder256_taps.sp``, doc/ladder256.rst).

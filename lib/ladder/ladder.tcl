@@ -119,6 +119,11 @@ proc ladder::integers {values count} {
     return 1
 }
 
+# Tcl reads NaN and Inf as numbers, so both are refused here.
+proc ladder::number {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}]
+}
+
 proc ladder::requireCount {procName key value} {
     if {![string is integer -strict $value] || $value < 1} {
         error "$procName: $key must be a positive integer, got '$value'"
@@ -417,7 +422,7 @@ proc ladder::strap {{given {}}} {
     dict with p {}
     foreach key {units rows pitch bbox} {
         if {[catch {dict exists $array $key} found] || !$found} {
-            error "ladder::strap: array must be the result of ladder::array, got no '$key'"
+            error "ladder::strap: array must be the result of ladder::array, got '[string range $array 0 60]'"
         }
     }
     if {![ladder::integers $clear 4]} {
@@ -425,7 +430,7 @@ proc ladder::strap {{given {}}} {
     }
     foreach key {sheet resistance spacing gap width pin} {
         set value [set $key]
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![ladder::number $value] || $value <= 0} {
             error "ladder::strap: $key must be a positive number, got '$value'"
         }
     }
@@ -482,13 +487,14 @@ proc ladder::strap {{given {}}} {
         list [dict get $strap row] [expr {[dict get $strap high] - [dict get $strap low]}]
     }]]
     set placed {}
+    set count [llength $straps]
     foreach item $order {
         set index [lindex $item 0]
         set strap [lindex $straps $index]
         set side [dict get $strap side]
         set low [dict get $strap low]
         set high [dict get $strap high]
-        for {set track 0} {1} {incr track} {
+        for {set track 0} {$track <= $count} {incr track} {
             set free 1
             foreach {other otherTrack} $placed {
                 set o [lindex $straps $other]
@@ -500,6 +506,10 @@ proc ladder::strap {{given {}}} {
                 if {$otherTrack > $track && ($low <= $oLow && $oLow <= $high || $low <= $oHigh && $oHigh <= $high)} {set free 0}
             }
             if {$free} break
+        }
+        if {!$free} {
+            error "ladder::strap: the strap from string row $index to row [expr {$index + 1}]\
+                (slots $low to $high) crosses another strap on the $side, so no track is free"
         }
         lappend placed $index $track
         lset straps $index [dict set strap track $track]
@@ -610,8 +620,8 @@ proc ladder::rail {{given {}}} {
     set defaults {boxes {} layer metal2 tie 1 inset 0.06}
     set p [ladder::parameters ladder::rail $defaults $given]
     dict with p {}
-    if {[llength $boxes] == 0} {
-        error "ladder::rail: boxes must list at least one box"
+    if {[catch {llength $boxes} length] || $length == 0} {
+        error "ladder::rail: boxes must list at least one box, got '$boxes'"
     }
     foreach railBox $boxes {
         if {![ladder::integers $railBox 4]} {
@@ -628,7 +638,7 @@ proc ladder::rail {{given {}}} {
     if {$tie ni {0 1}} {
         error "ladder::rail: tie must be 0 or 1, got '$tie'"
     }
-    if {![string is double -strict $inset] || $inset < 0} {
+    if {![ladder::number $inset] || $inset < 0} {
         error "ladder::rail: inset must be a number of um, got '$inset'"
     }
     foreach railBox $boxes {

@@ -99,6 +99,37 @@ test array-slots-direction {string row r lies at the slot given for r} -body {
     expr {$first > $second}
 } -result 1
 
+test array-mirrored-values {a mirror flag other than 0 or 1 is refused by name} -body {
+    errorOf {ladder::array {rows 2 mirrored {0 2}}}
+} -match glob -result "*mirrored must give 0 or 1 for each of the 2 rows, got '0 2'*"
+
+test array-mirrored-count {one mirror flag for two rows is refused} -body {
+    errorOf {ladder::array {rows 2 mirrored {1}}}
+} -match glob -result "*mirrored must give 0 or 1 for each of the 2 rows, got '1'*"
+
+# In a mirrored row unit 0 lies right of unit 1, so unit 0's B jumper must
+# meet unit 1's A jumper on unit 0's left edge.
+test array-mirrored-jumpers {a mirrored row runs right to left and its jumpers still meet} -body {
+    set array [ladder::array {rows 1 columns 2 mirrored {1} origin {0 100000} prefix mirror_}]
+    set units [dict get $array units]
+    lassign [dict get [lindex $units 0] ports B] b0 b1 b2 b3
+    lassign [dict get [lindex $units 1] ports A] a0 a1 a2 a3
+    list [expr {[lindex [dict get [lindex $units 0] bbox] 0] > [lindex [dict get [lindex $units 1] bbox] 0]}] \
+        [expr {$b0 == $a2}] [expr {$b1 == $a1 && $b3 == $a3}] \
+        [dict get [lindex [dict get $array rows] 0] start] [dict get [lindex [dict get $array rows] 0] end]
+} -result {1 1 1 right left}
+
+test leaf-pads {each unit port has a pad that holds its label and reaches across the head} -body {
+    set info [ladder::leaf res_unit]
+    set found {}
+    foreach port {A B} {
+        lassign [dict get $info labels $port] l0 l1 l2 l3
+        lassign [dict get $info pads $port] p0 p1 p2 p3
+        lappend found [expr {$p0 <= $l0 && $p1 <= $l1 && $p2 >= $l2 && $p3 >= $l3 && ($p2 - $p0) > 4 * ($l2 - $l0)}]
+    }
+    set found
+} -result {1 1}
+
 # RING
 test ring-unknown-key {an unknown parameter is named} -body {
     errorOf {ladder::ring {box {0 0 100 100} segments ring_seg}}

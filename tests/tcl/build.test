@@ -40,17 +40,21 @@ proc withoutTimestamps {text} {
 }
 
 # BUILD
-test build-deterministic {two builds of ladder16 give the same cell but for timestamps} -body {
+test build-deterministic {two builds of each cell give the same cell but for timestamps} -body {
     set first [sourceCopy first]
     set second [sourceCopy second]
-    lassign [runMagic $first [file join $first designs ladder16 build.tcl]] code1
-    after 1100
-    lassign [runMagic $second [file join $second designs ladder16 build.tcl]] code2
-    set one [readText [file join $first build mag ladder16.mag]]
-    set two [readText [file join $second build mag ladder16.mag]]
-    list $code1 $code2 [expr {[withoutTimestamps $one] eq [withoutTimestamps $two]}] \
-        [expr {[regexp -all {(?n)^timestamp } $one] > 1}]
-} -result {0 0 1 1}
+    set found {}
+    foreach cell {ladder16 ladder256} {
+        lassign [runMagic $first [file join $first designs $cell build.tcl]] code1
+        after 1100
+        lassign [runMagic $second [file join $second designs $cell build.tcl]] code2
+        set one [readText [file join $first build mag $cell.mag]]
+        set two [readText [file join $second build mag $cell.mag]]
+        lappend found $code1 $code2 [expr {[withoutTimestamps $one] eq [withoutTimestamps $two]}] \
+            [expr {[regexp -all {(?n)^timestamp } $one] > 1}]
+    }
+    set found
+} -result {0 0 1 1 0 0 1 1}
 
 test build-missing-leaf {a missing leaf stops the build by name and leaves no layout} -body {
     set copy [sourceCopy missing]

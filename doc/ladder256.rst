@@ -1,0 +1,185 @@
+ladder256
+=========
+
+``ladder256`` is the string array of ``rstring8``: 256 ``res_unit`` leaves in 16 rows of 16, a ``res_dummy`` at each row end, a dummy row of 18 above and below, a closed ptap guard ring with metal 2 VSS rails over its south and north sides, and metal 3 straps that join the rows in string order. It is built from source by ``make layout`` (``designs/ladder256/build.tcl``). Its schematic ``netlist/ladder256.spice`` is typed out by ``netlist/ladder256.tcl`` from 16 ``seg16`` rows and the 68 dummies, and a test holds the committed copy to a rerun of the script.
+
+Row order
+---------
+
+String row r is placed at slot [0, 15, 1, 14, 2, 13, ...][r], counted from the bottom of the array, and every odd string row runs right to left. The build asks ``ladder::bestOrder`` for the ordering whose worse gradient residual, in x or in y, is least, with the straps counted at their drawn resistance. The table gives ``ladder::order``'s residuals for a 1 % linear gradient across the array (endpoint fit through codes 0 and 255). The second pair of columns adds the 15 straps at their extracted values (below) as fractions of the unit at ff, with the gradient in the sense that gives the larger residual.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ordering
+     - x, no straps (LSB)
+     - y, no straps (LSB)
+     - x, with straps (LSB)
+     - y, with straps (LSB)
+   * - sequential
+     - 0.0212
+     - 0.3388
+     - 0.0226
+     - 0.3439
+   * - serpentine
+     - 0.0259
+     - 0.3388
+     - 0.0292
+     - 0.3439
+   * - interleaved (chosen)
+     - 0.0259
+     - 0.0800
+     - 0.0292
+     - 0.0809
+
+The interleaved order reduces the y residual by a factor of 4.2. It does not cancel the gradient, because no ordering of a monotone string does at every tap. The x residual is the row's own sawtooth, which mirroring raises from 0.021 to 0.026 LSB. The strap columns apply the interleaved straps to all three orderings, so they compare the gradient term only.
+
+The tcltest suite ``tests/tcl/gradient.test`` builds ``ladder256`` and computes the same residual a second way, from the unit positions in the built cell and an ngspice operating point of the string.
+
+Straps
+------
+
+Mirroring every other row puts the end of row r and the start of row r + 1 on the same side, so the 8 straps of even rows lie in a channel on the right and the 7 straps of odd rows in a channel on the left. In the interleaved order the straps of one side are nested (slots 0 to 15, 1 to 14, ... 7 to 8 on the right), so ``ladder::strap`` places them shortest first from the ring outwards and no stub crosses another strap's track.
+
+Every strap is a via stack on the bottom head of the row's end unit (54 via1 and 35 via2 cuts), a metal 3 stub as tall as the row less 0.5 um, and a vertical metal 3 track. Each track is drawn 1.0 ohm wide (width 0.047 ohm/sq times its length over 1.0 ohm, at least 0.5 um), from 0.50 um for the one-pitch strap to 5.55 um for the 15-pitch strap, at 0.5 um spacing. The VREFL strap leaves slot 0 to the left on metal 3. The VREFH strap leaves slot 8, inside every left track, so it runs on metal 2 under them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dimension
+     - value
+   * - unit pitch (x by y)
+     - 3.33 um by 7.87 um
+   * - array with dummies
+     - 59.94 um by 141.66 um
+   * - ring (stripe and lip)
+     - 0.64 um, whole 1 um segments
+   * - right channel, left channel
+     - 27.81 um and 24.22 um from the ring, and 1.5 um more on the left for the end straps' pins
+   * - cell extent, with implants
+     - 116.31 um by 143.53 um (16694 um²)
+
+The channels take 47 % of the cell's width. The track resistance is the lever: a 2.0 ohm track would about halve the channels, but the longest strap would then be near 2.6 ohm, 0.6 % of an ff unit, over the 0.5 % that the straps are held to.
+
+Strap check by hand
+-------------------
+
+The longest strap joins row 0 (slot 0) to row 1 (slot 15) on the right. From its drawing and the kit's resistances at tt (metal 3 0.047 ohm/sq, via1 4.5 ohm and via2 3.41 ohm per cut, from the kit's typical r+c parameters):
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - drawn
+     - resistance
+   * - track
+     - 118.05 um by 5.55 um, 21.27 squares
+     - 1.000 ohm
+   * - two stubs
+     - 29.03 um by 7.37 um each to the track centre, 3.94 squares each
+     - 0.370 ohm
+   * - two via stacks
+     - 54 via1 and 35 via2 cuts each
+     - 0.361 ohm
+   * - strap
+     -
+     - 1.73 ohm
+
+The extracted netlist gives 1.64 ohm. This is the boundary step from T15 to T16 less the mean step of the other turned units, divided by the string current, in ``ngspice -b ladder256_taps.sp`` (run in ``bench/`` after ``signoff run signoff/rstring8.toml``, commit 2c69d08). The resistors of net T16 in the extracted netlist give the same 1.64 ohm (6.96 ohm from unit 15's head to the tap against 5.32 ohm at an ordinary turned unit). The hand figure is 5 % high, and we have not found which of its parts is high.
+
+The strap is 0.32 % of the unit at tt (506.6 ohm) and 0.38 % at ff (426.5 ohm). It raises the step at code 16 by 0.0032 LSB. Because the last unit of a row is a turned unit, which extracts 4.85 ohm below an upright one, DNL(16) reads -0.0017 LSB. The 15 straps extract at 1.64 ohm down to 0.47 ohm for the one-pitch strap.
+
+Ports
+-----
+
+All ports are labelled in the top cell. Tap k is the node between unit k - 1 and unit k, counted from VREFL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - VREFH
+     - metal 2
+     - top of the string, end of the VREFH strap on the left
+   * - VREFL
+     - metal 3
+     - bottom of the string and tap T0, end of the VREFL strap on the left
+   * - VSS
+     - metal 2
+     - south rail over the guard ring, joined to the ring, the dummies and the substrate
+   * - T1 to T255
+     - metal 1
+     - taps, on jumper A of units 1 to 255
+
+T0 is the VREFL net and T256 the VREFH net, so neither is a port of its own. Magic keeps one port of two that are shorted, and a SPICE subcircuit cannot give one net two port names without a device between them.
+
+Sign-off
+--------
+
+``taskset -c 0,1 signoff run signoff/rstring8.toml`` at commit 2c69d08, with ``ladder16`` and ``ladder256``, ended ``SIGNOFF OPEN``, open only on the specification rows listed in ``signoff/pending``. It took 19.4 s of wall time on two cores. The checks run side by side, so their times add to more than the whole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+     - time
+   * - drc
+     - no violation in either cell, KLayout deck and Magic's full rules
+     - 8.8 s
+   * - lvs
+     - ``ladder256``: 324 devices and 258 ports match
+     - 3.3 s
+   * - pex
+     - ``ladder256``: R-C, 709.2 fF and 4700 resistors of wiring
+     - 7.0 s
+   * - faults
+     - cut_res_spacing caught by poly.2
+     - 9.9 s
+   * - whole run
+     - SIGNOFF OPEN
+     - 19.4 s
+
+LVS drops the 68 shorted dummies on both sides, so the tcltest ``ties-ladder256`` holds Magic's flat extraction to ``checks/ties.tcl``, which requires every dummy on VSS and the 256 units in one string through the straps. Density and antenna rules were not run.
+
+Extracted string
+----------------
+
+``ngspice -b ladder256_taps.sp`` at tt with VREFH at 1.8 V (commit 2c69d08) gives 13.66 uA of string current (514.9 ohm per unit with its wiring), an LSB of 7.0314 mV, a largest \|INL\| of 0.0067 LSB and a largest \|DNL\| of 0.0052 LSB. These come without mismatch and at tt only. The DNL is the alternation between upright and turned units, and the INL is the straps' staircase.
+
+CI budget
+---------
+
+The whole CI run stays far inside 60 minutes while the benches do not exist. The projection for the finished ``rstring8`` below is an estimate, not a measurement. It takes the plan's figures where nothing here measured them (37 s for a 256-point sweep of the schematic on one core, and 22 s for one operating point of the whole DAC), three times those on the extracted netlist, and the drawn checks of ``ladder256`` scaled to the trees and decoder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - basis
+     - core minutes
+   * - drc, lvs, pex
+     - 0.3 minutes for ``ladder256`` here, Magic's R-C extraction of about 600 transistors
+     - 3
+   * - dc
+     - 2 sweeps at 3 corners, 2 minutes each
+     - 12
+   * - tran
+     - 14 holds of 1.5 us at 3 corners, 4 minutes each
+     - 12
+   * - supply
+     - one operating point at 3 corners
+     - 2
+   * - mc
+     - 30 operating points at tt, 0.4 minutes each
+     - 12
+   * - faults
+     - double_mid_unit and open_tree_switch, each a rebuild, an extraction and dc at 3 corners, and three layout faults
+     - 16
+   * - total
+     -
+     - 57
+
+In series that is 57 minutes, close to the limit. This run's checks overlapped (19.4 s of wall time for 29 s of check time), so on two cores the run should take 30 to 40 minutes. It goes over only if signoff runs the simulations one after another and the extracted sweeps are slower than three times the schematic's. The tran chain and the nodesets are then the first things to shorten.

@@ -2,7 +2,7 @@
 
 maze-ladder is a Magic Tcl library that tiles hand-drawn SKY130 leaf cells into linear resistor DACs. The leaves are a unit `sky130_fd_pr__res_high_po` resistor, its dummy and a ptap guard-ring segment and corner. The library places them into rows of units with end dummies, dummy rows and a closed guard ring, and labels the taps on metal in the top cell, so that the extracted layout keeps the INL of the schematic.
 
-The reference design is `rstring8`, an 8-bit resistor-string DAC on 1.8 V devices. Its first block in the repository is `ladder16`, one row of 16 units with its dummies and ring, which passes DRC, LVS and R-C extraction in sign-off. The 256-unit array, the switch tree, the decoder and the benches are not built yet. `signoff/pending` lists every part and row that is still open.
+The reference design is `rstring8`, an 8-bit resistor-string DAC on 1.8 V devices. Two of its blocks are built and pass DRC, LVS and R-C extraction in sign-off: `ladder16`, one row of 16 units with its dummies and ring, and `ladder256`, the whole string of 16 rows in interleaved order with its straps (doc/ladder256.rst). The switch tree, the decoder and the benches are not built yet. `signoff/pending` lists every part and row that is still open.
 
 ## Set-up
 
@@ -12,7 +12,7 @@ The flow runs on a machine with the SKY130 PDK under `$PDK_ROOT` (sky130A) and t
 |---|---|
 | magic | leaf painting, the ladder library and the layout builds |
 | netgen, klayout | run by `signoff` for LVS and DRC |
-| ngspice | the unit Monte Carlo in the sizing tests |
+| ngspice | the unit Monte Carlo in the sizing tests, the gradient test and the tap decks in `bench/` |
 | tclsh (with tcltest) | sizing and the test suites |
 | signoff | sign-off of the built layouts (`signoff help`) |
 
@@ -24,13 +24,14 @@ The flow runs on a machine with the SKY130 PDK under `$PDK_ROOT` (sky130A) and t
 |---|---|
 | `make` | builds every layout from source and runs `signoff run signoff/rstring8.toml` |
 | `make test` | runs the Tcl test suites and ends with a line `N passed, N failed` |
-| `make layout` | builds `build/mag/ladder16.mag` with `designs/ladder16/build.tcl` |
+| `make layout` | builds `build/mag/ladder16.mag` and `build/mag/ladder256.mag` with `designs/CELL/build.tcl` |
+| `make netlist` | retypes `netlist/ladder256.spice` with `netlist/ladder256.tcl` when the script changes |
 | `make sizing` | reruns `sizing/sizing.tcl`, which writes `doc/sizing.rst` and `sizing/unit.tcl` |
 | `make leaves` | repaints the leaves in `leaf/` from `sizing/unit.tcl` |
 
-LVS drops shorted dummies, so it cannot see a dummy that floats. `checks/ties.tcl` reads Magic's flat extraction of a built layout (made by `checks/extract_flat.tcl`) and requires every dummy to have both heads on VSS and the units to form one string from VREFL to VREFH. The tests run it on `ladder16`.
+LVS drops shorted dummies, so it cannot see a dummy that floats. `checks/ties.tcl` reads Magic's flat extraction of a built layout (made by `checks/extract_flat.tcl`) and requires every dummy to have both heads on VSS and the units to form one string from VREFL to VREFH. The tests run it on `ladder16` and `ladder256`.
 
-The netlists under `netlist/` and `leaf/leaf.spice` are hand-written and are read as they are. The leaves, `sizing/unit.tcl` and `doc/sizing.rst` are generated and committed, and the tests hold each committed copy to a fresh run of its generator.
+`leaf/leaf.spice`, `netlist/seg16.spice` and `netlist/ladder16.spice` are hand-written. `netlist/ladder256.spice` is typed out by `netlist/ladder256.tcl` and committed with it, and a test holds it to a rerun. The leaves, `sizing/unit.tcl` and `doc/sizing.rst` are generated and committed, and the tests hold each committed copy to a fresh run of its generator.
 
 CI runs `.ci/run`, which checks for the tools, runs `make test` and `make signoff`, prints `signoff/pending` and fails when either make target fails.
 
@@ -47,11 +48,16 @@ ladder::pins [list VREFL [list metal1 {*}[dict get [lindex [dict get $array unit
 ladder::write build/mag
 ```
 
-Run it under `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`. Every procedure takes its parameters as a dict merged over its defaults, takes its sizes from the leaves' abutment boxes and stops with a message that names a bad argument.
+Run it under `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`. Every procedure takes its parameters as a dict merged over its defaults, takes its sizes from the leaves' abutment boxes and stops with a message that names a bad argument. Boxes are in Magic's internal units, and widths and spacings in um. `designs/ladder256/build.tcl` shows the whole flow with an ordering, straps and rails.
 
 | procedure | does |
 |---|---|
-| `ladder::array` | places units in rows (string row r at the slot given for r), with a dummy at each row end and a dummy row above and below |
+| `ladder::order` | maps string rows to slots for the orderings sequential, serpentine and interleaved, and returns the worst INL that a linear gradient in x and in y leaves, straps included (plain Tcl, also usable in tclsh) |
+| `ladder::bestOrder` | the ordering of a list whose worse residual is least |
+| `ladder::array` | places units in rows (string row r at the slot given for r, mirrored rows running right to left), with a dummy at each row end and a dummy row above and below |
+| `ladder::strap` | joins the row ends in string order with tracks in channels beside the array, each as wide as its length needs for a given resistance, and runs the VREFL and VREFH straps out past them |
+| `ladder::rail` | paints rails over boxes and ties each to the metal below with one via array |
+| `ladder::sheet` | a metal's sheet resistance from the kit's Magic technology file |
 | `ladder::ring` | draws a closed ptap ring of `ring_seg` and `ring_corner` around a box, grown to whole segments |
 | `ladder::pins` | labels ports on metal in the top cell, in the order given |
 | `ladder::write` | saves the top cell, through a staging folder so that a failed build leaves no layout |
