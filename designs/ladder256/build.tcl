@@ -2,11 +2,8 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 lappend auto_path [file join $root lib]
 package require ladder
 
-set out [file join $root build mag]
-
-set status [catch {
+ladder::build ladder256 [file join $root build mag] {
     ladder::setLeafPath [list [file join $root leaf]]
-    ladder::begin ladder256
 
     # ORDERING
     # Every ordering is judged with the straps at the resistance that
@@ -41,21 +38,8 @@ set status [catch {
 
     # PORTS
     # T0 is VREFL and T256 is VREFH, so neither is a port of its own.
-    set units [dict get $array units]
     set pins [dict get $straps pins]
     dict set pins VSS [list metal2 {*}[lindex $rails 0]]
-    for {set tap 1} {$tap < 256} {incr tap} {
-        dict set pins T$tap [list metal1 {*}[dict get [lindex $units $tap] ports A]]
-    }
-    ladder::pins $pins
-
-    file mkdir $out
-    ladder::write $out
-} message]
-
-if {$status} {
-    file delete -force [file join $out ladder256.mag] [file join $out .partial-ladder256]
-    puts stderr "ladder256: build failed: $message"
-    exit 1
+    ladder::pins [dict merge $pins [ladder::tapPins [dict get $array units] 1 255]]
 }
 exit 0

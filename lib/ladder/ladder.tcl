@@ -683,9 +683,34 @@ proc ladder::pins {{given {}}} {
     select clear
 }
 
+# Labels taps first to last on jumper A of the unit above each.
+proc ladder::tapPins {units first last} {
+    set pins {}
+    for {set tap $first} {$tap <= $last} {incr tap} {
+        dict set pins T$tap [list metal1 {*}[dict get [lindex $units $tap] ports A]]
+    }
+    return $pins
+}
+
 # OUTPUT
 # Saves the top cell under a staging folder first, so that a build that
 # stops half way never leaves a layout in the output folder.
+
+# Runs a build script in the caller's scope and writes its cell. A build
+# that fails removes the cell of any earlier build and exits non-zero.
+proc ladder::build {name folder body} {
+    set status [catch {
+        ladder::begin $name
+        uplevel 1 $body
+        file mkdir $folder
+        ladder::write $folder
+    } message]
+    if {$status} {
+        file delete -force [file join $folder $name.mag] [file join $folder .partial-$name]
+        puts stderr "$name: build failed: $message"
+        exit 1
+    }
+}
 
 proc ladder::write {folder} {
     variable top

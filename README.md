@@ -60,4 +60,6 @@ Run it under `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/
 | `ladder::sheet` | a metal's sheet resistance from the kit's Magic technology file |
 | `ladder::ring` | draws a closed ptap ring of `ring_seg` and `ring_corner` around a box, grown to whole segments |
 | `ladder::pins` | labels ports on metal in the top cell, in the order given |
+| `ladder::tapPins` | the tap ports of a range of units, on each unit's jumper A |
+| `ladder::build` | runs a build script and writes its cell, or removes the cell and exits non-zero when the script fails |
 | `ladder::write` | saves the top cell, through a staging folder so that a failed build leaves no layout |
