@@ -5,6 +5,8 @@ The plan of ``rstring8`` was reviewed before any design work by reviewers who ha
 
 The changes made while building ``ladder16`` (the unit size, the arrangement of units in a row, the dummy ties and the ring, the ports of ``ladder16``) were reviewed in the same way by a reviewer who had no part in them. It read the requirements, the plan, the list of changes and the built sources, ran ngspice sweeps of one 4/8 um transmission gate, an operating point of the extracted ``ladder16`` and numpy estimates, and found DR13 to DR16. It found the unit pick, the string current, the mismatch statistics, the row orderings' residuals, the mirroring of every other unit, the ring clearances and the jumper geometry sound. It did not check the tree's capacitance, the body-tied gate, the CI budget, density or antennas.
 
+The changes made while building ``ladder256`` (odd rows mirrored, metal 3 straps in two nested channels outside the ring, the VREFH strap on metal 2, T0 and T256 as the VREFL and VREFH ports, metal 2 VSS rails over the ring, the choice of ordering, the typed-out netlist) were reviewed by a reviewer who had no part in them. It read the requirements, the plan, the earlier reviews, the limits, doc/ladder256.rst and the built sources. It ran numpy on the gradient residuals and on the extracted netlist's connectivity, the tap deck at three model corners, two builds for determinism, a 32-unit build with the same recipe, and a count of free metal tracks from the built GDS. It found DR17 to DR21. It did not rerun DRC, LVS or signoff, and did not check tree area, settling, leakage, Monte Carlo, density or antennas.
+
 Each finding below has the failing case, its severity, the fix that was made to the plan and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part is listed in ``signoff/pending``.
 
 .. list-table::
@@ -101,3 +103,28 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - The 0.5 % wiring rule per element does not match the extraction. The extracted string adds 10.65 ohm to an upright unit and 5.80 ohm to a turned one (2.1 % and 1.1 %), from Magic's contact resistance on top of the kit's head model. The strap rule (width L/24 on metal 2) gives 3.0 ohm, 0.59 % of the new unit at tt and 0.70 % at ff.
      - Wiring is budgeted by its effect on INL and DNL. The alternating unit values give steps of 113.03 mV and 111.97 mV, a DNL of 0.0047 LSB of the 16-unit string, which does not accumulate.
      - ``ngspice -b bench/ladder16_taps.sp`` on the extracted ``ladder16``, quoted in doc/ladder16.rst. For ``ladder256`` the longest strap is 1.73 ohm by hand and 1.64 ohm extracted (0.38 % of an ff unit), and it moves DNL(16) by 0.0032 LSB (``bench/ladder256_taps.sp``, doc/ladder256.rst).
+   * - DR17
+     - medium
+     - The CI budget in doc/ladder256.rst counted dc for the two spec faults at 16 minutes, while its own dc row gives 12 minutes for one dc run at three corners. Recounted, the finished run is 68 core minutes, over 60 in series whatever the sweep speed, and about 45 minutes on two cores at the overlap seen here.
+     - The note gives the recount and says that the budget closes only if signoff runs simulations side by side. The first whole run of ``rstring8`` is to be timed before anything relies on it, and the tran chain and nodesets are the first to shorten.
+     - Not run yet (``unbuilt:run:timing`` in ``signoff/pending``). The run with ``ladder16`` and ``ladder256`` took 19.4 s on two cores.
+   * - DR18
+     - low
+     - The longest strap's worst case is ss at 125 C, not ff. With the kit's high-corner wiring and its temperature coefficients it comes to about 2.8 ohm, 0.47 % of the 600.3 ohm unit, against 0.38 % at ff with typical wiring. The extracted netlist carries typical wiring without temperature coefficients, so signoff simulates ss at 1.64 ohm.
+     - None to the layout, because 0.47 % is under the 0.5 % that the straps are held to and moves DNL(16) by about 0.005 LSB. doc/ladder256.rst names ss at 125 C as the worst case and judges the 2.0 ohm track option there (about 0.7 %).
+     - The hand figure in doc/ladder256.rst, scaled to the extracted 1.64 ohm. No test holds the strap at the ss corner.
+   * - DR19
+     - low
+     - ``ladder::bestOrder`` could pick an ordering that ``ladder::strap`` cannot draw. For 2 rows of 16 all three orderings tie at 0.0763 LSB, the tie keeps sequential, and the build stops at ``ladder::strap``.
+     - The build offers only the orderings whose rows alternate direction (serpentine and interleaved), and ``ladder::strap`` refuses an unmirrored array by name.
+     - tcltest ``strap-sequential`` in tests/magic/strap_test.tcl. ``ladder256`` is not affected (interleaved wins at 0.080 LSB against 0.339).
+   * - DR20
+     - low
+     - The plan gives ``ladder256`` the ports T0 to T255. A bench written to that list against the extracted cell has one node too many and is voided, and a T0 label on the VREFL net leaves only one name, so a probe of T0 fails the same way.
+     - T0 is the VREFL port and T256 the VREFH port (doc/ladder256.rst). ``rstring8`` labels T1 to T255, and its dc bench and behavioural loop read T0 as VREFL and T256 as VREFH.
+     - Not built yet (the DR1 run of double_mid_unit on ``rstring8``). LVS of ``ladder256`` matches its 258 ports.
+   * - DR21
+     - low
+     - The taps can leave the array only on metal 2. Over the channels metal 3 has at most 0.5 um free in a row band, while metal 2 has 27 tracks at 0.28 um pitch for the 16 taps of a row, except in the left band of slot 8, which the VREFH strap takes. Row 15's tree could not sit on the left without metal 4.
+     - The floorplan rule is written in doc/ladder256.rst: taps cross the channels on metal 2, jogs inside the array use metal 3, and the trees sit on the right.
+     - Not built yet (DRC and LVS of ``rstring8``).

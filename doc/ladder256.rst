@@ -6,7 +6,7 @@ ladder256
 Row order
 ---------
 
-String row r is placed at slot [0, 15, 1, 14, 2, 13, ...][r], counted from the bottom of the array, and every odd string row runs right to left. The build asks ``ladder::bestOrder`` for the ordering whose worse gradient residual, in x or in y, is least, with the straps counted at their drawn resistance. The table gives ``ladder::order``'s residuals for a 1 % linear gradient across the array (endpoint fit through codes 0 and 255). The second pair of columns adds the 15 straps at their extracted values (below) as fractions of the unit at ff, with the gradient in the sense that gives the larger residual.
+String row r is placed at slot [0, 15, 1, 14, 2, 13, ...][r], counted from the bottom of the array, and every odd string row runs right to left. The build asks ``ladder::bestOrder`` for the ordering whose worse gradient residual, in x or in y, is least, with the straps counted at their drawn resistance. It offers only serpentine and interleaved, because ``ladder::strap`` cannot draw a sequential order, whose rows all end on the far side from the next row's start. Sequential stands in the table for comparison. The table gives ``ladder::order``'s residuals for a 1 % linear gradient across the array (endpoint fit through codes 0 and 255). The second pair of columns adds the 15 straps at their extracted values (below) as fractions of the unit at ff, with the gradient in the sense that gives the larger residual.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,9 @@ Every strap is a via stack on the bottom head of the row's end unit (54 via1 and
    * - cell extent, with implants
      - 116.31 um by 143.53 um (16694 um²)
 
-The channels take 47 % of the cell's width. The track resistance is the lever: a 2.0 ohm track would about halve the channels, but the longest strap would then be near 2.6 ohm, 0.6 % of an ff unit, over the 0.5 % that the straps are held to.
+The channels take 47 % of the cell's width. The track resistance is the lever: a 2.0 ohm track would about halve the channels, but the longest strap would then be near 2.6 ohm at tt and about 0.7 % of the unit in the ss case, over the 0.5 % that the straps are held to.
+
+The taps of ``rstring8`` must leave the array for trees beside the rows. Over the channels metal 3 leaves at most 0.5 um free in a row band, while metal 2 is free over the whole 7.87 um band (27 tracks at 0.28 um pitch for the 16 taps of a row). Only the left band of slot 8 is taken by the VREFH strap on metal 2. The taps therefore cross the channels on metal 2, jogs inside the array use metal 3, and the trees sit on the right, where every band is free.
 
 Strap check by hand
 -------------------
@@ -87,7 +89,7 @@ The longest strap joins row 0 (slot 0) to row 1 (slot 15) on the right. From its
 
 The extracted netlist gives 1.64 ohm. This is the boundary step from T15 to T16 less the mean step of the other turned units, divided by the string current, in ``ngspice -b ladder256_taps.sp`` (run in ``bench/`` after ``signoff run signoff/rstring8.toml``, commit 2c69d08). The resistors of net T16 in the extracted netlist give the same 1.64 ohm (6.96 ohm from unit 15's head to the tap against 5.32 ohm at an ordinary turned unit). The hand figure is 5 % high, and we have not found which of its parts is high.
 
-The strap is 0.32 % of the unit at tt (506.6 ohm) and 0.38 % at ff (426.5 ohm). It raises the step at code 16 by 0.0032 LSB. Because the last unit of a row is a turned unit, which extracts 4.85 ohm below an upright one, DNL(16) reads -0.0017 LSB. The 15 straps extract at 1.64 ohm down to 0.47 ohm for the one-pitch strap.
+The strap is 0.32 % of the unit at tt (506.6 ohm) and 0.38 % at ff (426.5 ohm) with typical wiring. Its worst case is the ss corner, because the kit's high-corner wiring (metal 3 0.0533 ohm/sq, via1 11.85 ohm and via2 6.62 ohm per cut) and its temperature coefficients at 125 C raise it to about 2.8 ohm, 0.47 % of the 600.3 ohm unit. That estimate scales the parts of the hand figure to the extracted one. The extracted netlist holds typical wiring without temperature coefficients, so signoff simulates ss with 1.64 ohm and cannot see this case. The strap raises the step at code 16 by 0.0032 LSB at tt and by about 0.005 LSB in the ss case. Because the last unit of a row is a turned unit, which extracts 4.85 ohm below an upright one, DNL(16) reads -0.0017 LSB. The 15 straps extract at 1.64 ohm down to 0.47 ohm for the one-pitch strap.
 
 Ports
 -----
@@ -152,7 +154,7 @@ Extracted string
 CI budget
 ---------
 
-The whole CI run stays far inside 60 minutes while the benches do not exist. The projection for the finished ``rstring8`` below is an estimate, not a measurement. It takes the plan's figures where nothing here measured them (37 s for a 256-point sweep of the schematic on one core, and 22 s for one operating point of the whole DAC), three times those on the extracted netlist, and the drawn checks of ``ladder256`` scaled to the trees and decoder.
+The whole CI run stays far inside 60 minutes while the benches do not exist (58 s for ``.ci/run`` on a clean clone with two cores). The projection for the finished ``rstring8`` below is an estimate, not a measurement. It takes the plan's figures where nothing here measured them (37 s for a 256-point sweep of the schematic on one core, and 22 s for one operating point of the whole DAC), three times those on the extracted netlist, and the drawn checks of ``ladder256`` scaled to the trees and decoder.
 
 .. list-table::
    :header-rows: 1
@@ -176,10 +178,10 @@ The whole CI run stays far inside 60 minutes while the benches do not exist. The
      - 30 operating points at tt, 0.4 minutes each
      - 12
    * - faults
-     - double_mid_unit and open_tree_switch, each a rebuild, an extraction and dc at 3 corners, and three layout faults
-     - 16
+     - double_mid_unit and open_tree_switch, each a rebuild, an extraction (1 minute) and dc at 3 corners (12 minutes), and three layout faults (1 minute)
+     - 27
    * - total
      -
-     - 57
+     - 68
 
-In series that is 57 minutes, close to the limit. This run's checks overlapped (19.4 s of wall time for 29 s of check time), so on two cores the run should take 30 to 40 minutes. It goes over only if signoff runs the simulations one after another and the extracted sweeps are slower than three times the schematic's. The tran chain and the nodesets are then the first things to shorten.
+In series that is 68 minutes, over the limit. This run's checks overlapped by about 1.5 times (19.4 s of wall time for 29 s of check time), which would bring the run to about 45 minutes on two cores. The budget therefore closes only if signoff runs the simulations side by side. The first whole run of ``rstring8`` must be timed before this is relied on, and the tran chain and the nodesets are the first things to shorten, never the corners, samples or faults.

@@ -6,12 +6,13 @@ ladder::build ladder256 [file join $root build mag] {
     ladder::setLeafPath [list [file join $root leaf]]
 
     # ORDERING
-    # Every ordering is judged with the straps at the resistance that
-    # ladder::strap draws them to, as a fraction of the unit at ff, the
-    # corner with the lowest unit.
+    # Only orderings whose rows alternate direction are offered, because
+    # ladder::strap cannot join a row end to a row start on the far side.
+    # Each is judged with its straps at the resistance that ladder::strap
+    # draws their tracks to, as a fraction of the unit at ff.
     set strapOhms 1.0
     set unitOhms 426.5
-    set choices {sequential serpentine interleaved}
+    set choices {serpentine interleaved}
     set ordering [ladder::bestOrder $choices [list straps [expr {$strapOhms / $unitOhms}]]]
     set order [ladder::order [list ordering $ordering]]
 
