@@ -184,7 +184,7 @@ proc ladder::place {leafName orient x y instance} {
         dict set pads $label [ladder::mapBox $orient [dict get $info pads $label] $dx $dy]
     }
     return [dict create bbox [ladder::mapBox $orient [dict get $info bbox] $dx $dy] \
-                ports $ports pads $pads orient $orient]
+                ports $ports pads $pads]
 }
 
 # ARRAY
@@ -268,10 +268,7 @@ proc ladder::array {{given {}}} {
 
     set bbox [list $x0 $y0 [expr {$x0 + ($columns + 2) * $pitchX}] \
                   [expr {$y0 + ($rows + 2) * $pitchY}]]
-    set inner [list [expr {$x0 + $pitchX}] [expr {$y0 + $pitchY}] \
-                   [expr {$x0 + ($columns + 1) * $pitchX}] [expr {$y0 + ($rows + 1) * $pitchY}]]
-    return [dict create bbox $bbox inner $inner units $units rows $rowList \
-                pitch [list $pitchX $pitchY]]
+    return [dict create bbox $bbox units $units rows $rowList pitch [list $pitchX $pitchY]]
 }
 
 proc ladder::range {count} {
