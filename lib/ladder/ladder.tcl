@@ -551,7 +551,7 @@ proc ladder::strap {{given {}}} {
         set yLow {}
         set yHigh {}
         foreach end [dict get $strap ends] {
-            ladder::stub $end $layer $side [expr {$side eq "right" ? $x1 : $x0}] $space
+            ladder::stub $end $layer $side [expr {$side eq "right" ? $x1 : $x0}]
             lappend yLow [lindex [dict get $end band] 0]
             lappend yHigh [lindex [dict get $end band] 1]
         }
@@ -574,7 +574,7 @@ proc ladder::strap {{given {}}} {
         }
         set reach [dict get $outerX $side]
         set reach [expr {$side eq "right" ? $reach + $space + [ladder::internal $pin] : $reach - $space - [ladder::internal $pin]}]
-        set stub [ladder::stub $end $metal $side $reach $space]
+        set stub [ladder::stub $end $metal $side $reach]
         lassign $stub sx0 sy0 sx1 sy1
         if {$side eq "right"} {
             set sx0 [expr {$sx1 - [ladder::internal $pin]}]
@@ -593,7 +593,7 @@ proc ladder::strap {{given {}}} {
 
 # Draws the via stack on a row end's pad and a stub from the end unit's
 # outer edge to reach, as tall as the row's band. Returns the stub's box.
-proc ladder::stub {end layer side reach space} {
+proc ladder::stub {end layer side reach} {
     set pad [dict get $end pad]
     ladder::viaStack $pad $layer [ladder::internal 0.06]
     lassign [dict get $end cell] ux0 uy0 ux1 uy1
