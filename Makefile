@@ -1,7 +1,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LEAVES = leaf/res_unit.mag leaf/res_dummy.mag leaf/ring_seg.mag leaf/ring_corner.mag
-LIBRARY = lib/ladder/ladder.tcl lib/ladder/order.tcl lib/ladder/pkgIndex.tcl
+LIBRARY = lib/ladder/ladder.tcl lib/ladder/arguments.tcl lib/ladder/order.tcl lib/ladder/pkgIndex.tcl
 LAYOUTS = build/mag/ladder16.mag build/mag/ladder256.mag
 NETLISTS = leaf/leaf.spice netlist/seg16.spice netlist/ladder16.spice netlist/ladder256.spice
 

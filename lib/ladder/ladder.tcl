@@ -5,6 +5,7 @@ namespace eval ladder {
     variable leafPath {}
 }
 
+source [file join [file dirname [info script]] arguments.tcl]
 source [file join [file dirname [info script]] order.tcl]
 
 # SETUP
@@ -94,19 +95,6 @@ proc ladder::leaf {name} {
     return $leafBox($name)
 }
 
-# Merges the caller's parameters over the defaults and refuses unknown keys.
-proc ladder::parameters {procName defaults given} {
-    if {[llength $given] % 2 != 0} {
-        error "$procName: parameters must be a dict of key value pairs, got '$given'"
-    }
-    dict for {key value} $given {
-        if {![dict exists $defaults $key]} {
-            error "$procName: unknown parameter '$key'"
-        }
-    }
-    return [dict merge $defaults $given]
-}
-
 proc ladder::integers {values count} {
     if {[catch {llength $values} length] || $length != $count} {
         return 0
@@ -117,11 +105,6 @@ proc ladder::integers {values count} {
         }
     }
     return 1
-}
-
-# Tcl reads NaN and Inf as numbers, so both are refused here.
-proc ladder::number {value} {
-    return [expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}]
 }
 
 proc ladder::requireCount {procName key value} {

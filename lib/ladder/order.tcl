@@ -1,12 +1,16 @@
 namespace eval ladder {}
 
+if {[info commands ladder::parameters] eq ""} {
+    source [file join [file dirname [info script]] arguments.tcl]
+}
+
 # ROW ORDER
 # String row r lies at slot(r), counted from the bottom of the array, and
 # runs right to left when it is mirrored. Tap k is the node below unit k.
 
 proc ladder::order {{given {}}} {
     set defaults {ordering interleaved units 256 columns 16 gradient 0.01 straps 0}
-    set p [ladder::orderParameters ladder::order $defaults $given]
+    set p [ladder::parameters ladder::order $defaults $given]
     dict with p {}
 
     # checks
@@ -24,7 +28,7 @@ proc ladder::order {{given {}}} {
         error "ladder::order: units $units is not a whole number of rows of $columns"
     }
     set rows [expr {$units / $columns}]
-    if {![ladder::orderNumber $gradient]} {
+    if {![ladder::number $gradient]} {
         error "ladder::order: gradient must be a number, got '$gradient'"
     }
     if {abs($gradient) >= 2} {
@@ -118,25 +122,6 @@ proc ladder::bestOrder {orderings {given {}}} {
 
 # HELPERS
 
-# Stands apart from ladder::parameters, so that this file also works
-# when it is sourced without ladder.tcl.
-proc ladder::orderParameters {procName defaults given} {
-    if {[catch {llength $given} length] || $length % 2 != 0} {
-        error "$procName: parameters must be a dict of key value pairs, got '$given'"
-    }
-    foreach {key value} $given {
-        if {![dict exists $defaults $key]} {
-            error "$procName: unknown parameter '$key'"
-        }
-    }
-    return [dict merge $defaults $given]
-}
-
-# Tcl reads NaN and Inf as numbers, so both are refused here.
-proc ladder::orderNumber {value} {
-    return [expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}]
-}
-
 # Returns one strap value for each of the boundaries.
 proc ladder::orderStraps {straps boundaries} {
     set message "ladder::order: straps must be one number or $boundaries numbers, none negative, got '$straps'"
@@ -144,7 +129,7 @@ proc ladder::orderStraps {straps boundaries} {
         error $message
     }
     foreach value $straps {
-        if {![ladder::orderNumber $value] || $value < 0} {
+        if {![ladder::number $value] || $value < 0} {
             error $message
         }
     }

@@ -2,18 +2,8 @@ set ::argv {}
 package require tcltest
 namespace import tcltest::*
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require ladder
-ladder::setLeafPath [list [file join $root leaf]]
-ladder::begin ladder_test
-
-proc errorOf {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error"
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] helpers.tcl]
+beginLadder ladder_test
 
 # SETUP
 test leafpath-missing {a leaf folder that does not exist is named} -body {

@@ -2,23 +2,12 @@ set ::argv {}
 package require tcltest
 namespace import tcltest::*
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-lappend auto_path [file join $root lib]
-package require ladder
-ladder::setLeafPath [list [file join $root leaf]]
-ladder::begin strap_test
+source [file join [file dirname [file dirname [file normalize [info script]]]] helpers.tcl]
+beginLadder strap_test
 
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] strap-test-[pid]]
 file mkdir $scratch
 configure -tmpdir $scratch
-
-proc errorOf {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error"
-}
 
 proc internal {um} {
     return [expr {round($um / [cif scale out])}]

@@ -1,38 +1,8 @@
 package require tcltest
 namespace import tcltest::*
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+source [file join [file dirname [file dirname [file normalize [info script]]]] helpers.tcl]
 set scratch [makeDirectory build_scratch]
-
-# A copy of the sources that a build reads, so that tests never touch build/.
-proc sourceCopy {name} {
-    set copy [file join $::scratch $name]
-    file delete -force $copy
-    file mkdir $copy
-    foreach folder {leaf lib designs sizing checks netlist} {
-        file copy [file join $::root $folder] $copy
-    }
-    return $copy
-}
-
-proc runMagic {folder script} {
-    set here [pwd]
-    cd $folder
-    set status [catch {
-        exec magic -dnull -noconsole -rcfile $::magicrc $script </dev/null 2>@1
-    } output options]
-    cd $here
-    set code [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}]
-    return [list $code $output]
-}
-
-proc readText {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Magic writes the save time into every cell and every use.
 proc withoutTimestamps {text} {

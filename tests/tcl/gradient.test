@@ -1,8 +1,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+source [file join [file dirname [file dirname [file normalize [info script]]]] helpers.tcl]
 source [file join $root sizing sizing.tcl]
 
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gradient-test-[pid]]
@@ -12,32 +11,6 @@ configure -tmpdir $scratch
 set gradient 0.01
 set unitCount 256
 
-# HELPERS
-proc errorOf {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error"
-}
-
-# Returns "ok" when value is within tolerance of expected, else the value.
-proc near {value expected tolerance} {
-    return [expr {abs($value - $expected) < $tolerance ? "ok" : $value}]
-}
-
-proc readText {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc writeText {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # LAYOUT
 # ladder256 is built once from a copy of the sources, so that the test
 # never writes into build/ of the working tree.
@@ -45,19 +18,9 @@ proc builtLayout {} {
     if {[info exists ::layout]} {
         return $::layout
     }
-    set copy [file join $::scratch source]
-    file delete -force $copy
-    file mkdir $copy
-    foreach folder {leaf lib designs sizing checks netlist} {
-        file copy [file join $::root $folder] $copy
-    }
-    set here [pwd]
-    cd $copy
-    set status [catch {
-        exec magic -dnull -noconsole -rcfile $::magicrc [file join $copy designs ladder256 build.tcl] </dev/null 2>@1
-    } output]
-    cd $here
-    if {$status} {
+    set copy [sourceCopy source]
+    lassign [runMagic $copy [file join $copy designs ladder256 build.tcl]] code output
+    if {$code != 0} {
         error "ladder256 build failed: [lindex [split [string trim $output] \n] end]"
     }
     set ::layout [file join $copy build mag ladder256.mag]

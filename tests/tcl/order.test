@@ -1,22 +1,10 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join [file dirname [file dirname [file normalize [info script]]]] helpers.tcl]
 source [file join $root lib ladder order.tcl]
 
 # HELPERS
-proc errorOf {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error"
-}
-
-# Returns "ok" when value is within tolerance of expected, else the value.
-proc near {value expected {tolerance 1e-4}} {
-    return [expr {abs($value - $expected) < $tolerance ? "ok" : $value}]
-}
-
 proc residual {axis given} {
     return [dict get [ladder::order $given] residual $axis]
 }
