@@ -5,7 +5,11 @@ LIBRARY = lib/ladder/ladder.tcl lib/ladder/arguments.tcl lib/ladder/order.tcl li
 LAYOUTS = build/mag/ladder16.mag build/mag/ladder256.mag
 NETLISTS = leaf/leaf.spice netlist/seg16.spice netlist/ladder16.spice netlist/ladder256.spice
 
-.PHONY: all layout netlist signoff test leaves sizing doc clean
+# Python for the measurement package and pytest, pinned in requirements.txt
+VENV = build/venv
+WITH_VENV = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+
+.PHONY: all layout netlist signoff test venv leaves sizing doc clean
 
 all: signoff
 
@@ -23,12 +27,19 @@ netlist/ladder256.spice: netlist/ladder256.tcl
 	tclsh $<
 
 # SIGN-OFF
-signoff: layout netlist
-	signoff run signoff/rstring8.toml
+signoff: layout netlist venv
+	$(WITH_VENV) signoff run signoff/rstring8.toml
 
 # TESTS
-test:
-	tclsh tests/run.tcl
+test: venv
+	$(WITH_VENV) tclsh tests/run.tcl
+
+venv: $(VENV)/bin/pytest
+
+$(VENV)/bin/pytest: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
 
 # GENERATED SOURCES
 # Both are committed, and the tests hold the committed copies to a rerun.

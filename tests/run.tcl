@@ -35,5 +35,37 @@ foreach {file command} $suites {
     incr failed $fail
 }
 
+# PYTEST
+# A listed miss (xfail) is counted apart, and a strict xfail that passes
+# fails the run.
+set status [catch {
+    exec python3 -m pytest -q -p no:cacheprovider tests/python </dev/null 2>@1
+} output]
+set counts [dict create passed 0 failed 0 error 0 errors 0 xfailed 0 xpassed 0 skipped 0]
+set summary [lindex [split [string trim $output] \n] end]
+if {![regexp {^=*\s*\d+ \w+.* in [0-9.]+s} $summary]} {
+    puts $output
+    puts "tests/python: no pytest summary, counted as one failure"
+    incr failed
+} else {
+    foreach {match count word} [regexp -all -inline {(\d+) (\w+)} $summary] {
+        dict incr counts $word $count
+    }
+    set fail [expr {[dict get $counts failed] + [dict get $counts error] + [dict get $counts errors]}]
+    if {$fail > 0 || [dict get $counts skipped] > 0} {
+        puts $output
+    }
+    if {$status && $fail == 0} {
+        puts "tests/python: pytest exited with an error, counted as one failure"
+        incr fail
+    }
+    # A skip hides a case that did not run, so it counts as a failure.
+    incr fail [dict get $counts skipped]
+    puts "tests/python: [dict get $counts passed] passed, $fail failed,\
+        [dict get $counts xfailed] listed misses"
+    incr passed [dict get $counts passed]
+    incr failed $fail
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,18 @@
+import sys
+
+from ladder_eval import linearity, taps
+
+
+def figures(path, volts):
+    return [
+        ("inl_lsb", linearity.worst(linearity.inl(volts))),
+        ("dnl_lsb", linearity.worst(linearity.dnl(volts))),
+    ]
+
+
+def main(arguments=None):
+    return taps.run("mc", figures, arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
