@@ -30,6 +30,20 @@ netlist/ladder256.spice: netlist/ladder256.tcl
 signoff: layout netlist venv
 	$(WITH_VENV) signoff run signoff/rstring8.toml
 
+# LAYOUT CHECK
+# Extraction and LVS cannot see a missing dummy or ring segment, so the GDS
+# that Magic writes from each cell is checked for them with KLayout.
+CHECK_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a python with the klayout module))
+
+build/gds/%.gds: build/mag/%.mag checks/write_gds.tcl
+	$(MAGIC) checks/write_gds.tcl $* </dev/null
+
+check-layout: build/gds/ladder16.gds build/gds/ladder256.gds
+	$(CHECK_PYTHON) checks/layout_check.py build/gds/ladder16.gds ladder16
+	$(CHECK_PYTHON) checks/layout_check.py build/gds/ladder256.gds ladder256
+
+.PHONY: check-layout
+
 # TESTS
 test: venv
 	$(WITH_VENV) tclsh tests/run.tcl
