@@ -57,7 +57,7 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - medium
      - Deleting a dummy from the top dummy row, or a row-end dummy, passes a check that looks for bodies beside each unit in its row, because the next body then looks like the row end.
      - The layout check finds units by their tap labels, requires a body at the unit pitch on all four sides of every unit, and compares the body count with 256 plus the expected dummies.
-     - Not built yet (own layout check, GDS cases without a dummy-row dummy and without a row-end dummy).
+     - ``checks/layout_check.py``, run on both built cells by ``make check-layout`` in CI. In tests/python/test_layout_check.py, ``test_missing_dummy_fails`` removes a row-end dummy, a dummy of the top dummy row and a corner dummy from the built GDS, and ``test_moved_body_fails`` moves a body by 0.333 um and 0.001 um to either side. The faults no_dummy and no_ring_segment patch ``designs/ladder256/build.tcl`` and must fail the check in signoff.
    * - DR9
      - medium
      - With VREFH at 1.8 V and VDD at 1.62 V the off p-switches at the top taps get 0.18 V of drive, and code 127 moves by 7.3 LSB at ff and 125 C.
@@ -72,7 +72,7 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - medium
      - The document's relation gives the sigma of the INL at mid-scale, but the rows judge the largest \|INL\| over all codes, whose mean + 3 sigma is about 3.3 times that sigma. A unit at the document's bound (sigma_e = 2.08 %) gives about 0.54 LSB and fails inl_mc.
      - Sizing targets sigma_e at or under 1 %.
-     - The sizing tests in tests/tcl/sizing.test, and inl_mc once the mc bench exists.
+     - The sizing tests in tests/tcl/sizing.test, and spec:inl_mc on the extracted ``ladder256`` through ``bench/mc.sp`` and ``ladder_eval.mc`` (0.226 LSB at tt in the signoff run, 0.217 at ss and 0.234 at ff outside CI, doc/ladder256.rst). ``ladder_eval.spread`` holds one sample's unit spread to the sigma_e of sizing.
    * - DR12
      - low
      - The document's random generator returns twice the standard deviation that it is given, so its "Random LSB" setting is half the true sigma.

@@ -151,6 +151,83 @@ Extracted string
 
 ``ngspice -b ladder256_taps.sp`` at tt with VREFH at 1.8 V (commit 2c69d08) gives 13.66 uA of string current (514.9 ohm per unit with its wiring), an LSB of 7.0314 mV, a largest \|INL\| of 0.0067 LSB and a largest \|DNL\| of 0.0052 LSB. These come without mismatch and at tt only. The DNL is the alternation between upright and turned units, and the INL is the straps' staircase.
 
+Benches
+-------
+
+Two benches of the plan run on the extracted ``ladder256`` until ``rstring8`` exists, and move to it then. Both hold VREFH at {vdd} with VREFL and VSS at 0. signoff sets vdd to 1.8 V for the string_current row at every corner.
+
+* ``bench/supply.sp`` is one operating point that prints ``istring_ua``, the current out of VREFH. It also holds one kit unit alone at 1.8/256 V and prints its resistance as ``unit_ohm``, for the check below. signoff notes this unit as a kit device that is in no layout.
+* ``bench/mc.sp`` is one operating point per mismatch sample. It writes the 257 tap voltages (VREFL, T1 to T255, VREFH) with ``wrdata`` to ``taps.txt``, and ``python3 -m ladder_eval.mc`` prints ``inl_lsb`` and ``dnl_lsb`` from them.
+
+``make signoff`` at commit COMMIT met the three rows. The signoff run draws the 30 samples at tt only. The ss and ff rows of the table come from ``signoff sim signoff/rstring8.toml mc --corner ss --samples 30`` (and ``--corner ff``) at the same commit, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - istring_ua
+     - unit_ohm
+     - inl_lsb, mean + 3 sigma
+     - dnl_lsb, mean + 3 sigma
+   * - tt, 27 C
+     - 13.656
+     - 506.57
+     - 0.226
+     - 0.046
+   * - ss, 125 C
+     - 11.554
+     - 600.26
+     - 0.217
+     - 0.044
+   * - ff, -40 C
+     - 16.172
+     - 426.48
+     - 0.234
+     - 0.048
+   * - limit
+     - 20
+     -
+     - 0.5
+     - 0.5
+
+The worst string current is 16.172 uA at ff, against 16.49 uA predicted by sizing from the unit alone. The worst mismatch figures are 0.234 LSB of INL and 0.048 LSB of DNL, both at ff. Sizing predicts 0.26 LSB of INL (doc/sizing.rst). The measured figures lie lower because the wiring carries no mismatch and dilutes the units' spread by about 1.6 %, and because a mean + 3 sigma from 30 samples scatters by about 10 % from run to run.
+
+String current check
+~~~~~~~~~~~~~~~~~~~~
+
+``ngspice -b wiring.sp`` (in ``bench/`` after a signoff run, commit COMMIT) replaces every unit of the extracted netlist with an ideal 500 ohm and finds 2125.3 ohm of wiring in series with the 256 units, 8.30 ohm per unit. This is the DR16 mean of 8.2 ohm for an upright and a turned unit, plus the straps. The string current by hand is 1.8 V over 256 times ``unit_ohm`` plus the wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - by hand (uA)
+     - supply bench (uA)
+     - sizing (uA)
+     - wiring share
+   * - tt
+     - 13.656
+     - 13.656
+     - 13.88
+     - 1.6 %
+   * - ss
+     - 11.554
+     - 11.554
+     - 11.71
+     - 1.4 %
+   * - ff
+     - 16.172
+     - 16.172
+     - 16.49
+     - 1.9 %
+
+Bench and hand agree within 2e-5 at every corner, so the bench runs at 1.8 V and at each corner's temperature. Sizing's prediction lies above the bench by the wiring share.
+
+Mismatch check
+~~~~~~~~~~~~~~
+
+``python3 -m ladder_eval.spread build/signoff/rstring8/spec/mc/tt_sample_1/taps.txt`` (commit COMMIT) gives the spread of the 256 unit drops of sample 1, each of the three groups (even units, odd units, odd row ends with their straps) taken relative to its own mean so that the wiring offsets of DR16 drop out. It reads SAMPLEONE %. Sizing's sigma_e is 0.999 % for the unit alone, which the 8.30 ohm of wiring dilutes to 0.983 % for unit and wiring. Over the 30 samples the spread is SPREADMEAN % on average (sample standard deviation 0.046 %, against 0.044 % expected from 256 drops). Mismatch that is not applied reads under 0.02 %, and mismatch applied twice would read near 1.39 %.
+
 CI budget
 ---------
 

@@ -1,8 +1,8 @@
 # maze-ladder
 
-maze-ladder is a Magic Tcl library that tiles hand-drawn SKY130 leaf cells into linear resistor DACs. The leaves are a unit `sky130_fd_pr__res_high_po` resistor, its dummy and a ptap guard-ring segment and corner. The library places them into rows of units with end dummies, dummy rows and a closed guard ring, and labels the taps on metal in the top cell, so that the extracted layout keeps the INL of the schematic.
+maze-ladder is a Magic Tcl library that tiles SKY130 leaf cells into linear resistor DACs. The leaves are a unit `sky130_fd_pr__res_high_po` resistor, its dummy and a ptap guard-ring segment and corner. `leaf/paint.tcl` paints all four in Magic: the unit and the dummy are the kit's own resistor generator output at the size in `sizing/unit.tcl`, with our metal 1 jumpers or tie bar added, and the ring pieces are painted box by box. The library places them into rows of units with end dummies, dummy rows and a closed guard ring, and labels the taps on metal in the top cell, so that the extracted layout keeps the INL of the schematic.
 
-The reference design is `rstring8`, an 8-bit resistor-string DAC on 1.8 V devices. Two of its blocks are built and pass DRC, LVS and R-C extraction in sign-off: `ladder16`, one row of 16 units with its dummies and ring, and `ladder256`, the whole string of 16 rows in interleaved order with its straps (doc/ladder256.rst). The switch tree, the decoder and the benches are not built yet. `signoff/pending` lists every part and row that is still open.
+The reference design is `rstring8`, an 8-bit resistor-string DAC on 1.8 V devices. Two of its blocks are built and pass DRC, LVS and R-C extraction in sign-off: `ladder16`, one row of 16 units with its dummies and ring, and `ladder256`, the whole string of 16 rows in interleaved order with its straps (doc/ladder256.rst). Two benches run on the extracted `ladder256` for now, because `rstring8` is not built yet: `bench/supply.sp` gives the string current and `bench/mc.sp` the tap voltages of each mismatch sample, which `ladder_eval.mc` turns into INL and DNL. They move to `rstring8` when it exists. The switch tree, the decoder and the dc and tran benches are not built yet. `signoff/pending` lists every part and row that is still open.
 
 ## Set-up
 
@@ -12,8 +12,11 @@ The flow runs on a machine with the SKY130 PDK under `$PDK_ROOT` (sky130A) and t
 |---|---|
 | magic | leaf painting, the ladder library and the layout builds |
 | netgen, klayout | run by `signoff` for LVS and DRC |
-| ngspice | the unit Monte Carlo in the sizing tests, the gradient test and the tap decks in `bench/` |
+| ngspice | the unit Monte Carlo in the sizing tests, the gradient test and the decks in `bench/` |
 | tclsh (with tcltest) | sizing and the test suites |
+| python3 (3.11, with venv) | `ladder_eval` and pytest, in `build/venv` |
+| `$PYTHON_EXE` (a Python with the `klayout` module) | `checks/layout_check.py` |
+| patch | the fault patches, applied by `signoff` and by the tests |
 | signoff | sign-off of the built layouts (`signoff help`) |
 
 `signoff` is a tool that the project needs and does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -23,7 +26,9 @@ The flow runs on a machine with the SKY130 PDK under `$PDK_ROOT` (sky130A) and t
 | command | does |
 |---|---|
 | `make` | builds every layout from source and runs `signoff run signoff/rstring8.toml` |
-| `make test` | runs the Tcl test suites and ends with a line `N passed, N failed` |
+| `make test` | runs the Tcl test suites and the pytest suite in `tests/python`, and ends with a line `N passed, N failed` |
+| `make venv` | makes `build/venv` and installs the numpy and pytest versions pinned in `requirements.txt` from PyPI |
+| `make check-layout` | writes the GDS of both cells from Magic and runs `checks/layout_check.py` on each |
 | `make layout` | builds `build/mag/ladder16.mag` and `build/mag/ladder256.mag` with `designs/CELL/build.tcl` |
 | `make netlist` | retypes `netlist/ladder256.spice` with `netlist/ladder256.tcl` when the script changes |
 | `make sizing` | reruns `sizing/sizing.tcl`, which writes `doc/sizing.rst` and `sizing/unit.tcl` |
@@ -31,9 +36,13 @@ The flow runs on a machine with the SKY130 PDK under `$PDK_ROOT` (sky130A) and t
 
 LVS drops shorted dummies, so it cannot see a dummy that floats. `checks/ties.tcl` reads Magic's flat extraction of a built layout (made by `checks/extract_flat.tcl`) and requires every dummy to have both heads on VSS and the units to form one string from VREFL to VREFH. The tests run it on `ladder16` and `ladder256`.
 
+R-C extraction cannot see a missing dummy or guard-ring segment either. `checks/layout_check.py` runs under `$PYTHON_EXE` on the GDS that Magic writes from a built cell (`make check-layout`). It finds each unit by its tap label and requires a resistor body of the unit's outline one pitch away on all four sides, as many bodies as the units plus two dummies a row and two dummy rows, and one closed ptap ring around them all. It names the place of every miss and exits non-zero. The faults `no_dummy` and `no_ring_segment` in `signoff/rstring8.toml` must make it fail.
+
 `leaf/leaf.spice`, `netlist/seg16.spice` and `netlist/ladder16.spice` are hand-written. `netlist/ladder256.spice` is typed out by `netlist/ladder256.tcl` and committed with it, and a test holds it to a rerun. The leaves, `sizing/unit.tcl` and `doc/sizing.rst` are generated and committed, and the tests hold each committed copy to a fresh run of its generator.
 
-CI runs `.ci/run`, which checks for the tools, runs `make test` and `make signoff`, prints `signoff/pending` and fails when either make target fails.
+`make test` and `make signoff` put `build/venv/bin` first on the path, so the pytest suite and the benches' post scripts (`python3 -m ladder_eval.mc`) use the pinned numpy. Nothing else is installed, and nothing is read from HOME.
+
+CI runs `.ci/run`, which checks for the tools, makes the venv, runs `make test` and `make signoff`, prints `signoff/pending` and fails when either make target fails.
 
 ## Using the library
 
