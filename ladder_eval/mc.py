@@ -1,12 +1,13 @@
 import sys
 
-from ladder_eval import linearity, taps
+from ladder_eval import linearity, spread, taps
 
 
 def figures(path, volts):
     return [
         ("inl_lsb", linearity.worst(linearity.inl(volts))),
         ("dnl_lsb", linearity.worst(linearity.dnl(volts))),
+        *spread.figures(path, volts),
     ]
 
 

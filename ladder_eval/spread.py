@@ -21,7 +21,7 @@ def groups():
 
     Even units are upright (about 10.65 ohm of contacts), odd units turned
     (about 5.80 ohm), and the odd units 16 r + 15 for r < 15 also carry a
-    strap of 1 to 1.7 ohm. Unit 255 ends the string and has no strap.
+    strap of 0.47 to 1.64 ohm. Unit 255 ends the string and has no strap.
     """
     unit = np.arange(UNITS)
     even = unit % 2 == 0
@@ -39,23 +39,26 @@ def unit_sigma_pct(volts):
     offsets. The figure is the spread of unit plus wiring, and the wiring carries
     no mismatch, so it reads slightly under the device sigma (about 1.6 % of its
     value for a 506.6 ohm unit with 6 to 12 ohm of wiring).
+
+    A unit with no drop or a negative one is kept, so a broken string reads
+    far above any mismatch.
     """
     drops = unit_drops(volts)
-    if not np.all(drops > 0):
-        raise ValueError("every unit drop must be positive")
     normalised = np.empty(UNITS)
     for members in groups():
-        normalised[members] = drops[members] / drops[members].mean()
+        mean = drops[members].mean()
+        if not mean > 0:
+            first = int(np.flatnonzero(members)[0])
+            raise ValueError(f"the units of the group of unit {first} have no mean drop")
+        normalised[members] = drops[members] / mean
     return 100 * float(normalised.std(ddof=1))
 
 
 def figures(path, volts):
-    backward = np.flatnonzero(unit_drops(volts) <= 0)
-    if backward.size:
-        unit = int(backward[0])
-        raise taps.TapError(path, taps.line_of(unit + 1),
-                            f"tap {unit + 1} is not above tap {unit}, so unit {unit} has no drop")
-    return [("unit_sigma_pct", unit_sigma_pct(volts))]
+    try:
+        return [("unit_sigma_pct", unit_sigma_pct(volts))]
+    except ValueError as error:
+        raise taps.TapError(path, taps.line_of(0), str(error)) from None
 
 
 def main(arguments=None):

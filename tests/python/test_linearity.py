@@ -20,7 +20,7 @@ def moved(taps):
 
 def printed(stdout):
     lines = stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["inl_lsb", "dnl_lsb"]
+    assert [line.split(" = ")[0] for line in lines] == ["inl_lsb", "dnl_lsb", "unit_sigma_pct"]
     return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 

@@ -72,11 +72,21 @@ def test_ngspice_string_reads_zero(run_module, ngspice_taps):
     assert abs(float(value)) < 1e-3
 
 
-def test_backstep_fails(run_module):
+# A unit with a negative drop is a broken string, which must read far above
+# any unit mismatch rather than be left out.
+def test_backstep_reads_high(run_module):
     result = run_module("spread", "tests/cases/taps_backstep.txt")
-    assert result.returncode != 0
-    assert "=" not in result.stdout
-    assert "tests/cases/taps_backstep.txt:102: tap 100 is not above tap 99" in result.stderr
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("=")[1]) > 10
+
+
+def test_group_without_drop_fails(run_module, tmp_path):
+    volts = synthetic(0.0)
+    drops = np.diff(volts)
+    drops[16 * np.arange(15) + 15] = 0.0
+    volts = np.concatenate(([0.0], np.cumsum(drops)))
+    with pytest.raises(ValueError, match="group of unit 15"):
+        spread.unit_sigma_pct(volts)
 
 
 def test_without_signoff_dir_fails(run_module):

@@ -164,6 +164,18 @@ test sizing-length-1 {the kept length is the least that meets sigma_e} -body {
         [expr {[dict get [sizing::unit [kit] 2.85 $shorter $values 27] sigma] > 0.01}]
 } -result {1 1}
 
+# The pick judges sigma_e at tt only. The head's share of the unit, and with
+# it sigma_e, is larger at ff (1.027 %), which inl_mc_ff still meets.
+test sizing-length-2 {the picked unit meets the sigma_e target at every corner} -constraints knownBug -body {
+    set failing {}
+    dict for {name values} [dict get [freshDesign] pick corner] {
+        if {[dict get $values sigma] > $::sizing::sigma_max} {
+            lappend failing $name
+        }
+    }
+    set failing
+} -result {}
+
 # STRING MONTE CARLO
 test sizing-inl-1 {doubled unit above tap 128 steps the INL from -0.5 to +0.5} -body {
     set units [lrepeat 256 1.0]
