@@ -7,6 +7,8 @@ The changes made while building ``ladder16`` (the unit size, the arrangement of 
 
 The changes made while building ``ladder256`` (odd rows mirrored, metal 3 straps in two nested channels outside the ring, the VREFH strap on metal 2, T0 and T256 as the VREFL and VREFH ports, metal 2 VSS rails over the ring, the choice of ordering, the typed-out netlist) were reviewed by a reviewer who had no part in them. It read the requirements, the plan, the earlier reviews, the limits, doc/ladder256.rst and the built sources. It ran numpy on the gradient residuals and on the extracted netlist's connectivity, the tap deck at three model corners, two builds for determinism, a 32-unit build with the same recipe, and a count of free metal tracks from the built GDS. It found DR17 to DR21. It did not rerun DRC, LVS or signoff, and did not check tree area, settling, leakage, Monte Carlo, density or antennas.
 
+The changes made while adding the supply and mc benches, the measurement package and the layout check (both benches on ``ladder256`` until ``rstring8`` exists, a lone kit unit in the supply bench, mismatch drawn at tt only by the signoff run, the unit spread of one sample, the layout check's rules, the layout faults as patches of the build script, cut_res_spacing on both cells, the pinned venv) were reviewed by a reviewer who had no part in them. It read the requirements, the plan, the earlier reviews, the limits and the built sources, and ran the build, the layout check, the test suite, a whole signoff run, the mc bench at each corner, the spread module on every sample, the wiring deck and its own layout damage. It found DR22 to DR25. It did not check anything of ``rstring8``, tap leakage with a tree attached, the sizing split beyond its tests, density or antennas.
+
 Each finding below has the failing case, its severity, the fix that was made to the plan and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part is listed in ``signoff/pending``.
 
 .. list-table::
@@ -128,3 +130,23 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - The taps can leave the array only on metal 2. Over the channels metal 3 has at most 0.5 um free in a row band, while metal 2 has 27 tracks at 0.28 um pitch for the 16 taps of a row, except in the left band of slot 8, which the VREFH strap takes. Row 15's tree could not sit on the left without metal 4.
      - The floorplan rule is written in doc/ladder256.rst: taps cross the channels on metal 2, jogs inside the array use metal 3, and the trees sit on the right.
      - Not built yet (DRC and LVS of ``rstring8``).
+   * - DR22
+     - low
+     - The signoff run draws the mismatch samples of inl_mc and dnl_mc at tt only, but ff is the worst corner. The head, whose mismatch is larger, is 101.1 of 426.5 ohm at ff against 115.1 of 506.6 ohm at tt, so sigma_e is 1.027 % at ff, over the 1 % target that sizing judges at tt. With the same 30 seeds inl_mc reads 0.226 LSB at tt, 0.217 at ss and 0.234 at ff.
+     - Project rows inl_mc_ss, inl_mc_ff, dnl_mc_ss and dnl_mc_ff in ``signoff/rstring8.toml`` hold the same limits at ss and ff. The unit is not resized, because inl_mc_ff meets its limit with twice the margin.
+     - The four rows in every signoff run. tcltest ``sizing-length-2`` (knownBug) requires sigma_e under 1 % at every corner and fails at ff, listed as ``miss:sizing:sigma_ff`` in ``signoff/pending``.
+   * - DR23
+     - low
+     - Nothing in CI notices samples that carry no mismatch. inl_mc would then pass at the nominal 0.0067 LSB.
+     - ``ladder_eval.mc`` also prints ``unit_sigma_pct``, the spread of the 256 unit drops with the wiring groups taken out, and the project row unit_spread holds every sample between 0.7 % and 1.3 % (0.98 % expected, 0.016 % with no mismatch, 1.39 % with mismatch drawn twice).
+     - The row unit_spread in every signoff run (30 samples from 0.893 % to 1.064 % at tt), and the spread cases in tests/python/test_spread.py.
+   * - DR24
+     - low
+     - The runs behind the benches (the string current by hand, the ss and ff mismatch runs, the spread comparison) were written down nowhere, and the Sign-off, budget and review texts described the run before the benches.
+     - doc/ladder256.rst has a Benches section with each command, commit and figure, and the DR8 and DR11 rows name their tests.
+     - The documents only. The hand check of the string current matches the bench exactly at every corner because the extracted wiring is the same at every corner (DR18), so it cannot test wiring at a corner.
+   * - DR25
+     - low
+     - The CI budget charges 12 core minutes to mc on the whole DAC. One sample on the extracted ``ladder256`` takes 1.2 s on one core, so 30 samples cost under 1 core minute.
+     - Keeping mc and the string current on ``ladder256`` would bring the projection to about 57 core minutes. Whether they move to ``rstring8`` is decided when it is built and its first whole run is timed.
+     - Not built yet (``unbuilt:run:timing``).

@@ -120,7 +120,7 @@ T0 is the VREFL net and T256 the VREFH net, so neither is a port of its own. Mag
 Sign-off
 --------
 
-``taskset -c 0,1 signoff run signoff/rstring8.toml`` at commit 2c69d08, with ``ladder16`` and ``ladder256``, ended ``SIGNOFF OPEN``, open only on the specification rows listed in ``signoff/pending``. It took 19.4 s of wall time on two cores. The checks run side by side, so their times add to more than the whole.
+``taskset -c 0,1 make signoff`` at commit 63a50fb, with ``ladder16``, ``ladder256``, the supply and mc benches and four faults, ended ``SIGNOFF OPEN``, open only on the specification rows listed in ``signoff/pending``. It took 70 s of wall time on two cores. The checks run side by side, so their times add to more than the whole.
 
 .. list-table::
    :header-rows: 1
@@ -130,21 +130,24 @@ Sign-off
      - time
    * - drc
      - no violation in either cell, KLayout deck and Magic's full rules
-     - 8.8 s
+     - 8 s
    * - lvs
      - ``ladder256``: 324 devices and 258 ports match
-     - 3.3 s
+     - 3 s
    * - pex
      - ``ladder256``: R-C, 709.2 fF and 4700 resistors of wiring
-     - 7.0 s
+     - 6 s
+   * - spec
+     - string_current, inl_mc, dnl_mc, their ss and ff rows and unit_spread met (Benches, below)
+     - 57 s
    * - faults
-     - cut_res_spacing caught by poly.2
-     - 9.9 s
+     - cut_res_spacing caught by poly.2 in both cells, no_dummy and no_ring_segment caught by the layout check
+     - 13 s
    * - whole run
      - SIGNOFF OPEN
-     - 19.4 s
+     - 70 s
 
-LVS drops the 68 shorted dummies on both sides, so the tcltest ``ties-ladder256`` holds Magic's flat extraction to ``checks/ties.tcl``, which requires every dummy on VSS and the 256 units in one string through the straps. Density and antenna rules were not run.
+LVS drops the 68 shorted dummies on both sides, so the tcltest ``ties-ladder256`` holds Magic's flat extraction to ``checks/ties.tcl``, which requires every dummy on VSS and the 256 units in one string through the straps. Neither LVS nor R-C extraction sees a dummy or ring segment that is missing, so ``make check-layout`` runs ``checks/layout_check.py`` on the GDS that Magic writes. It reads 256 units, 68 dummies and a closed ring for ``ladder256``, and 16 units, 38 dummies and a closed ring for ``ladder16``. Density and antenna rules were not run.
 
 Extracted string
 ----------------
@@ -157,9 +160,9 @@ Benches
 Two benches of the plan run on the extracted ``ladder256`` until ``rstring8`` exists, and move to it then. Both hold VREFH at {vdd} with VREFL and VSS at 0. signoff sets vdd to 1.8 V for the string_current row at every corner.
 
 * ``bench/supply.sp`` is one operating point that prints ``istring_ua``, the current out of VREFH. It also holds one kit unit alone at 1.8/256 V and prints its resistance as ``unit_ohm``, for the check below. signoff notes this unit as a kit device that is in no layout.
-* ``bench/mc.sp`` is one operating point per mismatch sample. It writes the 257 tap voltages (VREFL, T1 to T255, VREFH) with ``wrdata`` to ``taps.txt``, and ``python3 -m ladder_eval.mc`` prints ``inl_lsb`` and ``dnl_lsb`` from them.
+* ``bench/mc.sp`` is one operating point per mismatch sample. It writes the 257 tap voltages (VREFL, T1 to T255, VREFH) with ``wrdata`` to ``taps.txt``, and ``python3 -m ladder_eval.mc`` prints ``inl_lsb``, ``dnl_lsb`` and ``unit_sigma_pct`` from them.
 
-``make signoff`` at commit COMMIT met the three rows. The signoff run draws the 30 samples at tt only. The ss and ff rows of the table come from ``signoff sim signoff/rstring8.toml mc --corner ss --samples 30`` (and ``--corner ff``) at the same commit, outside CI.
+The locked rows inl_mc and dnl_mc draw their 30 samples at tt. The head's share of the unit, and with it the unit mismatch, is largest at ff, so the project rows inl_mc_ss, inl_mc_ff, dnl_mc_ss and dnl_mc_ff hold the same limits at the other two corners (DR22). ``taskset -c 0,1 make signoff`` at commit 63a50fb met every row below and took 70 s of wall time, 57 s of it in the spec check.
 
 .. list-table::
    :header-rows: 1
@@ -190,12 +193,12 @@ Two benches of the plan run on the extracted ``ladder256`` until ``rstring8`` ex
      - 0.5
      - 0.5
 
-The worst string current is 16.172 uA at ff, against 16.49 uA predicted by sizing from the unit alone. The worst mismatch figures are 0.234 LSB of INL and 0.048 LSB of DNL, both at ff. Sizing predicts 0.26 LSB of INL (doc/sizing.rst). The measured figures lie lower because the wiring carries no mismatch and dilutes the units' spread by about 1.6 %, and because a mean + 3 sigma from 30 samples scatters by about 10 % from run to run.
+The worst string current is 16.172 uA at ff, against 16.49 uA predicted by sizing from the unit alone. The worst mismatch figures are 0.234 LSB of INL and 0.048 LSB of DNL, both at ff. Sizing predicts 0.26 LSB of INL from its tt sigma_e (doc/sizing.rst). The measured figures lie lower because the wiring carries no mismatch and dilutes the units' spread by about 1.6 %, and because a mean + 3 sigma from 30 samples scatters by about 10 % from one set of seeds to another.
 
 String current check
 ~~~~~~~~~~~~~~~~~~~~
 
-``ngspice -b wiring.sp`` (in ``bench/`` after a signoff run, commit COMMIT) replaces every unit of the extracted netlist with an ideal 500 ohm and finds 2125.3 ohm of wiring in series with the 256 units, 8.30 ohm per unit. This is the DR16 mean of 8.2 ohm for an upright and a turned unit, plus the straps. The string current by hand is 1.8 V over 256 times ``unit_ohm`` plus the wiring.
+``ngspice -b wiring.sp`` (in ``bench/`` after the signoff run at commit 63a50fb) replaces every unit of the extracted netlist with an ideal 500 ohm and finds 2125.3 ohm of wiring in series with the 256 units, 8.30 ohm per unit. This is the DR16 mean of 8.2 ohm for an upright and a turned unit, plus the straps. The string current by hand is 1.8 V over 256 times ``unit_ohm`` plus the wiring.
 
 .. list-table::
    :header-rows: 1
@@ -221,17 +224,43 @@ String current check
      - 16.49
      - 1.9 %
 
-Bench and hand agree within 2e-5 at every corner, so the bench runs at 1.8 V and at each corner's temperature. Sizing's prediction lies above the bench by the wiring share.
+Bench and hand agree within 2e-5 at every corner, so the bench runs at 1.8 V and at each corner's temperature. Sizing's prediction lies above the bench by the wiring share. The extracted wiring is the same at every corner (DR18), so this check cannot test the wiring at a corner.
 
 Mismatch check
 ~~~~~~~~~~~~~~
 
-``python3 -m ladder_eval.spread build/signoff/rstring8/spec/mc/tt_sample_1/taps.txt`` (commit COMMIT) gives the spread of the 256 unit drops of sample 1, each of the three groups (even units, odd units, odd row ends with their straps) taken relative to its own mean so that the wiring offsets of DR16 drop out. It reads SAMPLEONE %. Sizing's sigma_e is 0.999 % for the unit alone, which the 8.30 ohm of wiring dilutes to 0.983 % for unit and wiring. Over the 30 samples the spread is SPREADMEAN % on average (sample standard deviation 0.046 %, against 0.044 % expected from 256 drops). Mismatch that is not applied reads under 0.02 %, and mismatch applied twice would read near 1.39 %.
+``unit_sigma_pct`` is the spread of the 256 unit drops of one sample, with each of the three wiring groups (even units, odd units, odd row ends with their straps) taken relative to its own mean so that the offsets of DR16 drop out. ``python3 -m ladder_eval.spread build/signoff/rstring8/spec/mc/tt_sample_1/taps.txt`` reads 0.939 % for sample 1 of the run at 63a50fb. Sizing's sigma_e is 0.999 % for the unit alone at tt, which the 8.30 ohm of wiring dilutes to 0.983 % for unit and wiring. The ss and ff values of sigma_e below come from sizing's unit model (``sizing::unit``) at those corners, which doc/sizing.rst does not print.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sizing sigma_e
+     - expected with wiring
+     - mean of 30 samples
+     - sample standard deviation
+   * - tt
+     - 0.999 %
+     - 0.983 %
+     - 0.971 %
+     - 0.046 %
+   * - ss
+     - 0.965 %
+     - 0.952 %
+     - 0.940 %
+     - 0.045 %
+   * - ff
+     - 1.027 %
+     - 1.007 %
+     - 0.996 %
+     - 0.047 %
+
+Each mean lies 1.2 % under its expectation, about 1.4 standard errors, and the spread from sample to sample matches the 0.044 % expected of 256 drops. The same taps without mismatch read 0.016 %, and mismatch drawn twice would read near 1.39 %, so the project row unit_spread holds every sample between 0.7 % and 1.3 % (DR23).
 
 CI budget
 ---------
 
-The whole CI run stays far inside 60 minutes while the benches do not exist (58 s for ``.ci/run`` on a clean clone with two cores). The projection for the finished ``rstring8`` below is an estimate, not a measurement. It takes the plan's figures where nothing here measured them (37 s for a 256-point sweep of the schematic on one core, and 22 s for one operating point of the whole DAC), three times those on the extracted netlist, and the drawn checks of ``ladder256`` scaled to the trees and decoder.
+The whole CI run stays far inside 60 minutes while the dc and tran benches do not exist. ``.ci/run`` on a clean clone, pinned to two cores with an empty HOME, took 109 s at commit 89e7bcb, with the supply and mc benches on ``ladder256`` (27 s for the spec check), the layout check and four faults (16 s). The projection for the finished ``rstring8`` below is an estimate, not a measurement. It takes the plan's figures where nothing here measured them (37 s for a 256-point sweep of the schematic on one core, and 22 s for one operating point of the whole DAC), three times those on the extracted netlist, and the drawn checks of ``ladder256`` scaled to the trees and decoder.
 
 .. list-table::
    :header-rows: 1
