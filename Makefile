@@ -44,6 +44,23 @@ check-layout: build/gds/ladder16.gds build/gds/ladder256.gds
 
 .PHONY: check-layout
 
+# SWITCH STUDY
+# Not run by CI: the gate tables take about 15 minutes on two cores and go to
+# build/study/tables; the rest writes the committed results in doc/study.
+study: venv
+	$(WITH_VENV) python3 -m ladder_eval.gates --jobs 2
+	-$(WITH_VENV) python3 -m ladder_eval.choose
+	$(WITH_VENV) python3 -m ladder_eval.estimate doc/study/choice.json
+	$(WITH_VENV) python3 -m ladder_eval.plots
+	$(WITH_VENV) python3 -m ladder_eval.path --choice doc/study/choice.json \
+		--corner tt ss ff ss_cold ff_hot tt_cold ss_rlow ff_rhigh --out-dir doc/study
+	$(WITH_VENV) python3 -m ladder_eval.treedeck --choice doc/study/choice.json --corner ff_hot \
+		--csv doc/study/tree_dc_ff_hot.csv
+	$(WITH_VENV) python3 -m ladder_eval.treedeck --choice doc/study/choice.json --corner ss \
+		--csv doc/study/tree_dc_ss.csv
+
+.PHONY: study
+
 # TESTS
 test: venv
 	$(WITH_VENV) tclsh tests/run.tcl

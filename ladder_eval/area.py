@@ -1,0 +1,198 @@
+import math
+
+# DRAWING RULES (um, sky130 periphery rules)
+FINGER_MAX = 2.0
+STRIPE = 0.29              # contacted diffusion stripe: licon.1 0.17 plus licon.5c 0.06 each side
+GATE_TO_STRIPE = 0.0       # licon.5c 0.06 already exceeds licon.11 0.055, so the stripe abuts the gate
+POLY_ENDCAP = 0.13         # poly.8
+GATE_HEAD = 0.44           # licon.14 0.19 to the diffusion, licon.1 0.17, licon.8a 0.08
+POLY_SPACE = 0.21          # poly.2
+DIFF_SPACE = 0.27          # difftap.3
+TAP = 0.29                 # tap stripe holding one licon
+NWELL_OVER_P = 0.18        # difftap.8
+N_TO_NWELL = 0.34          # difftap.9
+NWELL_WIDTH = 0.84         # nwell.1, the web between two p-well holes
+NWELL_SPACE = 1.27         # nwell.2a
+RING_OVER_DNW = 0.4        # nwell.5
+DNW_OVER_HOLE = 1.03       # nwell.6
+NWELL_TO_DNW = 4.5         # nwell.7
+DNW_WIDTH = 3.0            # dnwell.2
+DNW_SPACE = 6.3            # dnwell.3
+TIE_W = 0.42               # bulk leaf well ties, drawn long to keep their leak low
+TIE_L = 0.5
+
+# FLOORPLAN
+ROW_HEIGHT = 7.87          # one row of ladder256
+ROW_WIDTH = 116.0
+LOCAL_LEVELS = range(0, 4)
+GLOBAL_LEVELS = range(4, 8)
+LOCAL_TREES = 16
+DRAWINGS = ("shared", "islands")
+
+
+class AreaError(Exception):
+    pass
+
+
+# ONE DEVICE
+def device(width, length):
+    """(x, y) of one device: diffusion length across the fingers, and finger plus poly."""
+    if not width > 0 or not length > 0:
+        raise AreaError(f"device w = {width!r}, l = {length!r} must be positive")
+    fingers = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+    finger = width / fingers
+    x = fingers * (length + STRIPE + 2 * GATE_TO_STRIPE) + STRIPE
+    return x, finger + POLY_ENDCAP + GATE_HEAD, finger
+
+
+def pair_row(width, length):
+    """(x, finger) of the two devices of one type side by side with their tap."""
+    x, _, finger = device(width, length)
+    return 2 * x + 2 * DIFF_SPACE + TAP, finger
+
+
+# LEAF DRAWINGS
+# Every leaf stacks an n row over a p row, the gate heads facing outward and
+# the poly end caps inside the n to p gap.  Half of every spacing to a
+# neighbour is counted in the leaf.  The tg leaf's n-well is at vdd and merges
+# with its neighbours' wells, so the n-well spacing never applies to it.
+def _tg(spec):
+    n_x, n_finger = pair_row(spec["wn"], spec["ln"])
+    p_x, p_finger = pair_row(spec["wp"], spec["lp"])
+    width = max(n_x, p_x) + DIFF_SPACE
+    height = n_finger + p_finger + 2 * GATE_HEAD + N_TO_NWELL + NWELL_OVER_P + POLY_SPACE
+    return width * height
+
+
+def _p_well_cell(spec):
+    """(x, y) pitch of both pfets in one n-well tied to y, spaced from other wells."""
+    p_x, p_finger = pair_row(spec["wp"], spec["lp"])
+    return p_x + 2 * NWELL_OVER_P + NWELL_SPACE, p_finger + 2 * NWELL_OVER_P + NWELL_SPACE
+
+
+def _nw(spec):
+    n_x, n_finger = pair_row(spec["wn"], spec["ln"])
+    well_x, _ = _p_well_cell(spec)
+    _, p_finger = pair_row(spec["wp"], spec["lp"])
+    width = max(n_x + DIFF_SPACE, well_x)
+    outer = max(NWELL_OVER_P + NWELL_SPACE / 2, GATE_HEAD + POLY_SPACE / 2)
+    height = POLY_SPACE / 2 + GATE_HEAD + n_finger + N_TO_NWELL + NWELL_OVER_P + p_finger + outer
+    return width * height
+
+
+def _hole(spec):
+    """(x, y) of the isolated p-well hole around both nfets and their p-tap."""
+    n_x, n_finger = pair_row(spec["wn"], spec["ln"])
+    return n_x + 2 * N_TO_NWELL, n_finger + 2 * N_TO_NWELL
+
+
+def _iso_shared(spec):
+    hole_x, hole_y = _hole(spec)
+    well_x, well_y = _p_well_cell(spec)
+    return max(hole_x + NWELL_WIDTH, well_x) * (hole_y + NWELL_WIDTH + well_y)
+
+
+def _iso_islands(spec):
+    hole_x, hole_y = _hole(spec)
+    well_x, well_y = _p_well_cell(spec)
+    dnw_x = max(DNW_WIDTH, hole_x + 2 * DNW_OVER_HOLE)
+    dnw_y = max(DNW_WIDTH, hole_y + 2 * DNW_OVER_HOLE)
+    pitch_x = max(dnw_x + DNW_SPACE, well_x)
+    pitch_y = dnw_y + 2 * NWELL_TO_DNW + well_y - NWELL_SPACE
+    return pitch_x * pitch_y
+
+
+def _bulk(spec):
+    n_x, n_finger = pair_row(spec["wn"], spec["ln"])
+    p_x, _, p_finger = device(spec["wp"], spec["lp"])
+    tie_x, _, tie_finger = device(TIE_W, TIE_L)
+    well_x = p_x + DIFF_SPACE + TAP + 2 * NWELL_OVER_P
+    ties_x = 4 * tie_x + 4 * DIFF_SPACE + 2 * NWELL_OVER_P
+    width = max(n_x + DIFF_SPACE, 2 * (well_x + NWELL_SPACE), ties_x + NWELL_SPACE)
+    height = (POLY_SPACE / 2 + GATE_HEAD + n_finger + N_TO_NWELL + NWELL_OVER_P + p_finger
+              + NWELL_OVER_P + NWELL_SPACE + NWELL_OVER_P + tie_finger + GATE_HEAD + POLY_SPACE / 2)
+    return width * height
+
+
+def area_um2(spec, drawing="shared"):
+    """Area of one mux2 leaf in um^2.  drawing picks the deep n-well of an iso leaf."""
+    kind = spec.get("kind") if isinstance(spec, dict) else None
+    for key in ("wn", "wp", "ln", "lp"):
+        value = spec.get(key) if isinstance(spec, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise AreaError(f"leaf {key} must be a positive number of um, found {value!r}")
+    if kind == "tg":
+        return _tg(spec)
+    if kind == "nw":
+        return _nw(spec)
+    if kind == "bulk":
+        return _bulk(spec)
+    if kind == "iso":
+        if drawing == "shared":
+            return _iso_shared(spec)
+        if drawing == "islands":
+            return _iso_islands(spec)
+        raise AreaError(f"iso drawing {drawing!r} is not one of {', '.join(DRAWINGS)}")
+    raise AreaError(f"leaf kind {kind!r} has no drawing")
+
+
+# SHARED DEEP N-WELL
+# One deep n-well holds the holes of one tree, in strips no longer than the
+# row.  Each strip adds the deep n-well beyond its outer holes, its n-well
+# ring, and the gap to the y-tied n-wells of the pfets beside it.
+BORDER_Y = 2 * (DNW_OVER_HOLE - NWELL_WIDTH / 2) + RING_OVER_DNW + NWELL_TO_DNW
+BORDER_X = 2 * (DNW_OVER_HOLE - NWELL_WIDTH / 2 + RING_OVER_DNW + NWELL_SPACE / 2)
+
+
+def shared_overhead_um2(levels, pairs):
+    holes = [(_hole(entry["spec"]), entry["count"] * pairs[level])
+             for level, entry in levels if entry["spec"]["kind"] == "iso"]
+    if not holes:
+        return 0.0
+    length = sum((hole_x + NWELL_WIDTH) * count for (hole_x, _), count in holes)
+    strip = max(hole_y for (_, hole_y), _ in holes) + NWELL_WIDTH
+    strips = math.ceil(length / ROW_WIDTH - 1e-9)
+    return min(length, ROW_WIDTH) * BORDER_Y * strips + BORDER_X * strip * strips
+
+
+# TREES
+def _levels(choice):
+    levels = choice["levels"] if isinstance(choice, dict) else choice
+    if len(levels) != 8:
+        raise AreaError(f"a tree has 8 levels, found {len(levels)}")
+    for level, entry in enumerate(levels):
+        count = entry.get("count")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise AreaError(f"level {level}: count must be a whole number of leaves, found {count!r}")
+    return levels
+
+
+def subtree_area_um2(choice, tree_levels, drawing="shared"):
+    """Area of one tree holding the given levels, with one pair at its top level."""
+    levels = _levels(choice)
+    pairs = {level: 1 << (max(tree_levels) - level) for level in tree_levels}
+    area = sum(area_um2(levels[level]["spec"], drawing) * levels[level]["count"] * pairs[level]
+               for level in tree_levels)
+    if drawing == "shared":
+        area += shared_overhead_um2([(level, levels[level]) for level in tree_levels], pairs)
+    return area
+
+
+def local_tree_area_um2(choice, drawing="shared"):
+    return subtree_area_um2(choice, LOCAL_LEVELS, drawing)
+
+
+def tree_area_um2(choice, drawing="shared"):
+    """The 16 local trees and the global tree."""
+    return (LOCAL_TREES * local_tree_area_um2(choice, drawing)
+            + subtree_area_um2(choice, GLOBAL_LEVELS, drawing))
+
+
+def row_area_um2():
+    return ROW_HEIGHT * ROW_WIDTH
+
+
+def beside_row(choice, drawing="shared"):
+    """Local tree area, its height as a strip along the row, and its ratio to the row."""
+    local = local_tree_area_um2(choice, drawing)
+    return {"local_tree_um2": local, "strip_um": local / ROW_WIDTH, "row_ratio": local / row_area_um2()}

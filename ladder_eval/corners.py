@@ -1,0 +1,149 @@
+import functools
+import math
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+# STUDY CORNERS
+# res is the corner of the string's resistors, which the kit pairs with the
+# transistor process named in RESISTOR_PROCESS when the unit is simulated.
+CORNERS = [
+    {"name": "tt", "process": "tt", "temp": 27.0, "vdd": 1.8, "res": "typical"},
+    {"name": "ss", "process": "ss", "temp": 125.0, "vdd": 1.62, "res": "high"},
+    {"name": "ff", "process": "ff", "temp": -40.0, "vdd": 1.98, "res": "low"},
+    {"name": "ss_cold", "process": "ss", "temp": -40.0, "vdd": 1.62, "res": "high"},
+    {"name": "ff_hot", "process": "ff", "temp": 125.0, "vdd": 1.62, "res": "high"},
+    {"name": "tt_cold", "process": "tt", "temp": -40.0, "vdd": 1.62, "res": "typical"},
+    {"name": "ss_rlow", "process": "ss", "temp": 125.0, "vdd": 1.62, "res": "low"},
+    {"name": "ff_rhigh", "process": "ff", "temp": -40.0, "vdd": 1.98, "res": "high"},
+]
+
+RESISTOR_PROCESS = {"typical": "tt", "high": "ss", "low": "ff"}
+RESISTOR_FILES = {"typical": "nom", "high": "high", "low": "low"}
+UNIT = "sky130_fd_pr__res_high_po_2p85 l=3.19"
+UNIT_VOLTS = 1.8 / 256
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+class CornerError(Exception):
+    pass
+
+
+def corner(name):
+    """The corner dict of the given name."""
+    for entry in CORNERS:
+        if entry["name"] == name:
+            return dict(entry)
+    known = ", ".join(entry["name"] for entry in CORNERS)
+    raise CornerError(f"no study corner '{name}' (known: {known})")
+
+
+def _entry(value):
+    return corner(value) if isinstance(value, str) else value
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise CornerError("PDK_ROOT is not set, so the sky130 models cannot be found")
+    library = Path(root, LIBRARY)
+    if not library.is_file():
+        raise CornerError(f"PDK_ROOT is {root}, but {library} does not exist")
+    return root
+
+
+def header(entry):
+    """ngspice lines loading the transistor models and temperature of a corner."""
+    entry = _entry(entry)
+    return [f".lib {pdk_root()}/{LIBRARY} {entry['process']}", f".temp {entry['temp']:g}"]
+
+
+def lsb(entry):
+    return _entry(entry)["vdd"] / 256
+
+
+# RESISTOR MODELS
+# The kit's process sections all load typical resistors, and its resistor
+# corners come only with typical transistors.  The section of the resistor
+# corner's process is therefore written out with the resistor and capacitor
+# parameter files swapped, as signoff loads its corners.
+def resistor_models(res):
+    if res not in RESISTOR_PROCESS:
+        raise CornerError(f"resistor corner '{res}' is not one of {', '.join(RESISTOR_PROCESS)}")
+    library = Path(pdk_root(), LIBRARY)
+    process = RESISTOR_PROCESS[res]
+    found = re.search(rf"^\.lib {process}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    if found is None:
+        raise CornerError(f"{library} has no section {process}")
+    files = RESISTOR_FILES[res]
+    lines = []
+    for line in found[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".include "):
+            name = words[1]
+            if res != "typical":
+                name = name.replace("res_nom", f"res_{files}").replace("cap_nom", f"cap_{files}")
+                name = name.replace("res_typical__cap_typical", f"res_{files}__cap_{files}")
+            path = library.parent / name
+            if not path.is_file():
+                raise CornerError(f"{path} (section {process}, resistor corner {res}) does not exist")
+            lines.append(f".include {path}")
+        elif line.startswith("."):
+            lines.append(line)
+    return lines
+
+
+def unit_deck(entry):
+    entry = _entry(entry)
+    return "\n".join([
+        f"Kit unit at resistor corner {entry['res']}, {entry['temp']:g} C",
+        *resistor_models(entry["res"]),
+        f".temp {entry['temp']:g}",
+        f"va a 0 {UNIT_VOLTS!r}",
+        f"x1 a 0 0 {UNIT}",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        "op",
+        "let unit_ohm = -v(a)/i(va)",
+        "print unit_ohm",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_unit(text, where):
+    values = re.findall(rf"^unit_ohm\s*=\s*(\S+)\s*$", text, re.M)
+    if len(values) != 1:
+        raise CornerError(f"{where}: expected one 'unit_ohm = ' line from ngspice, found {len(values)}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise CornerError(f"{where}: unit_ohm '{values[0]}' is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise CornerError(f"{where}: unit_ohm {values[0]} is not a positive finite resistance")
+    return value
+
+
+@functools.lru_cache(maxsize=None)
+def _unit_ohm(res, temp):
+    deck = unit_deck({"name": "unit", "res": res, "temp": temp})
+    with tempfile.TemporaryDirectory(prefix="unit_ohm.") as folder:
+        Path(folder, "unit.sp").write_text(deck)
+        try:
+            result = subprocess.run(["ngspice", "-b", "unit.sp"], cwd=folder, capture_output=True,
+                                    text=True, check=False, timeout=300)
+        except FileNotFoundError:
+            raise CornerError("ngspice is not on the path") from None
+    where = f"unit deck ({res}, {temp:g} C)"
+    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.M | re.I):
+        raise CornerError(f"{where}: ngspice failed ({result.returncode}):\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return read_unit(result.stdout, where)
+
+
+def unit_ohm(entry):
+    """Ohms of one kit unit at the corner's resistors and temperature (no wiring)."""
+    entry = _entry(entry)
+    return _unit_ohm(entry["res"], float(entry["temp"]))

@@ -1,0 +1,466 @@
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from ladder_eval import corners, leaves
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "study" / "tables"  # not committed, tens of MB
+SUMMARY = ROOT / "doc" / "study" / "gates.csv"
+CODES = 256
+LEVELS = 8
+ISO_LEVELS = 5          # iso leaves are allowed on levels 0 to 4 only
+RON_VOLTS = 1e-3
+CAP_FREQUENCY = 1e6
+CAP_MARGIN = 0.1        # caps are taken from 0.1 V to VDD - 0.1 V
+CAP_STEP = 0.1
+# ngspice puts gmin across every junction, and its default of 1e-12 S would
+# add about 1 pA per volt to off currents of a few pA, so it is lowered.
+GMIN = 1e-15
+JOBS_MAX = 3
+TIMEOUT = 900
+SIDES = ("low", "high")
+TERMINALS = ("a0", "a1", "y")
+
+
+class GateError(Exception):
+    def __init__(self, path, line, reason):
+        super().__init__(f"{path}:{line}: {reason}")
+        self.path = path
+        self.line = line
+        self.reason = reason
+
+
+# CANDIDATE GRID
+def candidates():
+    grid = []
+    for wn, wp in ((1, 2), (2, 4), (4, 8), (8, 16), (16, 32), (32, 64)):
+        for lp in (0.15, 0.18, 0.25):
+            grid.append({"kind": "tg", "wn": wn, "wp": wp, "ln": 0.15, "lp": lp})
+    for wn, wp in ((1, 2), (2, 4), (4, 8), (8, 16), (16, 32)):
+        for lp in (0.15, 0.18):
+            grid.append({"kind": "iso", "wn": wn, "wp": wp, "ln": 0.15, "lp": lp})
+    for wn, wp in ((2, 4), (4, 8), (8, 16)):
+        for lp in (0.15, 0.18):
+            grid.append({"kind": "nw", "wn": wn, "wp": wp, "ln": 0.15, "lp": lp})
+    for wn, wp in ((4, 8), (8, 16), (16, 32)):
+        for lp in (0.18, 0.25):
+            grid.append({"kind": "bulk", "wn": wn, "wp": wp, "ln": 0.15, "lp": lp})
+    return grid
+
+
+def levels(spec):
+    return range(ISO_LEVELS if spec["kind"] == "iso" else LEVELS)
+
+
+def parse_spec(text):
+    fields = text.split(",")
+    if len(fields) != 5:
+        raise ValueError(f"spec '{text}' is not KIND,WN,WP,LN,LP")
+    try:
+        numbers = [float(field) for field in fields[1:]]
+    except ValueError:
+        raise ValueError(f"spec '{text}' holds a width or length that is not a number") from None
+    spec = {"kind": fields[0], "wn": numbers[0], "wp": numbers[1], "ln": numbers[2], "lp": numbers[3]}
+    for key in ("wn", "wp"):
+        if spec[key] == int(spec[key]):
+            spec[key] = int(spec[key])
+    leaves.check_spec(spec)
+    return spec
+
+
+def table_path(spec, corner, folder=TABLES):
+    return Path(folder) / f"{leaves.spec_name(spec)}_{corner['name']}.json"
+
+
+def cap_biases(vdd):
+    count = int(round((vdd - 2 * CAP_MARGIN) / CAP_STEP)) + 1
+    return np.linspace(CAP_MARGIN, vdd - CAP_MARGIN, count)
+
+
+# NAMES OF THE WRITTEN VECTORS
+def ron_names():
+    return ["index", "i_a0", "i_a1", "i_y"]
+
+
+def leak_names(spec):
+    return ["index"] + [f"i_{terminal}_{level}_{side}" for level in levels(spec)
+                        for side in SIDES for terminal in TERMINALS]
+
+
+def cap_names(vdd):
+    return ["frequency"] + [f"c_{part}_{point}" for point in range(len(cap_biases(vdd)))
+                            for part in ("a_on", "y", "a_off")]
+
+
+# DECK
+# Every leaf terminal is driven by its own source through a 0 V ammeter, so
+# i(ammeter) is the current out of that source into the leaf.  One .dc sweep
+# of the code index (0 to 256) drives every leaf, each input through a
+# B-source in volts, and the upper input of a level is clamped so that it
+# never passes VDD.
+def deck(spec, corner):
+    vdd = corner["vdd"]
+    lsb = corners.lsb(corner)
+    lines = [f"Gate table of {leaves.spec_name(spec)} at {corner['name']}"]
+    lines += corners.header(corner)
+    lines += [f".option gmin={GMIN:g}", leaves.mux2_subckt(spec, "leaf").rstrip("\n")]
+    lines += [f"vdd vdd 0 {vdd!r}", "vsw sw 0 0", "rsw sw 0 1meg"]
+
+    def drive(node, terminal, name):
+        lines.append(f"vm_{name} {node} {terminal} 0")
+
+    # on-resistance, gate 0 on, a1 held with y so that gate 1 has nothing across
+    lines.append(f"b_ron_a ron_a 0 v = v(sw)*{lsb!r}")
+    lines.append(f"b_ron_y ron_y 0 v = v(sw)*{lsb!r} + {RON_VOLTS!r}")
+    drive("ron_a", "ron_a0", "ron_a0")
+    drive("ron_y", "ron_a1", "ron_a1")
+    drive("ron_y", "ron_y0", "ron_y")
+    lines.append("x_ron ron_a0 ron_a1 ron_y0 0 vdd vdd 0 leaf")
+
+    # leaks, inputs 2^k LSB apart, y with the selected input
+    for level in levels(spec):
+        span = 2 ** level
+        for side in SIDES:
+            tag = f"{level}_{side}"
+            lines.append(f"b_lo_{tag} lo_{tag} 0 v = min(v(sw), {CODES - span})*{lsb!r}")
+            lines.append(f"b_hi_{tag} hi_{tag} 0 v = (min(v(sw), {CODES - span}) + {span})*{lsb!r}")
+            drive(f"lo_{tag}", f"a0_{tag}", f"a0_{tag}")
+            drive(f"hi_{tag}", f"a1_{tag}", f"a1_{tag}")
+            drive(f"lo_{tag}" if side == "low" else f"hi_{tag}", f"y_{tag}", f"y_{tag}")
+            select = "0 vdd" if side == "low" else "vdd 0"
+            lines.append(f"x_{tag} a0_{tag} a1_{tag} y_{tag} {select} vdd 0 leaf")
+
+    # CAPACITANCE
+    # One pair of leaves per bias, all three terminals at the bias and gate 0
+    # on.  In the first, a0 and y carry 1 V of ac together, as they are one
+    # node through the on gate, and the imaginary part of each one's current
+    # over omega (with the sign of the source, whose terminal swings by -1 V) is the capacitance that it adds to that node.  In the second
+    # only a1 carries ac, which gives the off input's capacitance.
+    for point, bias in enumerate(cap_biases(vdd)):
+        lines.append(f"vcb_{point} cb_{point} 0 {bias:.6g}")
+        for pair, ac in (("on", (1, 0, 1)), ("off", (0, 1, 0))):
+            for terminal, value in zip(TERMINALS, ac):
+                lines.append(f"vc_{pair}_{terminal}_{point} cb_{point} c{pair}_{terminal}_{point} dc 0 ac {value}")
+            lines.append(f"x_c{pair}_{point} con_a0_{point} con_a1_{point} con_y_{point} 0 vdd vdd 0 leaf"
+                         .replace("con_", f"c{pair}_"))
+
+    # CONTROL
+    lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "set numdgt=9",
+              "dc vsw 0 256 1"]
+    lines += [f"let i_{terminal} = i(vm_ron_{terminal})" for terminal in TERMINALS]
+    lines.append("wrdata ron.txt i_a0 i_a1 i_y")
+    leak = []
+    for level in levels(spec):
+        for side in SIDES:
+            for terminal in TERMINALS:
+                name = f"i_{terminal}_{level}_{side}"
+                lines.append(f"let {name} = i(vm_{terminal}_{level}_{side})")
+                leak.append(name)
+    lines.append("wrdata leak.txt " + " ".join(leak))
+    lines.append(f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}")
+    caps = []
+    for point in range(len(cap_biases(vdd))):
+        for part, source in (("a_on", f"vc_on_a0_{point}"), ("y", f"vc_on_y_{point}"),
+                             ("a_off", f"vc_off_a1_{point}")):
+            lines.append(f"let c_{part}_{point} = -imag(i({source}))/(2*pi*{CAP_FREQUENCY:g})")
+            caps.append(f"c_{part}_{point}")
+    lines.append("wrdata caps.txt " + " ".join(caps))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# NGSPICE OUTPUT
+def check_log(text, path):
+    for number, line in enumerate(text.splitlines(), 1):
+        if re.search(r"\berror\b|\bnan\b|singular matrix|timestep too small|no convergence|"
+                     r"gmin stepping failed|source stepping failed|aborted|fatal", line, re.I):
+            raise GateError(path, number, f"ngspice reported '{line.strip()[:80]}'")
+
+
+def read_wrdata(path, names, rows):
+    """Columns of a wrdata file by name, checked for header, row count and finite numbers."""
+    path = os.fspath(path)
+    try:
+        with open(path, "rb") as stream:
+            data = stream.read()
+    except OSError as error:
+        raise GateError(path, 1, f"cannot read ({error.strerror})") from None
+    try:
+        text = data.decode("ascii")
+    except UnicodeDecodeError:
+        raise GateError(path, 1, "file is not ASCII text") from None
+    lines = text.split("\n")
+    if lines and lines[-1] == "":
+        lines.pop()
+    if not lines:
+        raise GateError(path, 1, "file is empty")
+
+    header = lines[0].split()
+    expected = [names[0] if names[0] != "index" else "v-sweep"] + list(names[1:])
+    if header != expected:
+        found = " ".join(header)[:60]
+        raise GateError(path, 1, f"header must be '{' '.join(expected)[:60]}', found '{found}'")
+
+    values = np.empty((rows, len(names)))
+    for row, line in enumerate(lines[1:]):
+        number = row + 2
+        if row >= rows:
+            raise GateError(path, number, f"more than {rows} data rows")
+        fields = line.split()
+        if len(fields) != len(names):
+            raise GateError(path, number, f"expected {len(names)} fields, found {len(fields)}")
+        for column, field in enumerate(fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise GateError(path, number, f"{names[column]} '{field}' is not a number") from None
+            if not math.isfinite(value):
+                raise GateError(path, number, f"{names[column]} '{field}' is not finite")
+            values[row, column] = value
+    if len(lines) - 1 < rows:
+        raise GateError(path, len(lines), f"file ends after {len(lines) - 1} data rows, expected {rows}")
+    return {name: values[:, column] for column, name in enumerate(names)}
+
+
+def check_index(path, index):
+    if not np.array_equal(index, np.arange(len(index), dtype=float)):
+        bad = int(np.argmax(index != np.arange(len(index))))
+        raise GateError(path, bad + 2, f"sweep index {index[bad]:g} on row {bad} (0 to {len(index) - 1} expected)")
+
+
+# PICKING
+def peak(volts, ohms, path="ron"):
+    """Largest on-resistance and its voltage; it must lie inside the swept range."""
+    volts = np.asarray(volts, dtype=float)
+    ohms = np.asarray(ohms, dtype=float)
+    if volts.shape != ohms.shape or volts.ndim != 1 or len(volts) < 3:
+        raise GateError(path, 1, f"need at least 3 points of volts and ohms, found {volts.shape} and {ohms.shape}")
+    if not (np.all(np.isfinite(ohms)) and np.all(np.isfinite(volts))):
+        raise GateError(path, 1, "on-resistance or voltage is not finite")
+    if not np.all(ohms > 0):
+        bad = int(np.argmin(ohms > 0))
+        raise GateError(path, bad + 2, f"on-resistance {ohms[bad]:.6g} ohm at {volts[bad]:.6g} V is not positive")
+    where = int(np.argmax(ohms))
+    if where == 0 or where == len(ohms) - 1:
+        raise GateError(path, where + 2, f"on-resistance peaks at the end of the sweep ({volts[where]:.6g} V), "
+                        "so the peak may lie outside it")
+    return float(ohms[where]), float(volts[where])
+
+
+def worst(values, path="leak"):
+    """Index of the largest magnitude."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise GateError(path, 1, "no values to pick from")
+    if not np.all(np.isfinite(values)):
+        raise GateError(path, 1, "value is not finite")
+    return int(np.argmax(np.abs(values)))
+
+
+def worst_off(table, level):
+    """Largest current into the off input of a level, with its side and voltage."""
+    entry = table["leak"].get(str(level))
+    if entry is None:
+        return None
+    found = []
+    for side, off in (("low", "i_a1"), ("high", "i_a0")):
+        currents = np.asarray(entry[side][off])
+        index = worst(currents, f"leak {level} {side}")
+        found.append((abs(currents[index]), currents[index], side, entry[side]["volts"][index]))
+    best = found[0] if found[0][0] >= found[1][0] else found[1]
+    return {"amps": float(best[1]), "side": best[2], "volts": float(best[3])}
+
+
+# TABLE
+# Currents, ohms and farads are kept to 6 significant digits, which is finer
+# than the models hold and keeps each table near 150 kB.  Volts keep 10, so
+# that they stay whole multiples of the LSB.
+def rounded(values, digits=6):
+    return [float(f"{value:.{digits}g}") for value in np.atleast_1d(values)]
+
+
+def build_table(spec, corner, unit, folder):
+    folder = Path(folder)
+    vdd = corner["vdd"]
+    lsb = corners.lsb(corner)
+
+    ron = read_wrdata(folder / "ron.txt", ron_names(), CODES + 1)
+    check_index(folder / "ron.txt", ron["index"])
+    volts = ron["index"] * lsb
+    current = -ron["i_a0"]
+    if not np.all(current > 0):
+        bad = int(np.argmin(current > 0))
+        raise GateError(folder / "ron.txt", bad + 2, f"on gate carries {current[bad]:.6g} A, not a positive current")
+    volts = np.array(rounded(volts, 10))
+    ohms = np.array(rounded(RON_VOLTS / current))
+    peak_ohms, peak_volts = peak(volts, ohms, folder / "ron.txt")
+
+    names = leak_names(spec)
+    leak_data = read_wrdata(folder / "leak.txt", names, CODES + 1)
+    check_index(folder / "leak.txt", leak_data["index"])
+    leak = {}
+    for level in levels(spec):
+        count = CODES + 1 - 2 ** level
+        leak[str(level)] = {side: {"volts": rounded(np.arange(count) * lsb, 10),
+                                   **{f"i_{terminal}": rounded(leak_data[f"i_{terminal}_{level}_{side}"][:count])
+                                      for terminal in TERMINALS}}
+                            for side in SIDES}
+
+    names = cap_names(vdd)
+    caps = read_wrdata(folder / "caps.txt", names, 1)
+    cap = {}
+    for part in ("a_on", "a_off", "y"):
+        values = np.array([caps[f"c_{part}_{point}"][0] for point in range(len(cap_biases(vdd)))])
+        if not np.all(values > 0):
+            raise GateError(folder / "caps.txt", 2, f"capacitance {part} is not positive at every bias")
+        cap[part] = rounded(values.max())[0]
+
+    return {"spec": dict(spec), "corner": dict(corner), "unit_ohm": unit,
+            "ron": {"volts": volts.tolist(), "ohms": ohms.tolist()},
+            "peak_ron": {"ohms": peak_ohms, "volts": peak_volts},
+            "leak": leak, "cap": cap}
+
+
+def simulate(spec, corner, keep=None):
+    """Run the gate deck of one spec and corner and return its table."""
+    unit = corners.unit_ohm(corner)
+    text = deck(spec, corner)
+    with tempfile.TemporaryDirectory(prefix=f"gates.{leaves.spec_name(spec)}.{corner['name']}.") as folder:
+        folder = Path(folder)
+        (folder / "gates.sp").write_text(text)
+        try:
+            result = subprocess.run(["ngspice", "-b", "-o", "gates.log", "gates.sp"], cwd=folder,
+                                    capture_output=True, text=True, check=False, timeout=TIMEOUT)
+        except FileNotFoundError:
+            raise GateError("ngspice", 1, "ngspice is not on the path") from None
+        log = (folder / "gates.log").read_text(errors="replace") if (folder / "gates.log").exists() else ""
+        if keep is not None:
+            target = Path(keep) / f"{leaves.spec_name(spec)}_{corner['name']}"
+            target.mkdir(parents=True, exist_ok=True)
+            for name in ("gates.sp", "gates.log", "ron.txt", "leak.txt", "caps.txt"):
+                if (folder / name).exists():
+                    (target / name).write_bytes((folder / name).read_bytes())
+        if result.returncode != 0:
+            raise GateError(folder / "gates.log", 1, f"ngspice exited with {result.returncode}: "
+                            f"{(log + result.stderr).strip()[-300:]}")
+        check_log(log + result.stderr, folder / "gates.log")
+        return build_table(spec, corner, unit, folder)
+
+
+def write_table(table, folder=TABLES):
+    path = table_path(table["spec"], table["corner"], folder)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(table, separators=(",", ":")) + "\n")
+    return path
+
+
+# SUMMARY
+def summary_row(table):
+    spec, corner = table["spec"], table["corner"]
+    row = {"kind": spec["kind"], "wn": spec["wn"], "wp": spec["wp"], "ln": spec["ln"], "lp": spec["lp"],
+           "corner": corner["name"], "peak_ron_ohm": f"{table['peak_ron']['ohms']:.6g}",
+           "peak_ron_volts": f"{table['peak_ron']['volts']:.4f}"}
+    for level in range(LEVELS):
+        found = worst_off(table, level)
+        row[f"off_{level}_amps"] = "" if found is None else f"{found['amps']:.4g}"
+    for part in ("a_on", "a_off", "y"):
+        row[f"cap_{part}_farad"] = f"{table['cap'][part]:.4g}"
+    return row
+
+
+def write_summary(folder=TABLES, path=SUMMARY):
+    order = {entry["name"]: number for number, entry in enumerate(corners.CORNERS)}
+    kinds = {kind: number for number, kind in enumerate(leaves.KINDS)}
+    rows = []
+    for name in sorted(Path(folder).glob("*.json")):
+        try:
+            table = json.loads(name.read_text())
+        except json.JSONDecodeError as error:
+            raise GateError(name, error.lineno, f"not JSON ({error.msg})") from None
+        rows.append(summary_row(table))
+    rows.sort(key=lambda row: (kinds[row["kind"]], row["wn"], row["lp"], order[row["corner"]]))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fields = ["kind", "wn", "wp", "ln", "lp", "corner", "peak_ron_ohm", "peak_ron_volts"]
+    fields += [f"off_{level}_amps" for level in range(LEVELS)]
+    fields += ["cap_a_on_farad", "cap_a_off_farad", "cap_y_farad"]
+    with open(path, "w", newline="") as stream:
+        stream.write("# python3 -m ladder_eval.gates (summary of the tables in build/study/tables)\n")
+        writer = csv.DictWriter(stream, fieldnames=fields, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+    return len(rows)
+
+
+# COMMAND LINE
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ladder_eval.gates")
+    parser.add_argument("--corner", action="append", help="study corner (default all)")
+    parser.add_argument("--spec", action="append", help="KIND,WN,WP,LN,LP (default the candidate grid)")
+    parser.add_argument("--kind", action="append", help="only this kind of the candidate grid")
+    parser.add_argument("--jobs", type=int, default=2, help=f"decks side by side (1 to {JOBS_MAX})")
+    parser.add_argument("--tables", default=str(TABLES))
+    parser.add_argument("--summary", default=str(SUMMARY))
+    parser.add_argument("--keep", help="copy each run folder under this folder")
+    options = parser.parse_args(arguments)
+
+    if not 1 <= options.jobs <= JOBS_MAX:
+        print(f"gates: --jobs must be 1 to {JOBS_MAX}", file=sys.stderr)
+        return 2
+    try:
+        chosen = [corners.corner(name) for name in options.corner or [entry["name"] for entry in corners.CORNERS]]
+        specs = [parse_spec(text) for text in options.spec] if options.spec else candidates()
+        if options.kind:
+            specs = [spec for spec in specs if spec["kind"] in options.kind]
+        corners.pdk_root()
+    except (ValueError, corners.CornerError, leaves.LeafError) as error:
+        print(f"gates: {error}", file=sys.stderr)
+        return 2
+
+    runs = [(spec, corner) for spec in specs for corner in chosen]
+    start = time.monotonic()
+    failed = 0
+
+    def one(run):
+        spec, corner = run
+        began = time.monotonic()
+        table = simulate(spec, corner, options.keep)
+        return write_table(table, options.tables), table, time.monotonic() - began
+
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        futures = [pool.submit(one, run) for run in runs]
+        for (spec, corner), future in zip(runs, futures):
+            label = f"{leaves.spec_name(spec)} {corner['name']}"
+            try:
+                path, table, seconds = future.result()
+            except (GateError, corners.CornerError, leaves.LeafError, subprocess.TimeoutExpired) as error:
+                failed += 1
+                print(f"gates: {label}: {error}", file=sys.stderr)
+                continue
+            print(f"{label}: peak_ron = {table['peak_ron']['ohms']:.6g} ohm at "
+                  f"{table['peak_ron']['volts']:.4f} V ({seconds:.1f} s) -> {path}", flush=True)
+
+    try:
+        count = write_summary(options.tables, options.summary)
+    except GateError as error:
+        print(f"gates: {error}", file=sys.stderr)
+        return 1
+    print(f"gates: {len(runs) - failed} of {len(runs)} runs in {time.monotonic() - start:.0f} s, "
+          f"{count} rows in {options.summary}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,263 @@
+import importlib.util
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ladder_eval import estimate
+
+_spec = importlib.util.spec_from_file_location(
+    "estimate_tables", Path(__file__).resolve().parents[1] / "cases" / "estimate_tables.py")
+tables = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(tables)
+
+TG = {"kind": "tg", "wn": 4.0, "wp": 8.0, "ln": 0.15, "lp": 0.18}
+CURRENT = 1e-7  # A
+R_SS = 600.26 + 8.30  # unit plus wiring at ss, ohm
+LSB_SS = 1.62 / 256
+
+
+def run(folder, corner="ss", levels=None):
+    levels = levels or tables.uniform(TG)
+    return estimate.estimate(estimate.load_levels(folder, levels, corner))
+
+
+def only_level(level, low, high=(0.0, 0.0, 0.0)):
+    def leak(at, side):
+        if at != level:
+            return 0.0, 0.0, 0.0
+        return low if side == "low" else high
+    return leak
+
+
+# LEAKAGE BY HAND
+# One current drawn from the upper input of the level-7 pair on the low side
+# only.  Code 100 puts that input on T228: G(100, 228) = R 100 28 / 256.
+def test_one_current_moves_the_tap_by_transfer(tmp_path):
+    tables.write(tmp_path, TG, "ss", leak=only_level(7, (0.0, CURRENT, 0.0)))
+    _, leak = run(tmp_path)
+    assert leak[100] == pytest.approx(-CURRENT * R_SS * 100 * 28 / 256 / LSB_SS, rel=1e-12)
+    assert leak[0] == 0.0        # G(0, 128) = 0
+    assert leak[200] == 0.0      # bit 7 set, high side carries nothing
+
+
+# Level 0 on the low side draws I from every odd tap.  At code 128 the sum
+# of G(128, t) over odd t is R 128 (4096 + 4096) / 256 = 4096 R.
+def test_every_pair_of_a_level_counts(tmp_path):
+    tables.write(tmp_path, TG, "ss", leak=only_level(0, (0.0, CURRENT, 0.0)))
+    _, leak = run(tmp_path)
+    assert leak[128] == pytest.approx(-CURRENT * 4096 * R_SS / LSB_SS, rel=1e-12)
+
+
+# An off gate passing I from the far input into y.  At code 127 the low side
+# holds: I leaves T255 and enters T127, and flows down all eight on-gates
+# (r each) to T127, so OUT rises.  With the sides swapped, code 127 sees I
+# leave y and return into a0 below the level-7 gate only, so OUT falls by I r.
+def test_side_sets_the_sign(tmp_path):
+    ron = 2000.0
+    forward = (0.0, CURRENT, -CURRENT)
+    backward = (-CURRENT, 0.0, CURRENT)
+    tables.write(tmp_path, TG, "ss", ron=ron, leak=only_level(7, forward, backward))
+    _, leak = run(tmp_path)
+    raised = CURRENT * (R_SS * 127 * 129 / 256 - R_SS * 127 * 1 / 256 + 8 * ron) / LSB_SS
+    assert leak[127] == pytest.approx(raised, rel=1e-12)
+    assert leak[127] > 0
+
+    tables.write(tmp_path, TG, "ss", ron=ron, leak=only_level(7, backward, forward))
+    _, leak = run(tmp_path)
+    assert leak[127] == pytest.approx(-CURRENT * ron / LSB_SS, rel=1e-12)
+    assert leak[127] < 0
+
+
+def test_count_multiplies_currents(tmp_path):
+    tables.write(tmp_path, TG, "ss", leak=only_level(7, (0.0, CURRENT, 0.0)))
+    levels = tables.uniform(TG)
+    levels[7]["count"] = 3
+    _, leak = run(tmp_path, levels=levels)
+    assert leak[100] == pytest.approx(-3 * CURRENT * R_SS * 100 * 28 / 256 / LSB_SS, rel=1e-12)
+
+
+# SETTLING BY HAND
+# Code 128 has 64 R behind its tap, and the largest step into it is 128 LSB.
+# Node k (k = 0 to 6) carries y + a_on + a_off behind 64 R + (k + 1) r, and
+# OUT carries y + 1 pF behind 64 R + 8 r.
+def test_elmore_of_a_uniform_tree(tmp_path):
+    ron = 3000.0
+    tables.write(tmp_path, TG, "ss", ron=ron)
+    settle, _ = run(tmp_path)
+    source = 64 * R_SS
+    node = 10e-15 + 4e-15 + 2e-15
+    tau = sum(node * (source + (k + 1) * ron) for k in range(7)) + (10e-15 + 1e-12) * (source + 8 * ron)
+    assert settle[128] == pytest.approx(tau * math.log(128 / 0.5) * 1e9, rel=1e-9)
+    tau_127 = tau + (127 * 129 / 256 - 64) * R_SS * (7 * node + 10e-15 + 1e-12)
+    assert settle[127] == pytest.approx(tau_127 * math.log(128 / 0.5) * 1e9, rel=1e-9)
+
+
+def test_counts_divide_resistance_and_add_capacitance(tmp_path):
+    ron = 3000.0
+    tables.write(tmp_path, TG, "ss", ron=ron)
+    levels = tables.uniform(TG)
+    levels[0]["count"] = 2
+    settle, _ = run(tmp_path, levels=levels)
+    source = 64 * R_SS
+    chain = np.cumsum([ron / 2] + [ron] * 7)
+    node = [2 * 10e-15 + 6e-15] + [16e-15] * 6 + [10e-15 + 1e-12]
+    tau = sum(farad * (source + ohms) for farad, ohms in zip(node, chain))
+    assert settle[128] == pytest.approx(tau * math.log(256) * 1e9, rel=1e-9)
+
+
+def test_ron_is_read_at_the_code_voltage(tmp_path):
+    tables.write(tmp_path, TG, "ss", ron=lambda volts: 1000.0 + 2000.0 * volts)
+    low_ron, _ = run(tmp_path)
+    tables.write(tmp_path, TG, "ss", ron=1000.0 + 2000.0 * 64 * LSB_SS)
+    flat, _ = run(tmp_path)
+    assert low_ron[64] == pytest.approx(flat[64], rel=1e-12)
+    assert low_ron[200] > flat[200]
+
+
+# WORST CODE
+@pytest.mark.parametrize("first, second", [(3.0, 2.0), (2.0, 3.0)])
+def test_worst_does_not_depend_on_order(first, second):
+    values = np.zeros(256)
+    values[10], values[200] = first, second
+    assert estimate.worst(values) == (3.0, 10 if first > second else 200)
+    assert estimate.worst(-values, absolute=True) == (-3.0, 10 if first > second else 200)
+
+
+def test_worst_refuses_nan():
+    values = np.zeros(256)
+    values[5] = np.nan
+    with pytest.raises(ValueError):
+        estimate.worst(values)
+
+
+# BROKEN TABLES
+def test_missing_table_raises(tmp_path):
+    tables.write(tmp_path, TG, "tt")
+    with pytest.raises(estimate.TableError, match="no table"):
+        run(tmp_path, corner="ss")
+
+
+def test_missing_level_raises(tmp_path):
+    tables.write(tmp_path, TG, "ss", levels=range(5))
+    with pytest.raises(estimate.TableError, match="level 5"):
+        run(tmp_path)
+
+
+@pytest.mark.parametrize("place", ["ron", "leak", "cap", "unit"])
+def test_nan_raises(tmp_path, place):
+    data = tables.table(TG, "ss")
+    if place == "ron":
+        data["ron"]["ohms"][7] = float("nan")
+    elif place == "leak":
+        data["leak"]["3"]["high"]["i_y"][20] = float("nan")
+    elif place == "cap":
+        data["cap"]["y"] = float("nan")
+    else:
+        data["unit_ohm"] = float("nan")
+    (tmp_path / tables.name(TG, "ss")).write_text(json.dumps(data))
+    with pytest.raises(estimate.TableError, match="finite"):
+        run(tmp_path)
+
+
+def test_garbled_table_raises(tmp_path):
+    (tmp_path / tables.name(TG, "ss")).write_text('{"spec": {"kind": "tg", "wn": 4')
+    with pytest.raises(estimate.TableError, match="cannot read"):
+        run(tmp_path)
+
+
+def test_short_voltage_grid_raises(tmp_path):
+    data = tables.table(TG, "ss")
+    data["ron"]["volts"] = data["ron"]["volts"][:-4]
+    data["ron"]["ohms"] = data["ron"]["ohms"][:-4]
+    (tmp_path / tables.name(TG, "ss")).write_text(json.dumps(data))
+    with pytest.raises(estimate.TableError, match="covers"):
+        run(tmp_path)
+
+
+def test_wrong_corner_voltage_raises(tmp_path):
+    data = tables.table(TG, "ss")
+    data["corner"]["vdd"] = 1.8
+    (tmp_path / tables.name(TG, "ss")).write_text(json.dumps(data))
+    with pytest.raises(estimate.TableError, match="1.62"):
+        run(tmp_path)
+
+
+# THROUGH THE COMMAND
+def test_command_writes_every_corner(run_module, tmp_path):
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    tables.write_corners(folder, TG)
+    choice = tmp_path / "trial.json"
+    choice.write_text(json.dumps({"levels": tables.uniform(TG)}))
+    result = run_module("estimate", choice, "--tables", folder, "--out-dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    for corner in estimate.CORNER_NAMES:
+        lines = (tmp_path / f"estimate_trial_{corner}.csv").read_text().splitlines()
+        assert lines[0].startswith("# python3 -m ladder_eval.estimate ")
+        rows = [line for line in lines if not line.startswith("#")]
+        assert rows[0] == "code,settle_ns,leak_lsb"
+        assert len(rows) == 257
+
+
+def test_command_fails_without_a_corner(run_module, tmp_path):
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    tables.write_corners(folder, TG, corners=["tt", "ss"])
+    choice = tmp_path / "trial.json"
+    choice.write_text(json.dumps({"levels": tables.uniform(TG)}))
+    result = run_module("estimate", choice, "--tables", folder, "--out-dir", tmp_path)
+    assert result.returncode != 0
+    assert "no table" in result.stderr
+    assert not list(tmp_path.glob("*.csv"))
+
+
+# SECOND SIMULATION
+# The same tree as a linear network in ngspice: the string, one resistor per
+# on-gate, no off-gate, and every table current as a source out of its node.
+# Each level and side carries different currents, so a swapped anchor, side
+# or sign shows.
+def mixed_leak(level, side):
+    scale = CURRENT * (level + 1) / 8
+    return (0.3 * scale, -0.7 * scale, 0.2 * scale) if side == "low" else (-0.4 * scale, 0.9 * scale, -0.5 * scale)
+
+
+def network(code, ron, vdd=1.62, ohm=R_SS):
+    lines = [f"Linear tree at code {code}", f"vtop t256 0 {vdd}", "vbottom t0 0 0"]
+    lines += [f"ru{unit} t{unit} t{unit + 1} {ohm!r}" for unit in range(256)]
+    for level in range(8):
+        for pair in range(128 >> level):
+            inputs = ([f"t{2 * pair}", f"t{2 * pair + 1}"] if level == 0
+                      else [f"n{level - 1}_{2 * pair}", f"n{level - 1}_{2 * pair + 1}"])
+            node = f"n{level}_{pair}"
+            side = "high" if (code >> level) & 1 else "low"
+            lines.append(f"ron{level}_{pair} {inputs[side == 'high']} {node} {ron!r}")
+            for name, value in zip((inputs[0], inputs[1], node), mixed_leak(level, side)):
+                lines.append(f"i{level}_{pair}_{name} {name} 0 {value!r}")
+    # gmin at every node would add about 1e-5 of the currents
+    lines += [".option gmin=1e-22", ".control", "set num_threads=1", "set numdgt=12", "op", "print v(n7_0)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_leak_matches_a_linear_network(tmp_path):
+    import re
+    import shutil
+    import subprocess
+
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the path")
+    ron = 2500.0
+    tables.write(tmp_path, TG, "ss", ron=ron, leak=mixed_leak)
+    _, leak = run(tmp_path)
+    for code in (0, 63, 127, 128, 200, 255):
+        folder = tmp_path / f"code{code}"
+        folder.mkdir()
+        (folder / "tree.sp").write_text(network(code, ron))
+        result = subprocess.run(["ngspice", "-b", "tree.sp"], cwd=folder, capture_output=True, text=True)
+        found = re.findall(r"^v\(n7_0\)\s*=\s*(\S+)", result.stdout, re.M)
+        assert result.returncode == 0 and len(found) == 1, result.stdout + result.stderr
+        error = (float(found[0]) - code * LSB_SS) / LSB_SS
+        assert error == pytest.approx(leak[code], rel=1e-6, abs=1e-9)

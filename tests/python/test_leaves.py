@@ -1,0 +1,144 @@
+import subprocess
+
+import pytest
+
+from ladder_eval import corners, leaves
+
+
+def spec(kind="tg", wn=4, wp=8, ln=0.15, lp=0.18):
+    return {"kind": kind, "wn": wn, "wp": wp, "ln": ln, "lp": lp}
+
+
+# FINGERS
+@pytest.mark.parametrize("width, count", [(0.42, 1), (2.0, 1), (2.01, 2), (4.0, 2), (4.01, 3),
+                                          (6.0, 3), (64.0, 32)])
+def test_fingers(width, count):
+    assert leaves.fingers(width) == count
+
+
+@pytest.mark.parametrize("width", [0, -1.0, float("nan"), float("inf"), "4"])
+def test_fingers_bad_width(width):
+    with pytest.raises(leaves.LeafError):
+        leaves.fingers(width)
+
+
+# JUNCTIONS
+def test_junctions_of_two_fingers():
+    parts = leaves.junctions(spec(wn=4, wp=8))
+    nfet, pfet = parts["n"], parts["p"]
+    assert (nfet["nf"], nfet["finger"]) == (2, 2.0)
+    assert nfet["a"]["area"] == pytest.approx(2 * 2.0 * 0.29)
+    assert nfet["y"]["area"] == pytest.approx(1 * 2.0 * 0.29)
+    assert nfet["a"]["perim"] == pytest.approx(2 * 2 * 2.29)
+    assert nfet["y"]["perim"] == pytest.approx(1 * 2 * 2.29)
+    assert (pfet["nf"], pfet["a"]["stripes"], pfet["y"]["stripes"]) == (4, 3, 2)
+    assert parts["wells"] == []
+
+
+@pytest.mark.parametrize("width, stripes_a, stripes_y", [(1, 1, 1), (3, 2, 1), (6, 2, 2), (10, 3, 3)])
+def test_stripes(width, stripes_a, stripes_y):
+    nfet = leaves.junctions(spec(wn=width))["n"]
+    assert (nfet["a"]["stripes"], nfet["y"]["stripes"]) == (stripes_a, stripes_y)
+    assert nfet["finger"] * nfet["nf"] == pytest.approx(width)
+
+
+def test_wells_by_kind():
+    names = {kind: [(well["name"], well["model"].split("_")[-1], well["anode"], well["cathode"])
+                    for well in leaves.junctions(spec(kind))["wells"]] for kind in leaves.KINDS}
+    assert names["tg"] == []
+    assert names["nw"] == [("nwell_y", "ps2dn", "vss", "y")]
+    assert names["iso"] == [("nwell_y", "ps2dn", "vss", "y"), ("pwell_y", "pw2dn", "y", "vdd"),
+                            ("dnwell", "ps2dn", "vss", "vdd")]
+    assert names["bulk"] == [("nwell_wb0", "ps2dn", "vss", "wb0"), ("nwell_wb1", "ps2dn", "vss", "wb1")]
+
+
+def test_iso_pwell_grows_with_width():
+    small = leaves.junctions(spec("iso", wn=1, wp=2))["wells"][1]
+    large = leaves.junctions(spec("iso", wn=16, wp=32))["wells"][1]
+    assert small["area"] == pytest.approx(small["size"][0] * small["size"][1])
+    assert large["area"] > 4 * small["area"]
+
+
+@pytest.mark.parametrize("bad, words", [
+    (spec(kind="lvt"), "kind"),
+    (spec(wn="4"), "wn must be a number"),
+    (spec(lp=0.1), "below the least"),
+    (spec(wp=float("nan")), "wp must be a number"),
+    ({"kind": "tg", "wn": 4, "wp": 8, "ln": 0.15}, "lp must be a number"),
+])
+def test_bad_spec(bad, words):
+    with pytest.raises(leaves.LeafError, match=words):
+        leaves.junctions(bad)
+
+
+def test_spec_name():
+    assert leaves.spec_name(spec("iso", 16, 32, 0.15, 0.18)) == "iso_16_32_0.15_0.18"
+
+
+# SUBCKT TEXT
+def test_tg_subckt():
+    text = leaves.mux2_subckt(spec(), "mux_tg")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt mux_tg a0 a1 y s s_b vdd vss"
+    assert lines[-1] == ".ends mux_tg"
+    assert "xn0 a0 s_b y vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=0.58 pd=9.16 ps=4.58" in lines
+    assert "xp1 a1 s_b y vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=1.74 as=1.16 pd=13.74 ps=9.16" in lines
+    assert " m=" not in text and "mult" not in text
+
+
+def test_bulk_subckt_ties():
+    lines = leaves.mux2_subckt(spec("bulk"), "mux_bulk").splitlines()
+    ties = [line.split()[:5] for line in lines if line.startswith("xt")]
+    assert ties == [["xt0y", "wb0", "s", "y", "vdd"], ["xt0v", "wb0", "s_b", "vdd", "vdd"],
+                    ["xt1y", "wb1", "s_b", "y", "vdd"], ["xt1v", "wb1", "s", "vdd", "vdd"]]
+    assert all("w=0.42 l=0.5" in line for line in lines if line.startswith("xt"))
+
+
+def test_iso_bodies_at_y():
+    lines = leaves.mux2_subckt(spec("iso"), "mux_iso").splitlines()
+    assert all(line.split()[4] == "y" for line in lines if line.startswith(("xn", "xp")))
+
+
+def test_wells_use_local_diodes():
+    text = leaves.mux2_subckt(spec("iso"), "mux_iso")
+    heads = [line.split()[:2] for line in text.splitlines() if line.startswith(".subckt")]
+    assert heads == [[".subckt", "mux_iso_ps2dn"], [".subckt", "mux_iso_pw2dn"], [".subckt", "mux_iso"]]
+    assert "xd_pwell_y y vdd mux_iso_pw2dn area=" in text
+    assert "xd_nwell_y vss y mux_iso_ps2dn area=" in text
+    assert "cj = {sw_pw_dnw_cj*1e-12}" in text
+    assert " rs = " not in text and "+ rs" not in text
+    assert "_ps2dn" not in leaves.mux2_subckt(spec("tg"), "mux_tg")
+
+
+def test_kit_diode_without_rs_line(monkeypatch, tmp_path):
+    path = tmp_path / leaves.DIODES
+    path.parent.mkdir(parents=True)
+    path.write_text(".subckt sky130_fd_pr__model__parasitic__diode_ps2dn a c\nD1 a c d1\n.model d1 d\n"
+                    "+ cj = 1e-15\n.ends sky130_fd_pr__model__parasitic__diode_ps2dn\n")
+    (tmp_path / corners.LIBRARY).write_text("* models\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(leaves.LeafError, match="0 rs lines"):
+        leaves.well_diode(leaves.PS_DNW, "leaf_ps2dn")
+    with pytest.raises(leaves.LeafError, match="no subckt"):
+        leaves.well_diode(leaves.PW_DNW, "leaf_pw2dn")
+
+
+# Through the kit's own diodes, with their tiny rs, the iso leaf showed about
+# 1 uA of false current at y; its true leak at tt is some femtoamps.
+def test_iso_leaf_in_ngspice():
+    deck = ["Iso leaf at mid-rail", *corners.header("tt"), ".option gmin=1e-15",
+            leaves.mux2_subckt(spec("iso", lp=0.15), "leaf"),
+            "vdd vdd 0 1.62", "va0 a0 0 0.81", "va1 a1 0 0.8163", "vy y 0 0.81",
+            "x1 a0 a1 y 0 vdd vdd 0 leaf",
+            ".control", "set num_threads=1", "op", "print i(vy) i(va1)", ".endc", ".end"]
+    result = subprocess.run(["ngspice", "-b"], input="\n".join(deck) + "\n", capture_output=True,
+                            text=True, check=True)
+    values = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith("i("))
+    assert sorted(values) == ["i(va1)", "i(vy)"]
+    assert abs(float(values["i(vy)"])) < 1e-12
+    assert abs(float(values["i(va1)"])) < 1e-12
+
+
+def test_bad_name():
+    with pytest.raises(leaves.LeafError):
+        leaves.mux2_subckt(spec(), "mux tg")
