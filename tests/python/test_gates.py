@@ -1,6 +1,7 @@
 import json
 import shutil
 import subprocess
+import tempfile
 
 import numpy as np
 import pytest
@@ -267,8 +268,9 @@ def operating_point(corner, lines, prints):
     deck = ["Single devices", *corners.header(corner), f".option gmin={gates.GMIN:g}", *lines,
             ".control", "set num_threads=1", "set numdgt=9", "op", *[f"print {name}" for name in prints],
             ".endc", ".end"]
-    result = subprocess.run(["ngspice", "-b"], input="\n".join(deck) + "\n", capture_output=True,
-                            text=True, check=True)
+    with tempfile.TemporaryDirectory(prefix="devices.") as folder:
+        result = subprocess.run(["ngspice", "-b"], input="\n".join(deck) + "\n", capture_output=True,
+                                text=True, check=True, cwd=folder)
     gates.check_log(result.stdout + result.stderr, "single devices")
     values = {}
     for line in result.stdout.splitlines():

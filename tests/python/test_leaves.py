@@ -1,4 +1,5 @@
 import subprocess
+import tempfile
 
 import pytest
 
@@ -131,8 +132,9 @@ def test_iso_leaf_in_ngspice():
             "vdd vdd 0 1.62", "va0 a0 0 0.81", "va1 a1 0 0.8163", "vy y 0 0.81",
             "x1 a0 a1 y 0 vdd vdd 0 leaf",
             ".control", "set num_threads=1", "op", "print i(vy) i(va1)", ".endc", ".end"]
-    result = subprocess.run(["ngspice", "-b"], input="\n".join(deck) + "\n", capture_output=True,
-                            text=True, check=True)
+    with tempfile.TemporaryDirectory(prefix="leaf.") as folder:
+        result = subprocess.run(["ngspice", "-b"], input="\n".join(deck) + "\n", capture_output=True,
+                                text=True, check=True, cwd=folder)
     values = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith("i("))
     assert sorted(values) == ["i(va1)", "i(vy)"]
     assert abs(float(values["i(vy)"])) < 1e-12
