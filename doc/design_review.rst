@@ -34,12 +34,12 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - high
      - At ss, -40 C and 1.62 V a 4/8 um gate peaks at 249 kohm near 0.9 V, and the step from code 0 to 145 takes 2.31 us with 16 um gates and 1.03 us with 64 um. No width settles 1 pF in 1 us there.
      - Switch sizing is a study of on-resistance and leakage per level at every corner and crossing. The body-tied gate ``sw_tg_iso`` on the lower levels is the first mend to try. A crossing still missed after three recorded attempts is listed with its best figure.
-     - Not built yet (switch study, crossings run).
+     - In part. The switch study (doc/switch_study.rst) repeats the peak (258.5 kohm for tg 4/8 at ss_cold) and records three attempts in doc/study/attempt_*.json: under the 0.05 LSB leakage bound ss_cold settles in over 1500 ns on the path bench, and only body-tied lower levels reach 857 ns (estimate), at 1.3 LSB of leakage at 125 C. Listed as ``unbuilt:study:cold_crossings``. The crossings run on ``rstring8`` is not built yet.
    * - DR4
      - high
      - At ff, 125 C and 1.62 V the off p-switch next to the code-127 path leaks into the 40 kohm tap source. With 12/24 um gates code 127 reads 1.9 LSB high and DNL(128) is -1.89. At the locked ss corner model_gap passes 0.1 LSB once the p-switch is wider than about 30 um.
      - The switch study bounds leakage times tap source resistance under 0.05 LSB at ss, 125 C and at the hot crossing. Width goes to the body-tied lower levels, and narrow or longer-channel devices go to the upper levels.
-     - Not built yet (switch study, crossings run, model_gap at ss in CI, a hand check of off-current times source resistance at code 127).
+     - In part. The whole-tree dc of the candidate tree at ff_hot with high-corner resistors reads +0.041 LSB at code 127 against the per-code estimate's +0.042 (``python3 -m ladder_eval.treedeck``, doc/study/tree_dc_ff_hot.csv), with L = 0.18 um pfets on levels 3 to 7. The crossings run and model_gap at ss in CI wait for ``rstring8``.
    * - DR5
      - high
      - The settling steps ended only at codes 0, 127, 128 and 255, but the gates' resistance peaks at codes 142 to 147 at 1.62 V. At the cold crossing 0 to 128 settles in 0.41 us while 0 to 145 takes 2.31 us, so the bench would pass a DAC that fails.
@@ -89,7 +89,7 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - high
      - The sizing's settling budget takes 32 kohm for the tree (eight 4/8 um gates) at every corner, but that holds only at ss and 125 C. In the review's ngspice sweeps at 1.62 V one gate peaks at 22.0 kohm at ss and 27 C, 28.9 kohm at ff and -40 C, 90.3 kohm at tt and -40 C and 259 kohm at ss and -40 C, which estimates 1.18 us, 1.43 us, 4.2 us and 11.7 us for the worst step, all inside the specification's ranges. The string's 64 R is about 2 % of the cold path, so no unit size mends it, and the sizing note's claim that half of the budget covered the cold crossing was false.
      - The sizing note no longer makes that claim and says where R_tree holds. The mend belongs to the switch study, which must settle the tree before the ``ladder256`` floorplan fixes where the trees go. Low-threshold devices measured 3.4 kohm cold but leak 1.55 uA at ff and 125 C, and the requirements name nfet_01v8 and pfet_01v8, so that option is not taken without the user's word. A case still missed after three recorded attempts stays listed with its best figure.
-     - Not built yet (switch study, crossings run). doc/sizing.rst is regenerated with the corrected text, and tests/tcl/sizing.test holds it to the script.
+     - In part. The gate tables give the peaks at every study corner (doc/study/gates.csv), and the whole-tree transient shows a second cause that the review did not name: the tree's 26 pF on the string adds about 500 ns at ss (doc/switch_study.rst, open item 1). doc/sizing.rst is regenerated with the corrected text, and tests/tcl/sizing.test holds it to the script.
    * - DR14
      - medium
      - ``ladder::ring`` grows the box to whole 1 um segments and splits the excess, which left the north and south ring edges 0.195 um short of the array. The dummy bars end on the array edge, so all 38 dummies floated on 34 nets. LVS still passed, because it drops shorted dummies on both sides.
@@ -150,3 +150,28 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - The CI budget charges 12 core minutes to mc on the whole DAC. One sample on the extracted ``ladder256`` takes 1.2 s on one core, so 30 samples cost under 1 core minute.
      - Keeping mc and the string current on ``ladder256`` would bring the projection to about 57 core minutes. Whether they move to ``rstring8`` is decided when it is built and its first whole run is timed.
      - Not built yet (``unbuilt:run:timing``).
+   * - CR1
+     - high
+     - The bulk-switched gate's body ties leak at every code, which the plan's estimate did not count.
+     - Ties are drawn at L of at least 0.5 um and counted in the leaf's tables and the per-code estimate.
+     - The bulk leaf of ``ladder_eval.leaves`` holds its four 0.42/0.5 um ties, and their currents are in the gate tables and the estimate (doc/switch_study.rst). Every leak is taken at the leaf's own sizes.
+   * - CR2
+     - medium
+     - At code 127 the top pair of every level passes T255 into a lower tap, which no path bench holds.
+     - The estimate injects all 255 pairs' currents through the string, and a whole-tree dc confirms codes 63, 127, 191 and 223 at ff_hot with high-corner resistors.
+     - ``python3 -m ladder_eval.treedeck`` at ff_hot and ss agrees with the estimate within 0.002 LSB at those codes (doc/study/tree_dc_*.csv).
+   * - CR3
+     - medium
+     - Separate deep n-well islands for 248 pairs take at least 21,000 um2.
+     - The study compares one deep n-well per local tree, separate islands and the n-well-only pair by area, capacitance and settling.
+     - In part. ``ladder_eval.area`` gives 12,800 against 43,300 um2 for iso 1/2 um on levels 0 to 4, and the chooser compares settling and leakage. No trial cell was drawn or run through the kit's DRC.
+   * - CR4
+     - medium
+     - The kit's fet wrappers default the junction areas to zero.
+     - Every study bench gives areas and perimeters from the leaf's drawing, and sw_tg_iso stays on levels 0 to 4.
+     - ``ladder_eval.leaves.junctions`` and tests/python/test_leaves.py. The gate tables show the tied n-well forward-biased on levels 6 and 7 (0.64 mA at level 7).
+   * - CR5
+     - low
+     - The worst case for leakage is ff devices at 125 C and 1.62 V with high-corner resistors.
+     - The bound is held there and at ss.
+     - The study corner ff_hot (600.26 ohm units) in the chooser and the whole-tree dc.
