@@ -114,16 +114,24 @@ def unit_deck(entry):
     ]) + "\n"
 
 
-def read_unit(text, where):
-    values = re.findall(rf"^unit_ohm\s*=\s*(\S+)\s*$", text, re.M)
+def read_printed(text, name, where, error=CornerError):
+    """The one value that ngspice printed as 'name = value', raising error otherwise."""
+    values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
     if len(values) != 1:
-        raise CornerError(f"{where}: expected one 'unit_ohm = ' line from ngspice, found {len(values)}")
+        raise error(f"{where}: expected one '{name} = ' line from ngspice, found {len(values)}")
     try:
         value = float(values[0])
     except ValueError:
-        raise CornerError(f"{where}: unit_ohm '{values[0]}' is not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise CornerError(f"{where}: unit_ohm {values[0]} is not a positive finite resistance")
+        raise error(f"{where}: {name} '{values[0]}' is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: {name} '{values[0]}' is not finite")
+    return value
+
+
+def read_unit(text, where):
+    value = read_printed(text, "unit_ohm", where)
+    if value <= 0:
+        raise CornerError(f"{where}: unit_ohm {value:g} is not a positive resistance")
     return value
 
 

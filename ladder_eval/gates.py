@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from ladder_eval import corners, leaves
+from ladder_eval.taps import PlacedError, read_bytes
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "study" / "tables"  # not committed, tens of MB
@@ -34,12 +35,8 @@ SIDES = ("low", "high")
 TERMINALS = ("a0", "a1", "y")
 
 
-class GateError(Exception):
-    def __init__(self, path, line, reason):
-        super().__init__(f"{path}:{line}: {reason}")
-        self.path = path
-        self.line = line
-        self.reason = reason
+class GateError(PlacedError):
+    pass
 
 
 # CANDIDATE GRID
@@ -192,11 +189,7 @@ def check_log(text, path):
 def read_wrdata(path, names, rows):
     """Columns of a wrdata file by name, checked for header, row count and finite numbers."""
     path = os.fspath(path)
-    try:
-        with open(path, "rb") as stream:
-            data = stream.read()
-    except OSError as error:
-        raise GateError(path, 1, f"cannot read ({error.strerror})") from None
+    data = read_bytes(path, GateError)
     try:
         text = data.decode("ascii")
     except UnicodeDecodeError:

@@ -1,13 +1,11 @@
 import argparse
-import math
-import re
 import sys
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ladder_eval import settle, treedeck
+from ladder_eval import corners, settle, treedeck
 from ladder_eval.treedeck import CODES, LEVELS, DeckError
 
 STEPS = [(0, 144), (255, 144), (0, 255), (127, 128)]
@@ -145,16 +143,7 @@ def dc_deck(choice, vdd, unit_ohm, header, code, leaf=treedeck.mux2_subckt):
 
 # RESULTS
 def read_printed(output, name, where):
-    values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", output, re.M)
-    if len(values) != 1:
-        raise DeckError(f"{where}: expected one '{name} = ' line from ngspice, found {len(values)}")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise DeckError(f"{where}: {name} '{values[0]}' is not a number") from None
-    if not math.isfinite(value):
-        raise DeckError(f"{where}: {name} '{values[0]}' is not finite")
-    return value
+    return corners.read_printed(output, name, where, DeckError)
 
 
 def step_result(path, from_code, to_code, vdd, settled, case="step"):

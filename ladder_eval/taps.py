@@ -7,12 +7,27 @@ TAPS = 257  # tap 0 is VREFL, tap 256 is VREFH
 HEADER = ["tap", "volts"]
 
 
-class TapError(Exception):
+class PlacedError(Exception):
+    """An input fault at a file and line, printed as path:line: reason."""
+
     def __init__(self, path, line, reason):
         super().__init__(f"{path}:{line}: {reason}")
         self.path = path
         self.line = line
         self.reason = reason
+
+
+class TapError(PlacedError):
+    pass
+
+
+def read_bytes(path, error):
+    """The bytes of a file, or error(path, 1, reason) when it cannot be read."""
+    try:
+        with open(path, "rb") as stream:
+            return stream.read()
+    except OSError as failure:
+        raise error(path, 1, f"cannot read ({failure.strerror})") from None
 
 
 def line_of(tap):
@@ -39,11 +54,7 @@ def _number(path, line, field, name):
 def read_taps(path):
     """The 257 tap voltages that wrdata wrote from a plot with scale tap and vector volts."""
     path = os.fspath(path)
-    try:
-        with open(path, "rb") as stream:
-            data = stream.read()
-    except OSError as error:
-        raise TapError(path, 1, f"cannot read ({error.strerror})") from None
+    data = read_bytes(path, TapError)
 
     lines = data.split(b"\n")
     if lines[-1] == b"":

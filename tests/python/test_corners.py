@@ -60,8 +60,8 @@ def test_unit_follows_resistor_corner():
 @pytest.mark.parametrize("text, words", [
     ("", "found 0"),
     ("unit_ohm = 5.0e+02\nunit_ohm = 5.0e+02\n", "found 2"),
-    ("unit_ohm = nan\n", "not a positive finite"),
-    ("unit_ohm = -5.0e+02\n", "not a positive finite"),
+    ("unit_ohm = nan\n", "is not finite"),
+    ("unit_ohm = -5.0e+02\n", "not a positive resistance"),
     ("unit_ohm = 5.0e+0x\n", "not a number"),
 ])
 def test_unit_output_garbled(text, words):
