@@ -6,6 +6,7 @@ STRIPE = 0.29              # contacted diffusion stripe: licon.1 0.17 plus licon
 GATE_TO_STRIPE = 0.0       # licon.5c 0.06 already exceeds licon.11 0.055, so the stripe abuts the gate
 POLY_ENDCAP = 0.13         # poly.8
 GATE_HEAD = 0.44           # licon.14 0.19 to the diffusion, licon.1 0.17, licon.8a 0.08
+GATE_HEAD_P = 0.485        # licon.9 with psdm.5a sets 0.235 to a p+ diffusion (found by the DRC of the iso trial cells)
 POLY_SPACE = 0.21          # poly.2
 DIFF_SPACE = 0.27          # difftap.3
 TAP = 0.29                 # tap stripe holding one licon
@@ -60,7 +61,7 @@ def _tg(spec):
     n_x, n_finger = pair_row(spec["wn"], spec["ln"])
     p_x, p_finger = pair_row(spec["wp"], spec["lp"])
     width = max(n_x, p_x) + DIFF_SPACE
-    height = n_finger + p_finger + 2 * GATE_HEAD + N_TO_NWELL + NWELL_OVER_P + POLY_SPACE
+    height = n_finger + p_finger + GATE_HEAD + GATE_HEAD_P + N_TO_NWELL + NWELL_OVER_P + POLY_SPACE
     return width * height
 
 
@@ -75,7 +76,7 @@ def _nw(spec):
     well_x, _ = _p_well_cell(spec)
     _, p_finger = pair_row(spec["wp"], spec["lp"])
     width = max(n_x + DIFF_SPACE, well_x)
-    outer = max(NWELL_OVER_P + NWELL_SPACE / 2, GATE_HEAD + POLY_SPACE / 2)
+    outer = max(NWELL_OVER_P + NWELL_SPACE / 2, GATE_HEAD_P + POLY_SPACE / 2)
     height = POLY_SPACE / 2 + GATE_HEAD + n_finger + N_TO_NWELL + NWELL_OVER_P + p_finger + outer
     return width * height
 
@@ -110,7 +111,7 @@ def _bulk(spec):
     ties_x = 4 * tie_x + 4 * DIFF_SPACE + 2 * NWELL_OVER_P
     width = max(n_x + DIFF_SPACE, 2 * (well_x + NWELL_SPACE), ties_x + NWELL_SPACE)
     height = (POLY_SPACE / 2 + GATE_HEAD + n_finger + N_TO_NWELL + NWELL_OVER_P + p_finger
-              + NWELL_OVER_P + NWELL_SPACE + NWELL_OVER_P + tie_finger + GATE_HEAD + POLY_SPACE / 2)
+              + NWELL_OVER_P + NWELL_SPACE + NWELL_OVER_P + tie_finger + GATE_HEAD_P + POLY_SPACE / 2)
     return width * height
 
 
@@ -145,12 +146,14 @@ BORDER_X = 2 * (DNW_OVER_HOLE - NWELL_WIDTH / 2 + RING_OVER_DNW + NWELL_SPACE / 
 
 
 def shared_overhead_um2(levels, pairs):
-    holes = [(_hole(entry["spec"]), entry["count"] * pairs[level])
+    holes = [(_hole(entry["spec"]), _p_well_cell(entry["spec"])[0], entry["count"] * pairs[level])
              for level, entry in levels if entry["spec"]["kind"] == "iso"]
     if not holes:
         return 0.0
-    length = sum((hole_x + NWELL_WIDTH) * count for (hole_x, _), count in holes)
-    strip = max(hole_y for (_, hole_y), _ in holes) + NWELL_WIDTH
+
+    # the pfet well sets the leaf pitch along the strip where it is the wider
+    length = sum(max(hole_x + NWELL_WIDTH, well_x) * count for (hole_x, _), well_x, count in holes)
+    strip = max(hole_y for (_, hole_y), _, _ in holes) + NWELL_WIDTH
     strips = math.ceil(length / ROW_WIDTH - 1e-9)
     return min(length, ROW_WIDTH) * BORDER_Y * strips + BORDER_X * strip * strips
 

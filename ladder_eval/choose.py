@@ -5,7 +5,7 @@ from pathlib import Path
 
 from ladder_eval import area, estimate
 
-TARGET_NS = 700.0          # leaves the path bench and extraction room under the 1000 ns limit
+TARGET_NS = 800.0          # the estimate reads 13 to 19 % slower than the whole tree; leaves room for extraction
 LEAK_BOUND_LSB = 0.05
 LEAK_CORNERS = ("ss", "ff_hot")
 LOCKED_CORNERS = ("tt", "ss", "ff")
@@ -13,6 +13,11 @@ COUNTS = (1, 2, 3, 4, 6, 8)
 CHOICE = Path("doc/study/choice.json")
 ATTEMPT = "doc/study/attempt_{}.json"
 RELATIVE_STEP = 1e-6       # least improvement of a missed figure that counts
+
+# The search takes settling at these codes only, where every corner's slowest
+# codes lie (the middle of the string and the on-resistance peak), and the
+# written choice is estimated at all 256.
+SEARCH_CODES = sorted(set(range(0, 256, 16)) | set(range(96, 177, 2)) | {127, 159})
 
 # ATTEMPTS AT THE COLD CROSSINGS
 # Each names a leak bound (None drops it), the kinds allowed per level and
@@ -132,6 +137,7 @@ class Candidates:
                              if all(level in self.tables[(key, corner)]["leak"] for corner in self.corners)]
                        for key in self.keys}
         self.parts = {}
+        self.evaluated = {}
         for level in range(estimate.LEVELS):
             if not self.allowed(level):
                 kinds = ", ".join(self.kinds.get(level, estimate.KINDS))
@@ -150,10 +156,22 @@ class Candidates:
         return self.parts[(key, level, corner)]
 
     def figure(self, tree, corner):
+        if (tree, corner) not in self.evaluated:
+            self.evaluated[(tree, corner)] = self.evaluate(tree, corner)
+        return self.evaluated[(tree, corner)]
+
+    def evaluate(self, tree, corner):
         parts = [self.part(key, level, corner) for level, (key, _) in enumerate(tree)]
-        settle_ns, leak_lsb = estimate.combine(parts, [count for _, count in tree],
-                                               self.ohm[corner], self.vdd[corner])
-        return estimate.figures(settle_ns, leak_lsb)
+        counts = [count for _, count in tree]
+        settle_ns, leak_lsb = estimate.combine(parts, counts, self.ohm[corner], self.vdd[corner],
+                                               codes=SEARCH_CODES)
+        figures = estimate.figures(settle_ns, leak_lsb, codes=SEARCH_CODES)
+
+        # A tree under the target on the search codes is taken at all 256,
+        # because a code between them can be slower by a few tenths of a percent.
+        if figures["settle_ns"] < TARGET_NS:
+            figures = estimate.figures(*estimate.combine(parts, counts, self.ohm[corner], self.vdd[corner]))
+        return figures
 
     def figures(self, tree):
         return {corner: self.figure(tree, corner) for corner in self.corners}
@@ -174,10 +192,12 @@ def tree_area(tree):
 # the leakage at ss, the leakage at ff_hot, and the settling at the other
 # crossings.  A bound is kept if a tree meets it together with every bound
 # kept before it, found in the sweep or by single-level moves that lower its
-# figure; otherwise it is marked missed.  From the least-area tree that holds
-# the kept bounds, with the least worst missed figure, moves first lower the
-# worst missed figure further and then shrink the tree, the largest saving
-# first, while no kept bound breaks and no missed figure rises.
+# figure; otherwise it is marked missed.  Missed figures compare in the same
+# order, the first deciding, so a hopeless cold crossing never outweighs a
+# missed leak bound.  From the tree that holds the kept bounds with the least
+# missed figures, moves first lower those figures further and then shrink the
+# tree, the largest saving first, while no kept bound breaks and no missed
+# figure rises.
 def uniform_trees(candidates):
     kinds = sorted({key[0] for key in candidates.keys})
     seen = set()
@@ -216,12 +236,8 @@ def priority(rows):
 
 
 def search(candidates, log=None, leak_bound=LEAK_BOUND_LSB, restarts=1):
-    evaluated = {}
-
     def figures_at(tree, corner):
-        if (tree, corner) not in evaluated:
-            evaluated[(tree, corner)] = candidates.figure(tree, corner)
-        return {corner: evaluated[(tree, corner)]}
+        return {corner: candidates.figure(tree, corner)}
 
     def ratio_of(tree, bound):
         return ratio(figures_at(tree, bound[0]), bound)
@@ -230,17 +246,18 @@ def search(candidates, log=None, leak_bound=LEAK_BOUND_LSB, restarts=1):
         return all(meets(figures_at(tree, bound[0]), bound) for bound in rows)
 
     def worst_of(tree, rows):
-        return max((ratio_of(tree, bound) for bound in rows), default=0.0)
+        """Ratios of the rows in their order of priority, each rounded to RELATIVE_STEP."""
+        return tuple(round(ratio_of(tree, bound) / RELATIVE_STEP) for bound in rows)
 
     def descend(tree, rows, goal):
-        """Single-level moves that keep rows and lower the worst ratio of goal."""
+        """Single-level moves that keep rows and lower the ratios of goal, the first first."""
         while True:
             best = worst_of(tree, goal)
             better = [move for move in moves(candidates, tree)
-                      if holds(move, rows) and worst_of(move, goal) < best * (1 - RELATIVE_STEP)]
+                      if holds(move, rows) and worst_of(move, goal) < best]
             if not better:
                 return tree
-            tree = min(better, key=lambda move: (worst_of(move, goal),) + order(move))
+            tree = min(better, key=lambda move: worst_of(move, goal) + order(move))
 
     trees = sorted(uniform_trees(candidates), key=order)
     if not trees:
@@ -266,12 +283,12 @@ def search(candidates, log=None, leak_bound=LEAK_BOUND_LSB, restarts=1):
     # and under a leak bound there are many such trees.  Further descents
     # therefore start from trees spread evenly through the ranking.
     ranked = sorted((tree for tree in trees if holds(tree, kept)),
-                    key=lambda tree: (worst_of(tree, missed),) + order(tree))
+                    key=lambda tree: worst_of(tree, missed) + order(tree))
     tree = ranked[0]
     if missed:
         starts = ranked[::-(-len(ranked) // restarts)]
         tree = min((descend(start, kept, missed) for start in starts),
-                   key=lambda tree: (worst_of(tree, missed),) + order(tree))
+                   key=lambda tree: worst_of(tree, missed) + order(tree))
         if log and restarts > 1:
             log(f"descents from {len(starts)} of {len(ranked)} trees that hold the kept bounds")
 
@@ -286,7 +303,7 @@ def search(candidates, log=None, leak_bound=LEAK_BOUND_LSB, restarts=1):
             break
         tree = min(smaller, key=order)
     if log:
-        log(f"tree and corner figures evaluated: {len(evaluated)}")
+        log(f"tree and corner figures evaluated: {len(candidates.evaluated)}")
     return tree, missed
 
 

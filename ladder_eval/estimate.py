@@ -1,4 +1,5 @@
 import argparse
+import functools
 import json
 import math
 import shlex
@@ -14,6 +15,10 @@ LEVELS = 8
 WIRING_OHM = 8.30      # extracted wiring of one unit, on top of the kit unit
 OUT_FARAD = 1e-12
 SETTLE_LSB = 0.5
+STARTS = (0, CODES - 1)  # the step into a code that moves the most charge comes from one of these
+MODES = 8                # string modes kept; the rest are over 80 times faster than the first
+GRID = np.geomspace(1e-11, 1e-3, 120)  # s, 17 % apart
+BISECTIONS = 20          # leave 2e-7 of the time between grid points
 SPEC_KEYS = ("wn", "wp", "ln", "lp")
 KINDS = ("tg", "iso", "nw", "bulk")
 SIDES = ("low", "high")
@@ -260,55 +265,162 @@ def level_parts(table, level, ohm):
     return parts
 
 
-# WHOLE TREE
-def combine(parts, counts, ohm, vdd):
-    """settle_ns and leak_lsb of every code from the parts of the eight levels.
+# STRING MODES
+# With the tree's capacitance spread evenly over the 255 inner taps, the
+# string held at both ends has sine modes.  The first MODES are kept as
+# states, and the faster ones act as a resistance at the tap.
+@functools.lru_cache(maxsize=4)
+def string_modes(modes=MODES):
+    """(shape, eigenvalue) of each kept mode: shape[k, t] at taps 0 to 256, eigenvalue times one unit."""
+    order = np.arange(1, modes + 1)
+    taps = np.arange(CODES + 1)
+    shape = math.sqrt(2 / CODES) * np.sin(math.pi * order[:, None] * taps[None, :] / CODES)
+    return shape, 2 * (1 - np.cos(math.pi * order / CODES))
 
-    Both are estimates that the path bench confirms.
 
-    Settling is an Elmore time constant along the code's path into 1 pF, and
-    t = tau ln(step / 0.5 LSB) for the larger of the steps from code 0 and
-    from code 255.  Every on-resistance is taken at the final voltage only,
-    so the estimate errs fast for a step that crosses the peak of the
-    on-resistance (near 0.9 V at 1.62 V), where the bench will read slower.
-    For a linear ladder with the 1 pF at its end, tau ln(256) lies a few
-    percent above the exact settling time.  The tap node is charged before
-    the step and holds no charge to move, so its capacitance is left out.
-    The parent's off input (a_off) is placed on the path node beside its
-    a_on, which errs slow by that small capacitance.
+def residual_ohm(ohm, codes, modes=MODES):
+    shape, eigen = string_modes(modes)
+    kept = ohm * np.sum(shape[:, codes] ** 2 / eigen[:, None], axis=0)
+    return np.maximum(source_ohm(ohm, codes) - kept, 0.0)
 
-    Leakage, per code, with I positive into the leaf:
-    - every current is drawn from its node's anchor tap, which moves tap c
-      by -I G(c, t);
-    - on the path, node m (y of level m, which is also the selected input of
-      level m + 1) loses J_m = n_m i_y(m) + n_(m+1) i_sel(m + 1) to the
-      leaves, and that current runs up the chain of on-gates from tap c, so
-      OUT = V(tap c) - sum_m J_m sum_(j <= m) Ron_j / n_j.
-    A leaf that pushes current into the path (J_m < 0) raises OUT.
+
+# NODE CAPACITANCE
+def node_farads(parts, counts):
+    """(selected, unselected) capacitance of a level-m node, m = 0 to 7.
+
+    A node carries the y of its level's leaves and one input of its parent,
+    on if the parent selects it.  The level-7 node is OUT with the load.
     """
-    if len(parts) != LEVELS or len(counts) != LEVELS:
-        raise ValueError(f"need {LEVELS} levels, got {len(parts)} parts and {len(counts)} counts")
-    counts = [int(count) for count in counts]
-    codes = np.arange(CODES)
-    lsb = vdd / CODES
-
-    chain = np.cumsum([part["ron"] / count for part, count in zip(parts, counts)], axis=0)
-
-    # SETTLING
-    source = source_ohm(ohm, codes)
-    tau = np.zeros(CODES)
+    selected, unselected = [], []
     for level in range(LEVELS):
-        farad = parts[level]["cap"]["y"] * counts[level]
+        own = parts[level]["cap"]["y"] * counts[level]
         if level + 1 < LEVELS:
             parent = parts[level + 1]["cap"]
-            farad += (parent["a_on"] + parent["a_off"]) * counts[level + 1]
+            selected.append(own + parent["a_on"] * counts[level + 1])
+            unselected.append(own + parent["a_off"] * counts[level + 1])
         else:
-            farad += OUT_FARAD
-        tau += farad * (source + chain[level])
-    step = np.maximum(codes, CODES - 1 - codes)
-    settle_ns = tau * np.log(step / SETTLE_LSB) * 1e9
+            selected.append(own + OUT_FARAD)
+            unselected.append(own + OUT_FARAD)
+    return selected, unselected
 
-    # LEAKAGE
+
+def string_farad(parts, counts):
+    """Capacitance on the string's taps: every input of level 0 and every node off the path."""
+    selected, unselected = node_farads(parts, counts)
+    taps = (CODES // 2) * counts[0] * (parts[0]["cap"]["a_on"] + parts[0]["cap"]["a_off"])
+    nodes = sum((pairs // 2 - 1) * selected[level] + pairs // 2 * unselected[level]
+                for level, pairs in ((level, CODES >> (level + 1)) for level in range(LEVELS - 1)))
+    return taps + nodes
+
+
+# CHARGE OF A STEP
+def injected_modes(parts, counts, start, codes, lsb, modes=MODES):
+    """Mode amplitudes (volts) that the nodes off the path give the string at t = 0+.
+
+    A node of level m hangs on the tap at offset (code mod 2^(m + 1)) in its
+    block.  On the step from start it keeps its old voltage and dumps
+    C (old - new) onto its new tap, and with the string's capacitance C_u per
+    tap that moves mode k by sum shape_k(tap) q / C_u.
+    """
+    shape, _ = string_modes(modes)
+    selected, unselected = node_farads(parts, counts)
+    per_tap = string_farad(parts, counts) / (CODES - 1)
+    amplitude = np.zeros((modes, codes.size))
+    for level in range(LEVELS - 1):
+        block = 1 << (level + 1)
+        blocks = np.arange(CODES // block)
+        offset = codes % block
+        volts = ((start % block) - offset) * lsb
+        taps = block * blocks[None, :] + offset[:, None]
+        chosen = (blocks[None, :] & 1) == ((codes[:, None] >> (level + 1)) & 1)
+        farad = np.where(chosen, selected[level], unselected[level])
+        farad = np.where(blocks[None, :] == (codes[:, None] >> (level + 1)), 0.0, farad)
+        amplitude += np.einsum("kcb,cb->kc", shape[:, taps], farad) * volts / per_tap
+    return amplitude
+
+
+def path_start(start, codes, lsb):
+    """Volts of each path node before the step, less its final value, levels 0 to 7."""
+    rows = [((start % (1 << (level + 1))) - codes % (1 << (level + 1))) * lsb for level in range(LEVELS - 1)]
+    return np.array(rows + [(start - codes) * lsb])
+
+
+# SETTLING
+def settle_network(parts, counts, ohm, vdd, starts=STARTS, modes=MODES, codes=None):
+    """Settling time (s) of every code (or of the given codes), the slower of the steps from the starts.
+
+    Each code's network is the string's kept modes, the residual resistance
+    at the code's tap and the eight path nodes behind their on-gates, every
+    on-resistance taken at the final voltage.  The nodes off the path are
+    placed on their taps, so only their charge and capacitance count, and
+    leakage is left out.  OUT is a sum of decaying exponentials, and the time
+    where it last leaves 0.5 LSB is found on GRID and then by bisection.
+    """
+    codes = np.arange(CODES) if codes is None else np.asarray(codes, dtype=int)
+    lsb = vdd / CODES
+    states = modes + LEVELS
+    shape, eigen = string_modes(modes)
+    selected, _ = node_farads(parts, counts)
+    per_tap = string_farad(parts, counts) / (CODES - 1)
+
+    # CONDUCTANCE AND CAPACITANCE
+    conductance = np.zeros((codes.size, states, states))
+    conductance[:, range(modes), range(modes)] = eigen / ohm
+    first = 1 / (parts[0]["ron"][codes] / counts[0] + residual_ohm(ohm, codes, modes))
+    link = np.zeros((codes.size, states))
+    link[:, :modes] = shape[:, codes].T
+    link[:, modes] = -1.0
+    conductance += first[:, None, None] * link[:, :, None] * link[:, None, :]
+    for level in range(1, LEVELS):
+        gate = counts[level] / parts[level]["ron"][codes]
+        low, high = modes + level - 1, modes + level
+        conductance[:, low, low] += gate
+        conductance[:, high, high] += gate
+        conductance[:, low, high] -= gate
+        conductance[:, high, low] -= gate
+    farad = np.concatenate([np.full(modes, per_tap), selected])
+    scale = 1 / np.sqrt(farad)
+    values, vectors = np.linalg.eigh(conductance * scale[None, :, None] * scale[None, None, :])
+    if np.any(values <= 0):
+        raise ValueError("a tree network has a mode that does not decay")
+
+    decay = np.exp(-values[:, :, None] * GRID[None, None, :])
+    band = SETTLE_LSB * lsb
+    slowest = np.zeros(codes.size)
+    for start in starts:
+        initial = np.concatenate([injected_modes(parts, counts, start, codes, lsb, modes),
+                                  path_start(start, codes, lsb)]).T / scale[None, :]
+        weight = vectors[:, -1, :] * np.einsum("csj,cs->cj", vectors, initial) * scale[-1]
+        outside = np.abs(np.matmul(weight[:, None, :], decay)[:, 0, :]) > band
+        if np.any(outside[:, -1]):
+            code = int(np.flatnonzero(outside[:, -1])[0])
+            raise ValueError(f"code {code} has not settled from {start} after {GRID[-1] * 1e9:.0f} ns")
+
+        # LAST EXIT FROM THE BAND
+        last = np.where(outside.any(axis=1), GRID.size - 1 - np.argmax(outside[:, ::-1], axis=1), -1)
+        low = GRID[np.maximum(last, 0)]
+        high = GRID[np.minimum(last + 1, GRID.size - 1)]
+        for _ in range(BISECTIONS):
+            middle = (low + high) / 2
+            above = np.abs(np.sum(weight * np.exp(-values * middle[:, None]), axis=1)) > band
+            low, high = np.where(above, middle, low), np.where(above, high, middle)
+        slowest = np.maximum(slowest, np.where(last >= 0, high, 0.0))
+    return slowest
+
+
+# LEAKAGE
+def leak_error(parts, counts, vdd):
+    """leak_lsb of every code from the parts of the eight levels.
+
+    With I positive into the leaf, every current is drawn from its node's
+    anchor tap, which moves tap c by -I G(c, t).  On the path, node m (y of
+    level m, which is also the selected input of level m + 1) loses
+    J_m = n_m i_y(m) + n_(m+1) i_sel(m + 1) to the leaves, and that current
+    runs up the chain of on-gates from tap c, so
+    OUT = V(tap c) - sum_m J_m sum_(j <= m) Ron_j / n_j.
+    A leaf that pushes current into the path (J_m < 0) raises OUT.
+    """
+    chain = np.cumsum([part["ron"] / count for part, count in zip(parts, counts)], axis=0)
     shift = sum(part["shift"] * count for part, count in zip(parts, counts))
     drop = np.zeros(CODES)
     for level in range(LEVELS):
@@ -316,15 +428,27 @@ def combine(parts, counts, ohm, vdd):
         if level + 1 < LEVELS:
             lost = lost + parts[level + 1]["i_sel"] * counts[level + 1]
         drop += lost * chain[level]
-    leak_lsb = (shift - drop) / lsb
+    return (shift - drop) / (vdd / CODES)
 
+
+# WHOLE TREE
+def combine(parts, counts, ohm, vdd, codes=None, modes=MODES):
+    """settle_ns (of the given codes, default all) and leak_lsb (of all codes).
+
+    Both are estimates that the path bench and the whole tree confirm.
+    """
+    if len(parts) != LEVELS or len(counts) != LEVELS:
+        raise ValueError(f"need {LEVELS} levels, got {len(parts)} parts and {len(counts)} counts")
+    counts = [int(count) for count in counts]
+    settle_ns = settle_network(parts, counts, ohm, vdd, modes=modes, codes=codes) * 1e9
+    leak_lsb = leak_error(parts, counts, vdd)
     for name, values in (("settle_ns", settle_ns), ("leak_lsb", leak_lsb)):
         if not np.all(np.isfinite(values)):
-            raise ValueError(f"{name} is not finite at code {int(np.flatnonzero(~np.isfinite(values))[0])}")
+            raise ValueError(f"{name} is not finite at entry {int(np.flatnonzero(~np.isfinite(values))[0])}")
     return settle_ns, leak_lsb
 
 
-def estimate(levels):
+def estimate(levels, modes=MODES):
     """settle_ns and leak_lsb over the 256 codes for loaded levels of one corner."""
     tables = [entry["table"] for entry in levels]
     corners = {table["corner"] for table in tables}
@@ -333,26 +457,28 @@ def estimate(levels):
     ohm = unit_ohm(tables)
     vdd = tables[0]["vdd"]
     parts = [level_parts(entry["table"], level, ohm) for level, entry in enumerate(levels)]
-    return combine(parts, [entry["count"] for entry in levels], ohm, vdd)
+    return combine(parts, [entry["count"] for entry in levels], ohm, vdd, modes=modes)
 
 
 # WORST CODE
-def worst(values, absolute=False):
+def worst(values, absolute=False, codes=None):
     """(value, code) of the largest value, or of the largest magnitude.
 
-    Equal values go to the lower code.
+    values belong to the given codes (default all 256), and equal values go
+    to the first of them.
     """
+    codes = np.arange(CODES) if codes is None else np.asarray(codes, dtype=int)
     values = np.asarray(values, dtype=float)
-    if values.shape != (CODES,):
-        raise ValueError(f"need {CODES} values, got shape {values.shape}")
+    if values.shape != codes.shape or codes.size == 0:
+        raise ValueError(f"need {codes.size or 'some'} values, got shape {values.shape}")
     if not np.all(np.isfinite(values)):
         raise ValueError("values must be finite")
-    code = int(np.argmax(np.abs(values) if absolute else values))
-    return float(values[code]), code
+    index = int(np.argmax(np.abs(values) if absolute else values))
+    return float(values[index]), int(codes[index])
 
 
-def figures(settle_ns, leak_lsb):
-    settle, settle_code = worst(settle_ns)
+def figures(settle_ns, leak_lsb, codes=None):
+    settle, settle_code = worst(settle_ns, codes=codes)
     leak, leak_code = worst(leak_lsb, absolute=True)
     return {"settle_ns": settle, "settle_code": settle_code,
             "leak_lsb": leak, "leak_code": leak_code}
@@ -390,6 +516,16 @@ def command_line(module, arguments):
     return " ".join(["python3 -m", module] + [shlex.quote(str(argument)) for argument in arguments])
 
 
+def modes_option(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"string modes {text!r} is not a whole number") from None
+    if not 0 <= value < CODES:
+        raise argparse.ArgumentTypeError(f"string modes {text!r} must be 0 to {CODES - 1}")
+    return value
+
+
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else list(arguments)
     parser = argparse.ArgumentParser(prog="python3 -m ladder_eval.estimate",
@@ -400,6 +536,8 @@ def main(arguments=None):
                         help="corner to estimate (repeat; default every study corner)")
     parser.add_argument("--name", help="name in the output files (default: the choice file's stem)")
     parser.add_argument("--out-dir", default="doc/study", help="folder of the CSV files")
+    parser.add_argument("--string-modes", type=modes_option, default=MODES,
+                        help=f"string modes kept (default {MODES}; 0 holds every tap stiff, as the path bench nearly does)")
     options = parser.parse_args(arguments)
 
     command = command_line("ladder_eval.estimate", arguments)
@@ -408,7 +546,8 @@ def main(arguments=None):
     try:
         levels = read_choice(options.choice)
         index = table_index(options.tables)
-        results = {corner: estimate(load_levels(options.tables, levels, corner, index)) for corner in corners}
+        results = {corner: estimate(load_levels(options.tables, levels, corner, index), options.string_modes)
+                   for corner in corners}
     except (TableError, ValueError) as error:
         print(f"estimate: {error}", file=sys.stderr)
         return 2

@@ -25,9 +25,10 @@ def test_device_extent():
 # Two 2 um devices and a tap in a row: 2 (0.73) + 2 (0.27) + 0.29 = 2.29 um,
 # plus 0.27 um to the neighbours.  Height: two fingers, two gate heads, the
 # 0.34 + 0.18 um between n-diffusion and p-diffusion and one poly spacing.
+# The pfet's gate head is 0.485 um, the nfet's 0.44 um.
 def test_tg_leaf_by_hand():
     width = 2 * 0.73 + 2 * 0.27 + 0.29 + 0.27
-    height = 2.0 + 2.0 + 2 * 0.44 + 0.34 + 0.18 + 0.21
+    height = 2.0 + 2.0 + 0.44 + 0.485 + 0.34 + 0.18 + 0.21
     assert area.area_um2(TG) == pytest.approx(width * height)
 
 

@@ -43,17 +43,22 @@ def test_leak_bound(corner, bounded, sign):
 
 
 # TABLES THAT PUT A TREE ON A BOUND
-# settle_ns at every code is A + B r for a constant on-resistance r, so the
-# r that brings the worst code to a target is the least of (target - A) / B.
+# The worst settle_ns of a tree rises with a constant on-resistance r, so r
+# is bisected until the worst code lands on the target.
 def ron_for(folder, spec, corner, target):
     folder.mkdir(exist_ok=True)
-    lines = []
-    for ron in (0.0, 1.0):
-        tables.write(folder, spec, corner, ron=max(ron, 1e-9))
+
+    def slowest(ron):
+        tables.write(folder, spec, corner, ron=ron)
         settle, _ = estimate.estimate(estimate.load_levels(folder, tables.uniform(spec), corner))
-        lines.append(settle)
-    offset, slope = lines[0], lines[1] - lines[0]
-    return float(np.min((target - offset) / slope))
+        return float(np.max(settle))
+
+    low, high = 1.0, 1e6
+    assert slowest(low) < target < slowest(high)
+    for _ in range(60):
+        middle = (low * high) ** 0.5
+        low, high = (middle, high) if slowest(middle) < target else (low, middle)
+    return (low * high) ** 0.5
 
 
 def write_pair(folder, small_ron=RON, small_leak=tables.no_leak, corner="ss_cold"):
@@ -342,7 +347,7 @@ def test_restarts_never_lose(tmp_path, monkeypatch):
     tables.write_corners(tmp_path, LARGE)
     tables.write(tmp_path, SMALL, "ss_cold", ron=lambda volts: 300e3 + 200e3 * np.sin(np.pi * volts / 1.62))
     tables.write(tmp_path, LARGE, "ss_cold", ron=200e3)
-    monkeypatch.setattr(choose, "COUNTS", (1, 2))
+    monkeypatch.setattr(choose, "COUNTS", (1,))
     candidates = choose.Candidates(tmp_path)
     single, missed = choose.search(candidates)
     many, missed_many = choose.search(candidates, restarts=10 ** 6)

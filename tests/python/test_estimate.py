@@ -80,32 +80,72 @@ def test_count_multiplies_currents(tmp_path):
 
 
 # SETTLING BY HAND
-# Code 128 has 64 R behind its tap, and the largest step into it is 128 LSB.
-# Node k (k = 0 to 6) carries y + a_on + a_off behind 64 R + (k + 1) r, and
-# OUT carries y + 1 pF behind 64 R + 8 r.
-def test_elmore_of_a_uniform_tree(tmp_path):
+# With next to no capacitance in the tree the string is stiff, and code 128
+# settles as 1 pF behind 64 R and eight on-gates, from the larger step of 128
+# LSB (from code 0).
+TINY_CAPS = {"a_on": 1e-18, "a_off": 1e-18, "y": 1e-18}
+
+
+def test_single_pole_of_a_stiff_string(tmp_path):
     ron = 3000.0
-    tables.write(tmp_path, TG, "ss", ron=ron)
+    tables.write(tmp_path, TG, "ss", ron=ron, caps=TINY_CAPS)
     settle, _ = run(tmp_path)
-    source = 64 * R_SS
-    node = 10e-15 + 4e-15 + 2e-15
-    tau = sum(node * (source + (k + 1) * ron) for k in range(7)) + (10e-15 + 1e-12) * (source + 8 * ron)
-    assert settle[128] == pytest.approx(tau * math.log(128 / 0.5) * 1e9, rel=1e-9)
-    tau_127 = tau + (127 * 129 / 256 - 64) * R_SS * (7 * node + 10e-15 + 1e-12)
-    assert settle[127] == pytest.approx(tau_127 * math.log(128 / 0.5) * 1e9, rel=1e-9)
+    tau = (64 * R_SS + 8 * ron) * (1e-12 + 1e-18)
+    assert settle[128] == pytest.approx(tau * math.log(128 / 0.5) * 1e9, rel=1e-3)
+    tau_127 = (127 * 129 / 256 * R_SS + 8 * ron) * (1e-12 + 1e-18)
+    assert settle[127] == pytest.approx(tau_127 * math.log(128 / 0.5) * 1e9, rel=1e-3)
 
 
-def test_counts_divide_resistance_and_add_capacitance(tmp_path):
+def test_counts_divide_resistance(tmp_path):
     ron = 3000.0
-    tables.write(tmp_path, TG, "ss", ron=ron)
+    tables.write(tmp_path, TG, "ss", ron=ron, caps=TINY_CAPS)
     levels = tables.uniform(TG)
     levels[0]["count"] = 2
     settle, _ = run(tmp_path, levels=levels)
-    source = 64 * R_SS
-    chain = np.cumsum([ron / 2] + [ron] * 7)
-    node = [2 * 10e-15 + 6e-15] + [16e-15] * 6 + [10e-15 + 1e-12]
-    tau = sum(farad * (source + ohms) for farad, ohms in zip(node, chain))
-    assert settle[128] == pytest.approx(tau * math.log(256) * 1e9, rel=1e-9)
+    tau = (64 * R_SS + ron / 2 + 7 * ron) * (1e-12 + 1e-18)
+    assert settle[128] == pytest.approx(tau * math.log(256) * 1e9, rel=1e-3)
+
+
+def big_parts(folder, ron=3000.0):
+    tables.write(folder, TG, "ss", ron=ron, caps=BIG_CAPS)
+    levels = estimate.load_levels(folder, tables.uniform(TG), "ss")
+    return [estimate.level_parts(entry["table"], level, R_SS) for level, entry in enumerate(levels)]
+
+
+@pytest.mark.parametrize("starts", [(0, 255), (255, 0)])
+def test_slower_start_is_taken(tmp_path, starts):
+    parts = big_parts(tmp_path)
+    both = estimate.settle_network(parts, [1] * 8, R_SS, 1.62, starts=starts)
+    low = estimate.settle_network(parts, [1] * 8, R_SS, 1.62, starts=(0,))
+    high = estimate.settle_network(parts, [1] * 8, R_SS, 1.62, starts=(255,))
+    assert np.array_equal(both, np.maximum(low, high))
+    assert low[200] > high[200] and high[60] > low[60]
+
+
+def test_own_code_does_not_move(tmp_path):
+    parts = big_parts(tmp_path)
+    settle = estimate.settle_network(parts, [1] * 8, R_SS, 1.62, starts=(77,))
+    assert settle[77] == 0.0 and settle[78] > 0.0
+
+
+# Taps: 128 (40 + 20) fF.  Nodes of levels 0 to 6 off the path: 120
+# selected at 60 + 40 fF and 127 unselected at 60 + 20 fF.
+def test_string_capacitance_by_hand(tmp_path):
+    parts = big_parts(tmp_path)
+    assert estimate.string_farad(parts, [1] * 8) == pytest.approx(7.68e-12 + 12e-12 + 10.16e-12, rel=1e-12)
+
+
+def test_all_modes_leave_no_residual():
+    codes = np.arange(256)
+    assert np.allclose(estimate.residual_ohm(R_SS, codes, modes=255), 0.0, atol=1e-6)
+    kept = estimate.residual_ohm(R_SS, codes)
+    assert np.all(kept <= estimate.source_ohm(R_SS, codes)) and kept[128] > 0
+
+
+def test_unsettled_step_raises(tmp_path):
+    tables.write(tmp_path, TG, "ss", ron=1e12)
+    with pytest.raises(ValueError, match="has not settled"):
+        run(tmp_path)
 
 
 def test_ron_is_read_at_the_code_voltage(tmp_path):
@@ -202,6 +242,23 @@ def test_command_writes_every_corner(run_module, tmp_path):
         assert len(rows) == 257
 
 
+@pytest.mark.parametrize("text, ok", [("0", True), ("255", True), ("256", False), ("-1", False), ("two", False)])
+def test_string_modes_option(text, ok):
+    if ok:
+        assert estimate.modes_option(text) == int(text)
+    else:
+        with pytest.raises(Exception, match="string modes"):
+            estimate.modes_option(text)
+
+
+def test_stiff_string_is_faster(tmp_path):
+    parts = big_parts(tmp_path)
+    loaded = estimate.settle_network(parts, [1] * 8, R_SS, 1.62)
+    stiff = estimate.settle_network(parts, [1] * 8, R_SS, 1.62, modes=0)
+    assert np.all(stiff[1:] < loaded[1:])
+    assert loaded[128] > 3 * stiff[128]
+
+
 def test_command_fails_without_a_corner(run_module, tmp_path):
     folder = tmp_path / "tables"
     folder.mkdir()
@@ -261,3 +318,66 @@ def test_leak_matches_a_linear_network(tmp_path):
         assert result.returncode == 0 and len(found) == 1, result.stdout + result.stderr
         error = (float(found[0]) - code * LSB_SS) / LSB_SS
         assert error == pytest.approx(leak[code], rel=1e-6, abs=1e-9)
+
+
+# SETTLING AGAINST A LINEAR NETWORK
+# The same tree with every on-gate a resistor, every node its capacitance
+# and no off-gate, started from the old code's voltages.  The capacitance is
+# large enough that the string's recovery sets the settling time.
+BIG_CAPS = {"a_on": 40e-15, "a_off": 20e-15, "y": 60e-15}
+
+
+def transient_network(start, code, ron, caps=BIG_CAPS, vdd=1.62, ohm=R_SS, stop=4e-6):
+    lsb = vdd / 256
+    lines = [f"Linear tree stepping from {start} to {code}", f"vtop t256 0 {vdd}", "vbottom t0 0 0"]
+    lines += [f"ru{unit} t{unit} t{unit + 1} {ohm!r}" for unit in range(256)]
+    initial = [f"v(t{tap})={tap * lsb!r}" for tap in range(1, 256)]
+    for tap in range(256):
+        lines.append(f"ct{tap} t{tap} 0 {caps['a_on'] if tap % 2 == code % 2 else caps['a_off']!r}")
+    for level in range(8):
+        block = 1 << (level + 1)
+        for pair in range(256 // block):
+            inputs = ([f"t{2 * pair}", f"t{2 * pair + 1}"] if level == 0
+                      else [f"n{level - 1}_{2 * pair}", f"n{level - 1}_{2 * pair + 1}"])
+            node = f"n{level}_{pair}"
+            lines.append(f"ron{level}_{pair} {inputs[(code >> level) & 1]} {node} {ron!r}")
+            if level < 7:
+                parent_input = "a_on" if pair % 2 == (code >> (level + 1)) & 1 else "a_off"
+                farad = caps["y"] + caps[parent_input]
+            else:
+                farad = caps["y"] + 1e-12
+            lines.append(f"c{level}_{pair} {node} 0 {farad!r}")
+            initial.append(f"v({node})={(block * pair + start % block) * lsb!r}")
+    lines += [".ic " + " ".join(initial),
+              ".option gmin=1e-22 reltol=1e-5 abstol=1e-15 vntol=1e-9", ".control", "set num_threads=1",
+              f"tran 1n {stop!r} uic", "wrdata out.txt v(n7_0)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def last_outside(path, final, band):
+    data = np.loadtxt(path)
+    outside = np.flatnonzero(np.abs(data[:, 1] - final) > band)
+    assert outside.size and outside[-1] < len(data) - 1, "the run ends outside the band"
+    return data[outside[-1], 0]
+
+
+@pytest.mark.parametrize("start, code", [(0, 144), (255, 128), (0, 255), (255, 64)])
+def test_settling_matches_a_linear_network(tmp_path, start, code):
+    import shutil
+    import subprocess
+
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the path")
+    ron = 3000.0
+    tables.write(tmp_path, TG, "ss", ron=ron, caps=BIG_CAPS)
+    levels = estimate.load_levels(tmp_path, tables.uniform(TG), "ss")
+    parts = [estimate.level_parts(entry["table"], level, R_SS) for level, entry in enumerate(levels)]
+    settle = estimate.settle_network(parts, [1] * 8, R_SS, 1.62, starts=(start,))
+
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "tree.sp").write_text(transient_network(start, code, ron))
+    result = subprocess.run(["ngspice", "-b", "tree.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    measured = last_outside(folder / "out.txt", code * LSB_SS, 0.5 * LSB_SS)
+    assert settle[code] == pytest.approx(measured, rel=0.05)
