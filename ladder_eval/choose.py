@@ -85,14 +85,7 @@ def kinds_option(text):
     return {level: kinds for level in range(first, last + 1)}
 
 
-def restarts_option(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"restarts {text!r} is not a whole number") from None
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"restarts {text!r} must be 1 or more")
-    return value
+restarts_option = estimate.whole_number_option("restarts", 1)
 
 
 def merge_kinds(ranges):

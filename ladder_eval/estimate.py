@@ -314,17 +314,17 @@ def string_farad(parts, counts):
 
 
 # CHARGE OF A STEP
-def injected_modes(parts, counts, start, codes, lsb, modes=MODES):
+def injected_modes(farads, per_tap, start, codes, lsb, modes=MODES):
     """Mode amplitudes (volts) that the nodes off the path give the string at t = 0+.
 
     A node of level m hangs on the tap at offset (code mod 2^(m + 1)) in its
     block.  On the step from start it keeps its old voltage and dumps
     C (old - new) onto its new tap, and with the string's capacitance C_u per
-    tap that moves mode k by sum shape_k(tap) q / C_u.
+    tap that moves mode k by sum shape_k(tap) q / C_u.  farads are the
+    (selected, unselected) node capacitances of node_farads, per_tap is C_u.
     """
     shape, _ = string_modes(modes)
-    selected, unselected = node_farads(parts, counts)
-    per_tap = string_farad(parts, counts) / (CODES - 1)
+    selected, unselected = farads
     amplitude = np.zeros((modes, codes.size))
     for level in range(LEVELS - 1):
         block = 1 << (level + 1)
@@ -360,7 +360,8 @@ def settle_network(parts, counts, ohm, vdd, starts=STARTS, modes=MODES, codes=No
     lsb = vdd / CODES
     states = modes + LEVELS
     shape, eigen = string_modes(modes)
-    selected, _ = node_farads(parts, counts)
+    farads = node_farads(parts, counts)
+    selected = farads[0]
     per_tap = string_farad(parts, counts) / (CODES - 1)
 
     # CONDUCTANCE AND CAPACITANCE
@@ -388,7 +389,7 @@ def settle_network(parts, counts, ohm, vdd, starts=STARTS, modes=MODES, codes=No
     band = SETTLE_LSB * lsb
     slowest = np.zeros(codes.size)
     for start in starts:
-        initial = np.concatenate([injected_modes(parts, counts, start, codes, lsb, modes),
+        initial = np.concatenate([injected_modes(farads, per_tap, start, codes, lsb, modes),
                                   path_start(start, codes, lsb)]).T / scale[None, :]
         weight = vectors[:, -1, :] * np.einsum("csj,cs->cj", vectors, initial) * scale[-1]
         outside = np.abs(np.matmul(weight[:, None, :], decay)[:, 0, :]) > band
@@ -516,14 +517,21 @@ def command_line(module, arguments):
     return " ".join(["python3 -m", module] + [shlex.quote(str(argument)) for argument in arguments])
 
 
-def modes_option(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"string modes {text!r} is not a whole number") from None
-    if not 0 <= value < CODES:
-        raise argparse.ArgumentTypeError(f"string modes {text!r} must be 0 to {CODES - 1}")
-    return value
+def whole_number_option(name, least, most=None):
+    """An argparse type for a whole number from least to most (no top if most is None)."""
+    def parse(text):
+        try:
+            value = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{name} {text!r} is not a whole number") from None
+        if value < least or (most is not None and value > most):
+            span = f"{least} or more" if most is None else f"{least} to {most}"
+            raise argparse.ArgumentTypeError(f"{name} {text!r} must be {span}")
+        return value
+    return parse
+
+
+modes_option = whole_number_option("string modes", 0, CODES - 1)
 
 
 def main(arguments=None):
