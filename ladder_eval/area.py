@@ -195,7 +195,10 @@ def row_area_um2():
     return ROW_HEIGHT * ROW_WIDTH
 
 
+# The rows abut at their pitch, so a local tree can only sit at its row's end,
+# in a band one row pitch tall.  Packed without loss it is local / ROW_HEIGHT
+# wide, a lower bound, because a leaf shorter than the pitch wastes the rest.
 def beside_row(choice, drawing="shared"):
-    """Local tree area, its height as a strip along the row, and its ratio to the row."""
+    """Local tree area, the least width of its band at the row pitch, and its ratio to the row."""
     local = local_tree_area_um2(choice, drawing)
-    return {"local_tree_um2": local, "strip_um": local / ROW_WIDTH, "row_ratio": local / row_area_um2()}
+    return {"local_tree_um2": local, "band_um": local / ROW_HEIGHT, "row_ratio": local / row_area_um2()}

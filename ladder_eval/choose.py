@@ -29,12 +29,12 @@ def tied_lower(kind):
 
 ATTEMPTS = {
     "current": {"leak_bound": LEAK_BOUND_LSB, "kinds": {}, "restarts": 1},
-    "settle_first": {"leak_bound": None, "kinds": {}, "restarts": 16},
-    "iso_lower": {"leak_bound": None, "kinds": tied_lower("iso"), "restarts": 16},
-    "nw_lower": {"leak_bound": None, "kinds": tied_lower("nw"), "restarts": 16},
-    "leak_0p05": {"leak_bound": LEAK_BOUND_LSB, "kinds": {}, "restarts": 16},
-    "leak_0p1": {"leak_bound": 0.1, "kinds": {}, "restarts": 16},
-    "leak_0p5": {"leak_bound": 0.5, "kinds": {}, "restarts": 16},
+    "settle_first": {"leak_bound": None, "kinds": {}, "restarts": 2},
+    "iso_lower": {"leak_bound": None, "kinds": tied_lower("iso"), "restarts": 2},
+    "nw_lower": {"leak_bound": None, "kinds": tied_lower("nw"), "restarts": 2},
+    "leak_0p05": {"leak_bound": LEAK_BOUND_LSB, "kinds": {}, "restarts": 2},
+    "leak_0p1": {"leak_bound": 0.1, "kinds": {}, "restarts": 2},
+    "leak_0p5": {"leak_bound": 0.5, "kinds": {}, "restarts": 2},
 }
 
 
@@ -374,8 +374,8 @@ def print_summary(result, stream=sys.stdout):
     local = result["local_tree"]
     print(f"tree area {result['area_um2']:.0f} um2 ({result['area_islands_um2']:.0f} um2 with deep n-well islands)",
           file=stream)
-    print(f"local tree {local['local_tree_um2']:.0f} um2, a {local['strip_um']:.2f} um strip along its row"
-          f" ({local['row_ratio']:.2f} of the row's {result['row_um2']:.0f} um2)", file=stream)
+    print(f"local tree {local['local_tree_um2']:.0f} um2, a band at least {local['band_um']:.1f} um wide"
+          f" beside its row ({local['row_ratio']:.2f} of the row's {result['row_um2']:.0f} um2)", file=stream)
     print("corner     settle_ns  code   leak_lsb  code  bounded             missed", file=stream)
     for corner, figures in result["corners"].items():
         print(f"{corner:9s}  {figures['settle_ns']:9.1f}  {figures['settle_code']:4d}  {figures['leak_lsb']:+9.4f}"
@@ -444,6 +444,7 @@ def main(arguments=None):
         tied = tied_comparison(candidates, tree)
         result = summary(options.tables, tree, missed, command, corners, tied, leak_bound, options.attempt, kinds,
                          restarts)
+        result["left_out"] = [estimate.spec_label(estimate.spec_dict(key)) for key in candidates.incomplete]
     except (ChoiceError, estimate.TableError, area.AreaError, ValueError) as error:
         print(f"choose: {error}", file=sys.stderr)
         return 2

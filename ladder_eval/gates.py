@@ -40,9 +40,11 @@ class GateError(PlacedError):
 
 
 # CANDIDATE GRID
+# Every device is written as 2 um fingers, so a wider leaf would only repeat
+# the fingers of the 16/32 leaf, which the chooser can already put in parallel.
 def candidates():
     grid = []
-    for wn, wp in ((1, 2), (2, 4), (4, 8), (8, 16), (16, 32), (32, 64)):
+    for wn, wp in ((1, 2), (2, 4), (4, 8), (8, 16), (16, 32)):
         for lp in (0.15, 0.18, 0.25):
             grid.append({"kind": "tg", "wn": wn, "wp": wp, "ln": 0.15, "lp": lp})
     for wn, wp in ((1, 2), (2, 4), (4, 8), (8, 16), (16, 32)):
@@ -179,6 +181,10 @@ def deck(spec, corner):
 
 
 # NGSPICE OUTPUT
+# A failed gmin or source stepping fails the table even where ngspice's last
+# aid, the transient op, then finds a point.  At the cold corners the bulk
+# leaf's wells float on femtoamps, and the point found that way is not the
+# state that a 1 us step sees.
 def check_log(text, path):
     for number, line in enumerate(text.splitlines(), 1):
         if re.search(r"\berror\b|\bnan\b|singular matrix|timestep too small|no convergence|"

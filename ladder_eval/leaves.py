@@ -99,9 +99,10 @@ def junctions(spec):
     result = {"n": nfet, "p": pfet, "wells": []}
 
     # N-WELL OF BOTH PFETS, TIED TO Y
-    # Both pfets and an n-tap in one n-well on the substrate.  The kit has no
-    # n-well to substrate diode, so the substrate to deep n-well junction
-    # (ps2dn) stands in for it, the nearest in doping on both sides.
+    # Both pfets and an n-tap in one n-well on the substrate.  The combined
+    # library loaded here has no n-well to substrate diode (the kit keeps
+    # ps2nw only in its older parasitics library), so the substrate to deep
+    # n-well junction (ps2dn) stands in.  Its capacitance is the higher one.
     if kind in ("iso", "nw"):
         width = 2 * pfet["x"] + 2 * DIFF_SPACE + TAP + 2 * NWELL_OVER_P
         height = pfet["height"] + 2 * NWELL_OVER_P
@@ -164,10 +165,17 @@ def _number(value):
     return f"{value:.6g}"
 
 
+# One instance per drawn finger, as Magic extracts them.  The kit's models
+# are binned by width, and a single wide instance (nf=1 or nf=N alike) takes
+# a wider bin that leaks 2 to 3 times less off current at ff and 125 C.
 def _fet(name, drain, gate, source, body, model, width, length, parts):
-    return (f"{name} {drain} {gate} {source} {body} {model} w={_number(width)} l={_number(length)} nf=1"
-            f" ad={_number(parts['a']['area'])} as={_number(parts['y']['area'])}"
-            f" pd={_number(parts['a']['perim'])} ps={_number(parts['y']['perim'])}")
+    count = parts["nf"]
+    finger = width / count
+    return "\n".join(
+        f"{name}_{index} {drain} {gate} {source} {body} {model} w={_number(finger)} l={_number(length)} nf=1"
+        f" ad={_number(parts['a']['area'] / count)} as={_number(parts['y']['area'] / count)}"
+        f" pd={_number(parts['a']['perim'] / count)} ps={_number(parts['y']['perim'] / count)}"
+        for index in range(count))
 
 
 def mux2_subckt(spec, name):

@@ -5,7 +5,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ladder_eval import corners, settle, treedeck
+from ladder_eval import corners, estimate, settle, treedeck
 from ladder_eval.treedeck import CODES, LEVELS, DeckError
 
 STEPS = [(0, 144), (255, 144), (0, 255), (127, 128)]
@@ -22,8 +22,8 @@ def edge_time():
     return EDGE_START + EDGE / 2
 
 
-def hold_end():
-    return edge_time() + HOLD
+def hold_end(hold=HOLD):
+    return edge_time() + hold
 
 
 # PAIRS OF THE BENCH
@@ -102,20 +102,22 @@ def bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf, title):
     return lines
 
 
-def transient_lines():
-    stop = hold_end() + 1e-9
-    return [".options reltol=1e-4 klu", ".control", "set num_threads=1", f"tran 0.1n {stop!r} 0 {TMAX!r}",
+def transient_lines(hold=HOLD):
+    stop = hold_end(hold) + 1e-9
+    # only OUT is kept, which holds a whole-tree run to a few MB
+    return [".options reltol=1e-4 klu", ".save v(out)", ".control", "set num_threads=1",
+            f"tran 0.1n {stop!r} 0 {TMAX!r}",
             "set wr_vecnames", "wrdata step.txt v(out)", ".endc", ".end"]
 
 
-def step_deck(choice, vdd, unit_ohm, header, from_code, to_code, leaf=treedeck.mux2_subckt):
+def step_deck(choice, vdd, unit_ohm, header, from_code, to_code, leaf=treedeck.mux2_subckt, hold=HOLD):
     lines = bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf,
                        f"Eight-pair path from code {from_code} to {to_code} into 1 pF")
-    lines += transient_lines()
+    lines += transient_lines(hold)
     return "\n".join(lines) + "\n"
 
 
-def tree_step_deck(choice, vdd, unit_ohm, header, from_code, to_code, leaf=treedeck.mux2_subckt):
+def tree_step_deck(choice, vdd, unit_ohm, header, from_code, to_code, leaf=treedeck.mux2_subckt, hold=HOLD):
     """The same step on the whole tree of 255 pairs, which loads every tap of the string."""
     treedeck.check_choice(choice)
     treedeck.check_code(from_code)
@@ -128,7 +130,7 @@ def tree_step_deck(choice, vdd, unit_ohm, header, from_code, to_code, leaf=treed
     lines += select_lines(from_code, to_code, vdd)
     lines += treedeck.whole_tree(choice)
     lines.append(f"cload out 0 {LOAD!r}")
-    lines += transient_lines()
+    lines += transient_lines(hold)
     return "\n".join(lines) + "\n"
 
 
@@ -146,14 +148,15 @@ def read_printed(output, name, where):
     return corners.read_printed(output, name, where, DeckError)
 
 
-def step_result(path, from_code, to_code, vdd, settled, case="step"):
+def step_result(path, from_code, to_code, vdd, settled, case="step", hold=HOLD):
     """Settling of one step, by the mean of the last 100 ns and against the settled OUT of code b."""
     lsb = vdd / CODES
     try:
         time_points, out = settle.read_transient(path)
-        result = settle.settle_ns(time_points, out, edge_time(), hold_end(), lsb)
-        against_op = settle.settle_ns(time_points, out, edge_time(), hold_end(), lsb, final=settled)
-        final = settle.final_value(time_points, out, hold_end())
+        end = hold_end(hold)
+        result = settle.settle_ns(time_points, out, edge_time(), end, lsb)
+        against_op = settle.settle_ns(time_points, out, edge_time(), end, lsb, final=settled)
+        final = settle.final_value(time_points, out, end)
     except settle.SettleError as error:
         raise DeckError(str(error)) from None
     start = float(out[time_points <= EDGE_START][-1])
@@ -180,10 +183,10 @@ def worst(results, key):
 
 
 # RUNS
-def run_step(choice, setup, from_code, to_code, folder, leaf=treedeck.mux2_subckt, whole=False):
+def run_step(choice, setup, from_code, to_code, folder, leaf=treedeck.mux2_subckt, whole=False, hold=HOLD):
     make = tree_step_deck if whole else step_deck
     folder = Path(folder) / f"{'tree_' if whole else ''}step_{from_code}_{to_code}"
-    deck = make(choice, setup["vdd"], setup["unit_ohm"], setup["header"], from_code, to_code, leaf)
+    deck = make(choice, setup["vdd"], setup["unit_ohm"], setup["header"], from_code, to_code, leaf, hold)
     treedeck.run_ngspice(deck, folder, "step")
     return folder / "step.txt"
 
@@ -205,7 +208,7 @@ def run_tree_dc(choice, setup, codes, folder, leaf=treedeck.mux2_subckt):
 
 
 def run_corner(choice, setup, folder, steps=STEPS, dc_codes=DC_CODES, jobs=2, leaf=treedeck.mux2_subckt,
-               whole=False):
+               whole=False, hold=HOLD):
     """Step and dc results of one corner; every step's end code also gets an operating point.
 
     With whole set, every step is also run on the whole tree, and measured
@@ -217,24 +220,28 @@ def run_corner(choice, setup, folder, steps=STEPS, dc_codes=DC_CODES, jobs=2, le
     ends = sorted({b for _, b in steps})
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         if whole:
-            tree_waves = [pool.submit(run_step, choice, setup, a, b, folder, leaf, True) for a, b in steps]
+            tree_waves = [pool.submit(run_step, choice, setup, a, b, folder, leaf, True, hold) for a, b in steps]
             tree_points = pool.submit(run_tree_dc, choice, setup, ends, folder, leaf)
-        waves = [pool.submit(run_step, choice, setup, a, b, folder, leaf) for a, b in steps]
+        waves = [pool.submit(run_step, choice, setup, a, b, folder, leaf, False, hold) for a, b in steps]
         points = [pool.submit(run_dc, choice, setup, code, folder, leaf) for code in codes]
         points = {code: future.result() for code, future in zip(codes, points)}
         waves = [future.result() for future in waves]
         if whole:
             tree_waves = [future.result() for future in tree_waves]
             tree_points = tree_points.result()
-    results = [step_result(wave, a, b, setup["vdd"], points[b]["out_volts"])
+    results = [step_result(wave, a, b, setup["vdd"], points[b]["out_volts"], hold=hold)
                for wave, (a, b) in zip(waves, steps)]
     if whole:
-        results += [step_result(wave, a, b, setup["vdd"], tree_points[b], case="tree_step")
+        results += [step_result(wave, a, b, setup["vdd"], tree_points[b], case="tree_step", hold=hold)
                     for wave, (a, b) in zip(tree_waves, steps)]
     return results + [points[code] for code in codes]
 
 
 # COMMAND LINE
+# The final value is the mean of the last 100 ns, so a hold needs twice that.
+hold_option = estimate.whole_number_option("hold in ns", 200)
+
+
 def rows_of(results):
     rows = []
     for entry in results:
@@ -259,6 +266,8 @@ def main(arguments=None):
     parser.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="ngspice runs side by side")
     parser.add_argument("--whole-tree", action="store_true",
                         help="run every step on the whole tree as well (rows tree_step)")
+    parser.add_argument("--hold-ns", type=hold_option, default=round(HOLD * 1e9),
+                        help=f"hold after each step edge (default {HOLD * 1e9:.0f})")
     options = parser.parse_args(arguments)
 
     status = 0
@@ -274,7 +283,8 @@ def main(arguments=None):
         try:
             setup = treedeck.corner_setup(name)
             start = time.monotonic()
-            results = run_corner(choice, setup, base / name, jobs=options.jobs, whole=options.whole_tree)
+            results = run_corner(choice, setup, base / name, jobs=options.jobs, whole=options.whole_tree,
+                                 hold=options.hold_ns * 1e-9)
             seconds = time.monotonic() - start
             stepped = [entry for entry in results if entry["case"] != "dc"]
             slowest = {case: (worst([entry for entry in stepped if entry["case"] == case], "settle_ns"),
@@ -307,7 +317,8 @@ def main(arguments=None):
             notes = [choice_note,
                      f"corner {name}, vdd {setup['vdd']:g} V, unit {setup['unit_ohm']:.3f} ohm"
                      f" (kit unit plus {treedeck.WIRING_OHM} ohm wiring), ngspice {seconds:.0f} s for all cases",
-                     "settle_ns takes the final value as the mean of the last 100 ns of the hold,"
+                     f"hold {options.hold_ns} ns after each step edge;"
+                     " settle_ns takes the final value as the mean of the last 100 ns of the hold,"
                      " settle_to_op_ns takes the operating point of the end code",
                      "errors are in LSB of vdd/256 against the ideal tap of the unloaded string",
                      "in rows step and dc only the bench's own pairs leak and load the string"

@@ -67,7 +67,7 @@ def test_shared_deep_nwell_adds_its_border():
 
 def test_beside_row():
     result = area.beside_row(tree(TG, TG))
-    assert result["strip_um"] == pytest.approx(15 * area.area_um2(TG) / 116.0)
+    assert result["band_um"] == pytest.approx(15 * area.area_um2(TG) / 7.87)
     assert result["row_ratio"] == pytest.approx(15 * area.area_um2(TG) / (7.87 * 116.0))
 
 

@@ -113,6 +113,17 @@ def test_clean_log(cases):
     gates.check_log((cases / "gates_clean.out").read_text(), "gates_clean.out")
 
 
+STEPPING = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+            "Note: Starting true gmin stepping", "Warning: True gmin stepping failed",
+            "Note: Starting source stepping", "Warning: source stepping failed"]
+
+
+@pytest.mark.parametrize("tail", [[], ["Note: Transient op started", "Note: Transient op finished successfully"]])
+def test_failed_stepping_raises(tail):
+    with pytest.raises(gates.GateError, match="log:2: ngspice reported 'Warning: Dynamic gmin"):
+        gates.check_log("\n".join(STEPPING + tail), "log")
+
+
 # TABLE FROM A RUN FOLDER
 def test_table(run_folder):
     table = gates.build_table(TG, SS_COLD, 600.26, run_folder())
@@ -284,10 +295,14 @@ def operating_point(corner, lines, prints):
 def fets(spec):
     parts = leaves.junctions(spec)
 
+    # one instance per finger, the junctions shared out evenly
     def line(name, drain, gate, source, body, model, width, length, device):
-        return (f"{name} {drain} {gate} {source} {body} {model} w={width} l={length} nf=1 "
-                f"ad={device['a']['area']} as={device['y']['area']} pd={device['a']['perim']} "
-                f"ps={device['y']['perim']}")
+        count = device["nf"]
+        return "\n".join(
+            f"{name}{index} {drain} {gate} {source} {body} {model} w={width / count} l={length} nf=1 "
+            f"ad={device['a']['area'] / count} as={device['y']['area'] / count} "
+            f"pd={device['a']['perim'] / count} ps={device['y']['perim'] / count}"
+            for index in range(count))
     return parts, line
 
 

@@ -82,16 +82,35 @@ def test_tg_subckt():
     lines = text.splitlines()
     assert lines[0] == ".subckt mux_tg a0 a1 y s s_b vdd vss"
     assert lines[-1] == ".ends mux_tg"
-    assert "xn0 a0 s_b y vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=0.58 pd=9.16 ps=4.58" in lines
-    assert "xp1 a1 s_b y vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=1.74 as=1.16 pd=13.74 ps=9.16" in lines
+    for index in (0, 1):
+        assert (f"xn0_{index} a0 s_b y vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.29 pd=4.58 ps=2.29"
+                in lines)
+    for index in range(4):
+        assert (f"xp1_{index} a1 s_b y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.435 as=0.29 pd=3.435"
+                f" ps=2.29" in lines)
+    assert not any(line.startswith(("xn0_2", "xp1_4")) for line in lines)
     assert " m=" not in text and "mult" not in text
+
+
+# The kit bins its models by width, so a wide device is written as its
+# drawn fingers, and their widths and junctions add up to the device's.
+@pytest.mark.parametrize("width, count", [(1, 1), (2, 1), (2.5, 2), (16, 8)])
+def test_fingers_add_up(width, count):
+    lines = leaves.mux2_subckt(spec("tg", width, 2 * width, 0.15, 0.15), "mux").splitlines()
+    fingers = [dict(item.split("=") for item in line.split()[6:]) for line in lines if line.startswith("xn0_")]
+    assert len(fingers) == count
+    device = leaves.junctions(spec("tg", width, 2 * width, 0.15, 0.15))["n"]
+    assert sum(float(finger["w"]) for finger in fingers) == pytest.approx(width, rel=1e-5)
+    assert max(float(finger["w"]) for finger in fingers) <= leaves.FINGER_MAX
+    assert sum(float(finger["ad"]) for finger in fingers) == pytest.approx(device["a"]["area"], rel=1e-5)
+    assert sum(float(finger["ps"]) for finger in fingers) == pytest.approx(device["y"]["perim"], rel=1e-5)
 
 
 def test_bulk_subckt_ties():
     lines = leaves.mux2_subckt(spec("bulk"), "mux_bulk").splitlines()
     ties = [line.split()[:5] for line in lines if line.startswith("xt")]
-    assert ties == [["xt0y", "wb0", "s", "y", "vdd"], ["xt0v", "wb0", "s_b", "vdd", "vdd"],
-                    ["xt1y", "wb1", "s_b", "y", "vdd"], ["xt1v", "wb1", "s", "vdd", "vdd"]]
+    assert ties == [["xt0y_0", "wb0", "s", "y", "vdd"], ["xt0v_0", "wb0", "s_b", "vdd", "vdd"],
+                    ["xt1y_0", "wb1", "s_b", "y", "vdd"], ["xt1v_0", "wb1", "s", "vdd", "vdd"]]
     assert all("w=0.42 l=0.5" in line for line in lines if line.startswith("xt"))
 
 

@@ -113,6 +113,24 @@ def test_edge_and_hold():
     assert "cload out 0 1e-12" in deck
 
 
+def test_longer_hold_moves_the_stop():
+    deck = path.step_deck(treedeck.stand_in_choice(), VDD, UNIT, ["* no models"], 0, 144, hold=12e-6)
+    stop = float(re.search(r"^tran 0\.1n (\S+) ", deck, re.M).group(1))
+    assert stop == pytest.approx(1.0005e-6 + 12e-6 + 1e-9)
+    assert path.hold_end(12e-6) - path.edge_time() == pytest.approx(12e-6)
+
+
+@pytest.mark.parametrize("text, value", [("200", 200), ("12000", 12000)])
+def test_hold_option(text, value):
+    assert path.hold_option(text) == value
+
+
+@pytest.mark.parametrize("text", ["199", "1.5e3", "", "1500ns"])
+def test_bad_hold_option_fails(text):
+    with pytest.raises(Exception, match="hold in ns"):
+        path.hold_option(text)
+
+
 # IDEAL SWITCHES IN NGSPICE
 # With ideal switches OUT is the tap behind its Thevenin resistance R k (256 - k) / 256
 # into 1 pF, so a step from 0 to 144 settles in ln(144 / 0.5) time constants.
@@ -171,6 +189,15 @@ def test_missing_waveform_raises(tmp_path):
 def test_short_waveform_raises(cases):
     with pytest.raises(DeckError, match="after the waveform ends"):
         path.step_result(cases / "settle_two_scales.txt", 0, 144, VDD, 144 * LSB)
+
+
+# A wave of the default hold, read as if the hold were longer, has no final window.
+def test_hold_past_the_waveform_raises(tmp_path, ideal_leaf):
+    need_ngspice()
+    setup = {"vdd": VDD, "unit_ohm": UNIT, "header": ["* no models"]}
+    wave = path.run_step(treedeck.stand_in_choice(), setup, 0, 144, tmp_path, leaf=ideal_leaf)
+    with pytest.raises(DeckError, match="after the waveform ends"):
+        path.step_result(wave, 0, 144, VDD, 144 * LSB, hold=2e-6)
 
 
 def test_failed_run_gives_no_figure(tmp_path):
