@@ -45,8 +45,8 @@ check-layout: build/gds/ladder16.gds build/gds/ladder256.gds
 .PHONY: check-layout
 
 # SWITCH STUDY
-# Not run by CI: the gate tables take about 15 minutes on two cores and go to
-# build/study/tables, and the whole-tree transients about 10 minutes a corner.
+# Not run by CI: the gate tables take about 35 minutes on eight cores and go to
+# build/study/tables, and the whole-tree transients about 15 minutes a corner.
 # The rest writes the committed results in doc/study.
 study: venv
 	$(WITH_VENV) python3 -m ladder_eval.gates --jobs 2

@@ -7,6 +7,7 @@ from ladder_eval import area, estimate
 
 TARGET_NS = 800.0          # the estimate reads 13 to 19 % slower than the whole tree; leaves room for extraction
 LEAK_BOUND_LSB = 0.05
+LEAK_TARGET_LSB = 0.045    # the whole tree read 1.5 % over the estimate at ff_hot; leaves room for extraction
 LEAK_CORNERS = ("ss", "ff_hot")
 LOCKED_CORNERS = ("tt", "ss", "ff")
 COUNTS = (1, 2, 3, 4, 6, 8)
@@ -28,7 +29,7 @@ def tied_lower(kind):
 
 
 ATTEMPTS = {
-    "current": {"leak_bound": LEAK_BOUND_LSB, "kinds": {}, "restarts": 1},
+    "current": {"leak_bound": LEAK_TARGET_LSB, "kinds": {}, "restarts": 1},
     "settle_first": {"leak_bound": None, "kinds": {}, "restarts": 2},
     "iso_lower": {"leak_bound": None, "kinds": tied_lower("iso"), "restarts": 2},
     "nw_lower": {"leak_bound": None, "kinds": tied_lower("nw"), "restarts": 2},
@@ -42,7 +43,7 @@ class ChoiceError(Exception):
     pass
 
 
-def bounds(corners=estimate.CORNER_NAMES, leak_bound=LEAK_BOUND_LSB):
+def bounds(corners=estimate.CORNER_NAMES, leak_bound=LEAK_TARGET_LSB):
     """(corner, figure, limit) of every bounded figure at the given corners."""
     rows = [(corner, "settle_ns", TARGET_NS) for corner in corners]
     if leak_bound is not None:
@@ -228,7 +229,7 @@ def priority(rows):
     return locked + leaks + [row for row in rows if row not in locked and row not in leaks]
 
 
-def search(candidates, log=None, leak_bound=LEAK_BOUND_LSB, restarts=1):
+def search(candidates, log=None, leak_bound=LEAK_TARGET_LSB, restarts=1):
     def figures_at(tree, corner):
         return {corner: candidates.figure(tree, corner)}
 
@@ -330,7 +331,7 @@ def tied_comparison(candidates, tree):
 
 # REPORT
 def summary(folder, tree, missed, command, corners=estimate.CORNER_NAMES, tied=(),
-            leak_bound=LEAK_BOUND_LSB, attempt=None, kinds=None, restarts=1):
+            leak_bound=LEAK_TARGET_LSB, attempt=None, kinds=None, restarts=1):
     levels = as_levels(tree)
     index = estimate.table_index(folder)
     figures_by_corner = {}
@@ -411,7 +412,7 @@ def main(arguments=None):
     parser.add_argument("--attempt", choices=list(ATTEMPTS),
                         help="named leak bound and kinds per level, instead of --leak-bound and --kinds")
     parser.add_argument("--leak-bound", type=leak_bound_option,
-                        help=f"LSB at {' and '.join(LEAK_CORNERS)}, or 'none' (default {LEAK_BOUND_LSB})")
+                        help=f"LSB at {' and '.join(LEAK_CORNERS)}, or 'none' (default {LEAK_TARGET_LSB})")
     parser.add_argument("--kinds", action="append", type=kinds_option, metavar="LEVELS=KINDS",
                         help="kinds allowed on a level or range, for example 0-4=iso (repeat)")
     parser.add_argument("--restarts", type=restarts_option,
@@ -428,7 +429,7 @@ def main(arguments=None):
         restarts = ATTEMPTS[options.attempt]["restarts"]
         out = Path(options.out or ATTEMPT.format(options.attempt))
     else:
-        leak_bound = {None: LEAK_BOUND_LSB, "none": None}.get(options.leak_bound, options.leak_bound)
+        leak_bound = {None: LEAK_TARGET_LSB, "none": None}.get(options.leak_bound, options.leak_bound)
         kind_ranges = options.kinds or []
         restarts = options.restarts or 1
         out = Path(options.out or CHOICE)

@@ -65,7 +65,8 @@ def main(arguments=None):
     draw(out / "settle.png", command, results, "settle", "settling to 0.5 LSB (ns)",
          [(choose.TARGET_NS, "target"), (1000.0, "limit")], scale="log")
     draw(out / "leak.png", command, results, "leak", "leakage error at OUT (LSB)",
-         [(choose.LEAK_BOUND_LSB, "bound"), (-choose.LEAK_BOUND_LSB, "")])
+         [(choose.LEAK_BOUND_LSB, "bound"), (-choose.LEAK_BOUND_LSB, ""),
+          (choose.LEAK_TARGET_LSB, "target"), (-choose.LEAK_TARGET_LSB, "")])
     return 0
 
 

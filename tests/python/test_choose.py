@@ -36,8 +36,8 @@ def test_settle_bound(settle, ok):
 @pytest.mark.parametrize("corner, bounded", [("ss", True), ("ff_hot", True), ("tt", False), ("ss_rlow", False)])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_leak_bound(corner, bounded, sign):
-    inside = figures(100.0, sign * choose.LEAK_BOUND_LSB * (1 - JUST), corner)
-    outside = figures(100.0, sign * choose.LEAK_BOUND_LSB * (1 + JUST), corner)
+    inside = figures(100.0, sign * choose.LEAK_TARGET_LSB * (1 - JUST), corner)
+    outside = figures(100.0, sign * choose.LEAK_TARGET_LSB * (1 + JUST), corner)
     assert all(choose.meets(inside, bound) for bound in choose.bounds())
     assert all(choose.meets(outside, bound) for bound in choose.bounds()) != bounded
 
@@ -97,7 +97,7 @@ def test_choice_follows_the_leak_bound(tmp_path, monkeypatch, shift, all_small):
     probe.mkdir()
     tables.write(probe, SMALL, "ff_hot", leak=unit_leak)
     _, leak = estimate.estimate(estimate.load_levels(probe, tables.uniform(SMALL), "ff_hot"))
-    scale = choose.LEAK_BOUND_LSB * (1 + shift) / np.max(np.abs(leak))
+    scale = choose.LEAK_TARGET_LSB * (1 + shift) / np.max(np.abs(leak))
 
     def leak_at_bound(level, side):
         return tuple(scale * value for value in unit_leak(level, side))
@@ -389,7 +389,7 @@ def test_default_choice_has_no_attempt_keys(run_module, tmp_path):
     out = tmp_path / "choice.json"
     assert run_module("choose", "--tables", tmp_path, "--out", out).returncode == 0
     choice = json.loads(out.read_text())
-    assert choice["leak_bound_lsb"] == choose.LEAK_BOUND_LSB
+    assert choice["leak_bound_lsb"] == choose.LEAK_TARGET_LSB
     assert "attempt" not in choice and "kinds_by_level" not in choice
 
 
