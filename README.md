@@ -2,7 +2,7 @@
 
 maze-ladder is a Magic Tcl library that tiles SKY130 leaf cells into linear resistor DACs. The leaves are a unit `sky130_fd_pr__res_high_po` resistor, its dummy and a ptap guard-ring segment and corner. `leaf/paint.tcl` paints all four in Magic: the unit and the dummy are the kit's own resistor generator output at the size in `sizing/unit.tcl`, with our metal 1 jumpers or tie bar added, and the ring pieces are painted box by box. The library places them into rows of units with end dummies, dummy rows and a closed guard ring, and labels the taps on metal in the top cell, so that the extracted layout keeps the INL of the schematic.
 
-The reference design is `rstring8`, an 8-bit resistor-string DAC on 1.8 V devices. Two of its blocks are built and pass DRC, LVS and R-C extraction in sign-off: `ladder16`, one row of 16 units with its dummies and ring, and `ladder256`, the whole string of 16 rows in interleaved order with its straps (doc/ladder256.rst). Two benches run on the extracted `ladder256` for now, because `rstring8` is not built yet: `bench/supply.sp` gives the string current and `bench/mc.sp` the tap voltages of each mismatch sample, which `ladder_eval.mc` turns into INL and DNL. They move to `rstring8` when it exists. The switch tree is being studied (doc/switch_study.rst) and has no final choice yet. The tree, the decoder and the dc and tran benches are not built yet. `signoff/pending` lists every part and row that is still open.
+The reference design is `rstring8`, an 8-bit resistor-string DAC on 1.8 V devices. Two of its blocks are built and pass DRC, LVS and R-C extraction in sign-off: `ladder16`, one row of 16 units with its dummies and ring, and `ladder256`, the whole string of 16 rows in interleaved order with its straps (doc/ladder256.rst). Two benches run on the extracted `ladder256` for now, because `rstring8` is not built yet: `bench/supply.sp` gives the string current and `bench/mc.sp` the tap voltages of each mismatch sample, which `ladder_eval.mc` turns into INL and DNL. They move to `rstring8` when it exists. The switch study (doc/switch_study.rst) has chosen a leaf, size and count for every tree level, and its tree misses settling at the two cold crossings. The tree, the decoder and the dc and tran benches are not built yet. `signoff/pending` lists every part and row that is still open.
 
 ## Set-up
 
@@ -28,7 +28,7 @@ The flow runs on a machine with the SKY130 PDK under `$PDK_ROOT` (sky130A) and t
 | `make` | builds every layout from source and runs `signoff run signoff/rstring8.toml` |
 | `make test` | runs the Tcl test suites and the pytest suite in `tests/python`, and ends with a line `N passed, N failed` |
 | `make venv` | makes `build/venv` and installs the numpy, pytest and matplotlib versions pinned in `requirements.txt` from PyPI |
-| `make study` | reruns the switch study (doc/switch_study.rst): gate tables into `build/study/tables`, then the chooser, estimates, plots, path bench and whole-tree dc into `doc/study`; not run by CI, about 15 minutes for the tables alone |
+| `make study` | reruns the switch study (doc/switch_study.rst): gate tables into `build/study/tables`, then the chooser, estimates, plots, path bench and whole-tree dc into `doc/study`; not run by CI, several hours on two cores (the gate tables alone take about 35 minutes on eight cores) |
 | `make check-layout` | writes the GDS of both cells from Magic and runs `checks/layout_check.py` on each |
 | `make layout` | builds `build/mag/ladder16.mag` and `build/mag/ladder256.mag` with `designs/CELL/build.tcl` |
 | `make netlist` | retypes `netlist/ladder256.spice` with `netlist/ladder256.tcl` when the script changes |
