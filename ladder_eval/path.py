@@ -104,7 +104,7 @@ def bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf, title):
 
 def transient_lines(hold=HOLD):
     stop = hold_end(hold) + 1e-9
-    # only OUT is kept, which holds a whole-tree run to a few MB
+    # keep OUT only, so that memory does not grow with the hold
     return [".options reltol=1e-4 klu", ".save v(out)", ".control", "set num_threads=1",
             f"tran 0.1n {stop!r} 0 {TMAX!r}",
             "set wr_vecnames", "wrdata step.txt v(out)", ".endc", ".end"]
