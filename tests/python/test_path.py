@@ -1,3 +1,4 @@
+import argparse
 import math
 import random
 import re
@@ -127,7 +128,7 @@ def test_hold_option(text, value):
 
 @pytest.mark.parametrize("text", ["199", "1.5e3", "", "1500ns"])
 def test_bad_hold_option_fails(text):
-    with pytest.raises(Exception, match="hold in ns"):
+    with pytest.raises(argparse.ArgumentTypeError, match="hold in ns"):
         path.hold_option(text)
 
 
