@@ -49,17 +49,17 @@ check-layout: build/gds/ladder16.gds build/gds/ladder256.gds
 # build/study/tables, and the whole-tree transients about 15 minutes a corner.
 # The rest writes the committed results in doc/study.
 study: venv
-	$(WITH_VENV) python3 -m ladder_eval.gates --jobs 2
-	-$(WITH_VENV) python3 -m ladder_eval.choose
-	$(WITH_VENV) python3 -m ladder_eval.estimate doc/study/choice.json
-	$(WITH_VENV) python3 -m ladder_eval.plots
-	$(WITH_VENV) python3 -m ladder_eval.path --choice doc/study/choice.json --whole-tree \
+	$(WITH_VENV) python3 -m ladder_study.gates --jobs 2
+	-$(WITH_VENV) python3 -m ladder_study.choose
+	$(WITH_VENV) python3 -m ladder_study.estimate doc/study/choice.json
+	$(WITH_VENV) python3 -m ladder_study.plots
+	$(WITH_VENV) python3 -m ladder_study.path --choice doc/study/choice.json --whole-tree \
 		--corner tt ss ff ss_cold ff_hot tt_cold ss_rlow ff_rhigh --out-dir doc/study
-	$(WITH_VENV) python3 -m ladder_eval.path --choice doc/study/choice.json --hold-ns 12000 \
+	$(WITH_VENV) python3 -m ladder_study.path --choice doc/study/choice.json --hold-ns 12000 \
 		--corner ss_cold tt_cold --out-dir doc/study/long_hold
-	$(WITH_VENV) python3 -m ladder_eval.treedeck --choice doc/study/choice.json --corner ff_hot \
+	$(WITH_VENV) python3 -m ladder_study.treedeck --choice doc/study/choice.json --corner ff_hot \
 		--csv doc/study/tree_dc_ff_hot.csv
-	$(WITH_VENV) python3 -m ladder_eval.treedeck --choice doc/study/choice.json --corner ss \
+	$(WITH_VENV) python3 -m ladder_study.treedeck --choice doc/study/choice.json --corner ss \
 		--csv doc/study/tree_dc_ss.csv
 
 .PHONY: study

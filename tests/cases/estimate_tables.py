@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ladder_eval import estimate
+from ladder_study import estimate
 
 UNITS = {"typical": 506.57, "high": 600.26, "low": 426.48}  # ohm, kit unit alone
 CAPS = {"a_on": 4e-15, "a_off": 2e-15, "y": 10e-15}

@@ -92,6 +92,9 @@ def tap_file(tmp_path):
     return write
 
 
+STUDY_MODULES = {path.stem for path in (ROOT / "ladder_study").glob("*.py")}
+
+
 @pytest.fixture
 def run_module():
     def run(module, *arguments, signoff_dir=None):
@@ -99,7 +102,8 @@ def run_module():
         environment.pop("SIGNOFF_DIR", None)
         if signoff_dir is not None:
             environment["SIGNOFF_DIR"] = str(signoff_dir)
-        command = [sys.executable, "-m", f"ladder_eval.{module}", *map(str, arguments)]
+        package = "ladder_study" if module in STUDY_MODULES else "ladder_eval"
+        command = [sys.executable, "-m", f"{package}.{module}", *map(str, arguments)]
         return subprocess.run(command, cwd=ROOT, env=environment,
                               capture_output=True, text=True, check=False)
     return run

@@ -1,6 +1,6 @@
 import pytest
 
-from ladder_eval import area
+from ladder_study import area
 
 TG = {"kind": "tg", "wn": 2.0, "wp": 2.0, "ln": 0.15, "lp": 0.15}
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ladder_eval import area, choose, estimate
+from ladder_study import area, choose, estimate
 
 _spec = importlib.util.spec_from_file_location(
     "estimate_tables", Path(__file__).resolve().parents[1] / "cases" / "estimate_tables.py")
@@ -140,7 +140,7 @@ def test_command_writes_the_choice(run_module, tmp_path):
     result = run_module("choose", "--tables", tmp_path, "--out", out)
     assert result.returncode == 0, result.stderr
     choice = json.loads(out.read_text())
-    assert choice["command"].startswith("python3 -m ladder_eval.choose ")
+    assert choice["command"].startswith("python3 -m ladder_study.choose ")
     assert len(choice["levels"]) == 8
     assert choice["levels"][0] == {"spec": SMALL, "count": 1}
     assert set(choice["corners"]) == set(estimate.CORNER_NAMES)

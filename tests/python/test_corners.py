@@ -1,6 +1,6 @@
 import pytest
 
-from ladder_eval import corners
+from ladder_study import corners
 
 NAMES = ["tt", "ss", "ff", "ss_cold", "ff_hot", "tt_cold", "ss_rlow", "ff_rhigh"]
 

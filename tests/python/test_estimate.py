@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ladder_eval import estimate
+from ladder_study import estimate
 
 _spec = importlib.util.spec_from_file_location(
     "estimate_tables", Path(__file__).resolve().parents[1] / "cases" / "estimate_tables.py")
@@ -236,7 +236,7 @@ def test_command_writes_every_corner(run_module, tmp_path):
     assert result.returncode == 0, result.stderr
     for corner in estimate.CORNER_NAMES:
         lines = (tmp_path / f"estimate_trial_{corner}.csv").read_text().splitlines()
-        assert lines[0].startswith("# python3 -m ladder_eval.estimate ")
+        assert lines[0].startswith("# python3 -m ladder_study.estimate ")
         rows = [line for line in lines if not line.startswith("#")]
         assert rows[0] == "code,settle_ns,leak_lsb"
         assert len(rows) == 257

@@ -6,7 +6,7 @@ import tempfile
 import numpy as np
 import pytest
 
-from ladder_eval import corners, gates, leaves
+from ladder_study import corners, gates, leaves
 
 TG = {"kind": "tg", "wn": 4, "wp": 8, "ln": 0.15, "lp": 0.15}
 SS_COLD = corners.corner("ss_cold")

@@ -3,7 +3,7 @@ import tempfile
 
 import pytest
 
-from ladder_eval import corners, leaves
+from ladder_study import corners, leaves
 
 
 def spec(kind="tg", wn=4, wp=8, ln=0.15, lp=0.18):

@@ -3,8 +3,8 @@ import shutil
 
 import pytest
 
-from ladder_eval import treedeck
-from ladder_eval.treedeck import DeckError
+from ladder_study import treedeck
+from ladder_study.treedeck import DeckError
 
 VDD = 1.8
 UNIT = 1000.0

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ladder_eval import corners, leaves
+from ladder_study import corners, leaves
 from ladder_eval.taps import PlacedError, read_bytes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -396,7 +396,7 @@ def write_summary(folder=TABLES, path=SUMMARY):
     fields += [f"off_{level}_amps" for level in range(LEVELS)]
     fields += ["cap_a_on_farad", "cap_a_off_farad", "cap_y_farad"]
     with open(path, "w", newline="") as stream:
-        stream.write("# python3 -m ladder_eval.gates (summary of the tables in build/study/tables)\n")
+        stream.write("# python3 -m ladder_study.gates (summary of the tables in build/study/tables)\n")
         writer = csv.DictWriter(stream, fieldnames=fields, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
@@ -405,7 +405,7 @@ def write_summary(folder=TABLES, path=SUMMARY):
 
 # COMMAND LINE
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ladder_eval.gates")
+    parser = argparse.ArgumentParser(prog="python3 -m ladder_study.gates")
     parser.add_argument("--corner", action="append", help="study corner (default all)")
     parser.add_argument("--spec", action="append", help="KIND,WN,WP,LN,LP (default the candidate grid)")
     parser.add_argument("--kind", action="append", help="only this kind of the candidate grid")

@@ -12,9 +12,9 @@ import time
 from pathlib import Path
 
 # Corner and leaf code is reached only through these names.
-from ladder_eval.corners import CornerError, corner as corner_entry, header as model_header
-from ladder_eval.corners import unit_ohm as kit_unit_ohm
-from ladder_eval.leaves import LeafError, check_spec, mux2_subckt
+from ladder_study.corners import CornerError, corner as corner_entry, header as model_header
+from ladder_study.corners import unit_ohm as kit_unit_ohm
+from ladder_study.leaves import LeafError, check_spec, mux2_subckt
 
 LEVELS = 8
 CODES = 256
@@ -313,7 +313,7 @@ def parse_codes(text):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else list(arguments)
-    parser = argparse.ArgumentParser(prog="python3 -m ladder_eval.treedeck")
+    parser = argparse.ArgumentParser(prog="python3 -m ladder_study.treedeck")
     choice_arguments(parser)
     parser.add_argument("--corner", required=True)
     parser.add_argument("--codes", default="63,127,191,223")
@@ -332,7 +332,7 @@ def main(arguments=None):
         seconds = time.monotonic() - start
         results = tree_results(folder / "tree_dc.txt", codes, setup["vdd"])
     except DeckError as error:
-        print(f"ladder_eval.treedeck: {error}", file=sys.stderr)
+        print(f"ladder_study.treedeck: {error}", file=sys.stderr)
         return 1
 
     print(f"corner {setup['name']}: vdd {setup['vdd']:g} V, unit {setup['unit_ohm']:.2f} ohm with wiring,"
@@ -350,7 +350,7 @@ def main(arguments=None):
         rows = [[str(entry["code"]), number(entry["out_volts"], 9), number(entry["tap_volts"], 9),
                  number(entry["out_lsb"]), number(entry["tap_lsb"]), number(entry["path_lsb"])]
                 for entry in results]
-        write_csv(options.csv, command_line("ladder_eval.treedeck", arguments), notes,
+        write_csv(options.csv, command_line("ladder_study.treedeck", arguments), notes,
                   ["code", "out_volts", "tap_volts", "out_error_lsb", "tap_error_lsb", "out_minus_tap_lsb"], rows)
     return 0
 

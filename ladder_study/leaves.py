@@ -3,7 +3,7 @@ import numbers
 import re
 from pathlib import Path
 
-from ladder_eval import corners
+from ladder_study import corners
 
 KINDS = ("tg", "iso", "nw", "bulk")
 NFET = "sky130_fd_pr__nfet_01v8"

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from ladder_eval import choose, estimate  # noqa: E402
+from ladder_study import choose, estimate  # noqa: E402
 
 DPI = 100
 SIZE = (6.4, 3.6)  # inches
@@ -42,7 +42,7 @@ def draw(path, command, results, column, ylabel, limits, scale="linear"):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else list(arguments)
-    parser = argparse.ArgumentParser(prog="python3 -m ladder_eval.plots",
+    parser = argparse.ArgumentParser(prog="python3 -m ladder_study.plots",
                                      description="settle_ns and leak_lsb against code for a tree choice.")
     parser.add_argument("--choice", default=str(choose.CHOICE), help="choice JSON")
     parser.add_argument("--tables", default=str(estimate.TABLES), help="folder of gate tables")
@@ -51,7 +51,7 @@ def main(arguments=None):
                         help="corner to draw (repeat; default every study corner)")
     options = parser.parse_args(arguments)
     corners = [name for name in estimate.CORNER_NAMES if name in (options.corner or estimate.CORNER_NAMES)]
-    command = estimate.command_line("ladder_eval.plots", arguments)
+    command = estimate.command_line("ladder_study.plots", arguments)
 
     try:
         results = curves(options.choice, options.tables, corners)

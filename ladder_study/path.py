@@ -5,8 +5,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ladder_eval import corners, estimate, settle, treedeck
-from ladder_eval.treedeck import CODES, LEVELS, DeckError
+from ladder_eval import settle
+from ladder_study import corners, estimate, treedeck
+from ladder_study.treedeck import CODES, LEVELS, DeckError
 
 STEPS = [(0, 144), (255, 144), (0, 255), (127, 128)]
 DC_CODES = [63, 64, 127, 128, 191, 192]
@@ -258,7 +259,7 @@ COLUMNS = ["case", "from_code", "to_code", "settle_ns", "settle_to_op_ns", "star
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else list(arguments)
-    parser = argparse.ArgumentParser(prog="python3 -m ladder_eval.path")
+    parser = argparse.ArgumentParser(prog="python3 -m ladder_study.path")
     treedeck.choice_arguments(parser)
     parser.add_argument("--corner", required=True, nargs="+")
     parser.add_argument("--out-dir", help="folder of the path_<corner>.csv files (default: none written)")
@@ -274,7 +275,7 @@ def main(arguments=None):
     try:
         choice, choice_note = treedeck.load(options)
     except DeckError as error:
-        print(f"ladder_eval.path: {error}", file=sys.stderr)
+        print(f"ladder_study.path: {error}", file=sys.stderr)
         return 1
     print(choice_note)
     base = Path(options.run_dir or tempfile.mkdtemp(prefix="path."))
@@ -293,7 +294,7 @@ def main(arguments=None):
             largest = worst([entry for entry in results if entry["case"] == "dc" and entry["to"] in DC_CODES],
                             "out_lsb")
         except DeckError as error:
-            print(f"ladder_eval.path: corner {name}: {error}", file=sys.stderr)
+            print(f"ladder_study.path: corner {name}: {error}", file=sys.stderr)
             status = 1
             continue
 
@@ -324,7 +325,7 @@ def main(arguments=None):
                      "in rows step and dc only the bench's own pairs leak and load the string"
                      " (the path and the chains of its siblings), rows tree_step hold all 255 pairs"]
             treedeck.write_csv(Path(options.out_dir) / f"path_{name}.csv",
-                               treedeck.command_line("ladder_eval.path", arguments), notes, COLUMNS,
+                               treedeck.command_line("ladder_study.path", arguments), notes, COLUMNS,
                                rows_of(results))
     return status
 

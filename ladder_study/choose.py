@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from ladder_eval import area, estimate
+from ladder_study import area, estimate
 
 TARGET_NS = 800.0          # the estimate reads 13 to 19 % slower than the whole tree; leaves room for extraction
 LEAK_BOUND_LSB = 0.05
@@ -403,7 +403,7 @@ def print_tied(rows, stream=sys.stdout):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else list(arguments)
-    parser = argparse.ArgumentParser(prog="python3 -m ladder_eval.choose",
+    parser = argparse.ArgumentParser(prog="python3 -m ladder_study.choose",
                                      description="Least-area leaf and count per tree level under the study's bounds.")
     parser.add_argument("--tables", default=str(estimate.TABLES), help="folder of gate tables")
     parser.add_argument("--out", help=f"choice JSON to write (default {CHOICE}, or {ATTEMPT.format('NAME')})")
@@ -421,7 +421,7 @@ def main(arguments=None):
     if options.attempt and (options.leak_bound is not None or options.kinds or options.restarts):
         parser.error("--attempt names its own leak bound, kinds and restarts")
     corners = [name for name in estimate.CORNER_NAMES if name in (options.corner or estimate.CORNER_NAMES)]
-    command = estimate.command_line("ladder_eval.choose", arguments)
+    command = estimate.command_line("ladder_study.choose", arguments)
 
     if options.attempt:
         leak_bound = ATTEMPTS[options.attempt]["leak_bound"]

@@ -14,7 +14,7 @@ The flow runs on a machine with the SKY130 PDK under `$PDK_ROOT` (sky130A) and t
 | netgen, klayout | run by `signoff` for LVS and DRC |
 | ngspice | the unit Monte Carlo in the sizing tests, the gradient test and the decks in `bench/` |
 | tclsh (with tcltest) | sizing and the test suites |
-| python3 (3.11, with venv) | `ladder_eval` and pytest, in `build/venv` |
+| python3 (3.11, with venv) | `ladder_eval` (the benches' measurement code), `ladder_study` (the switch study) and pytest, in `build/venv` |
 | `$PYTHON_EXE` (a Python with the `klayout` module) | `checks/layout_check.py` |
 | patch | the fault patches, applied by `signoff` and by the tests |
 | signoff | sign-off of the built layouts (`signoff help`) |
