@@ -45,22 +45,30 @@ check-layout: build/gds/ladder16.gds build/gds/ladder256.gds
 .PHONY: check-layout
 
 # SWITCH STUDY
-# Not run by CI: the gate tables take about 35 minutes on eight cores and go to
+# Not run by CI: the gate tables take about 40 minutes on eight cores and go to
 # build/study/tables, and the whole-tree transients about 15 minutes a corner.
 # The rest writes the committed results in doc/study.
+STUDY_CORNERS = tt ss ff ss_cold ff_hot tt_cold ss_rlow ff_rhigh
+
 study: venv
-	$(WITH_VENV) python3 -m ladder_study.gates --jobs 2
+	$(WITH_VENV) python3 -m ladder_study.gates --kind tg --kind row --kind sorted --jobs 2
+	$(WITH_VENV) python3 -m ladder_study.wells
 	-$(WITH_VENV) python3 -m ladder_study.choose
+	-$(WITH_VENV) python3 -m ladder_study.choose --attempt body_free
+	-$(WITH_VENV) python3 -m ladder_study.choose --attempt string_418
 	$(WITH_VENV) python3 -m ladder_study.estimate doc/study/choice.json
+	$(WITH_VENV) python3 -m ladder_study.estimate doc/study/choice.json --string-modes 0 --name choice_stiff
 	$(WITH_VENV) python3 -m ladder_study.plots
 	$(WITH_VENV) python3 -m ladder_study.path --choice doc/study/choice.json --whole-tree \
-		--corner tt ss ff ss_cold ff_hot tt_cold ss_rlow ff_rhigh --out-dir doc/study
-	$(WITH_VENV) python3 -m ladder_study.path --choice doc/study/choice.json --hold-ns 12000 \
-		--corner ss_cold tt_cold --out-dir doc/study/long_hold
+		--corner $(STUDY_CORNERS) $(STUDY_ENDS) --out-dir doc/study
+	$(WITH_VENV) python3 -m ladder_study.path --choice doc/study/choice.json --whole-tree --forward-bias \
+		--corner ss ff_hot --out-dir doc/study/forward
 	$(WITH_VENV) python3 -m ladder_study.treedeck --choice doc/study/choice.json --corner ff_hot \
 		--csv doc/study/tree_dc_ff_hot.csv
 	$(WITH_VENV) python3 -m ladder_study.treedeck --choice doc/study/choice.json --corner ss \
 		--csv doc/study/tree_dc_ss.csv
+	$(WITH_VENV) python3 -m ladder_study.decoder --choice doc/study/choice.json \
+		$(foreach corner,$(STUDY_CORNERS),--corner $(corner)) --csv doc/study/decoder.csv
 
 .PHONY: study
 

@@ -115,8 +115,86 @@ def _bulk(spec):
     return width * height
 
 
+# BODY-FREE LEAVES
+# A sorted pair (global tree) is drawn as an iso pair: its nfets in their own
+# p-well hole (on a0) in the global tree's deep n-well, its pfets in their own
+# n-well (on a1) beside it.  Its wells are its own.
+def sorted_wells(spec):
+    """(p-well hole, n-well) of one sorted pair, each as (x, y) in um."""
+    hole = _hole(spec)
+    p_x, p_finger = pair_row(spec["wp"], spec["lp"])
+    return hole, (p_x + 2 * NWELL_OVER_P, p_finger + 2 * NWELL_OVER_P)
+
+
+# A row pair (local tree) owns no well: the 15 pairs of a local tree share
+# one p-well hole and one n-well, both on the row's centre tap.  The expected
+# floorplan splits the tree into an n half and a p half beside its row: the
+# 16 rows' p-well holes in one deep n-well column at vdd, 0.84 um apart
+# (nwell.1), and the rows' n-wells in a second column nwell.7 away, 1.27 um
+# apart (nwell.2a).  Each half lays its pairs (two devices and a tap) in
+# strips along the row, as many strips as fit in the row pitch, gate heads
+# one poly spacing apart.
+def _strip(width, length, head, margin, room):
+    """(pair pitch along a strip, strip pitch, strips that fit) of one device kind."""
+    x, finger = pair_row(width, length)
+    pitch_y = finger + POLY_ENDCAP + head + POLY_SPACE
+    strips = int((room - 2 * margin + POLY_SPACE) // pitch_y)
+    if strips < 1:
+        raise AreaError(f"a {width:g} um device does not fit the row pitch of {ROW_HEIGHT} um")
+    return x + DIFF_SPACE, pitch_y, strips
+
+
+def _half(pitches, pitch_y, strips, margin):
+    """(x, y) of one well holding the given pair pitches in strips."""
+    strips = min(strips, len(pitches))
+    length = math.ceil(sum(pitches) / strips / 1e-6 - 1e-6) * 1e-6
+    length = max(length, max(pitches)) - DIFF_SPACE
+    return length + 2 * margin, strips * pitch_y - POLY_SPACE + 2 * margin
+
+
+def local_wells(choice):
+    """Wells of one local tree: its p-well hole and n-well as (x, y), the band beside the row, in um.
+
+    Only the row leaves of levels 0 to 3 go in the shared wells; None if there are none.
+    """
+    levels = _levels(choice)
+    n_pitches, p_pitches = [], []
+    n_room, p_room = ROW_HEIGHT - NWELL_WIDTH, ROW_HEIGHT - NWELL_SPACE
+    n_strips, p_strips = [], []
+    for level in LOCAL_LEVELS:
+        entry = levels[level]
+        spec = entry["spec"]
+        if spec.get("kind") != "row":
+            continue
+        n_strips.append(_strip(spec["wn"], spec["ln"], GATE_HEAD, N_TO_NWELL, n_room))
+        p_strips.append(_strip(spec["wp"], spec["lp"], GATE_HEAD_P, NWELL_OVER_P, p_room))
+        pairs = entry["count"] << (max(LOCAL_LEVELS) - level)
+        n_pitches += [n_strips[-1][0]] * pairs
+        p_pitches += [p_strips[-1][0]] * pairs
+    if not n_pitches:
+        return None
+
+    # the tallest device of the tree sets each half's strip pitch
+    n_strip = max(n_strips, key=lambda strip: strip[1])
+    p_strip = max(p_strips, key=lambda strip: strip[1])
+    pwell = _half(n_pitches, n_strip[1], n_strip[2], N_TO_NWELL)
+    nwell = _half(p_pitches, p_strip[1], p_strip[2], NWELL_OVER_P)
+    band = pwell[0] + 2 * DNW_OVER_HOLE + RING_OVER_DNW + NWELL_TO_DNW + nwell[0] + NWELL_SPACE / 2
+    return {"pwell": pwell, "nwell": nwell, "band_um": band}
+
+
+def well_junction(size):
+    """(area um^2, perimeter um) of a well of (x, y) um."""
+    x, y = size
+    return x * y, 2 * (x + y)
+
+
 def area_um2(spec, drawing="shared"):
-    """Area of one mux2 leaf in um^2.  drawing picks the deep n-well of an iso leaf."""
+    """Area of one mux2 leaf in um^2.  drawing picks the deep n-well of an iso leaf.
+
+    A row leaf's area is its share of the local tree's two halves, without
+    the wells' borders, which local_tree_area_um2 adds.
+    """
     kind = spec.get("kind") if isinstance(spec, dict) else None
     for key in ("wn", "wp", "ln", "lp"):
         value = spec.get(key) if isinstance(spec, dict) else None
@@ -128,6 +206,12 @@ def area_um2(spec, drawing="shared"):
         return _nw(spec)
     if kind == "bulk":
         return _bulk(spec)
+    if kind == "row":
+        n_pitch, n_y, _ = _strip(spec["wn"], spec["ln"], GATE_HEAD, N_TO_NWELL, ROW_HEIGHT - NWELL_WIDTH)
+        p_pitch, p_y, _ = _strip(spec["wp"], spec["lp"], GATE_HEAD_P, NWELL_OVER_P, ROW_HEIGHT - NWELL_SPACE)
+        return n_pitch * n_y + p_pitch * p_y
+    if kind == "sorted":
+        return _iso_shared(spec)
     if kind == "iso":
         if drawing == "shared":
             return _iso_shared(spec)
@@ -147,7 +231,7 @@ BORDER_X = 2 * (DNW_OVER_HOLE - NWELL_WIDTH / 2 + RING_OVER_DNW + NWELL_SPACE / 
 
 def shared_overhead_um2(levels, pairs):
     holes = [(_hole(entry["spec"]), _p_well_cell(entry["spec"])[0], entry["count"] * pairs[level])
-             for level, entry in levels if entry["spec"]["kind"] == "iso"]
+             for level, entry in levels if entry["spec"]["kind"] in ("iso", "sorted")]
     if not holes:
         return 0.0
 
@@ -182,7 +266,17 @@ def subtree_area_um2(choice, tree_levels, drawing="shared"):
 
 
 def local_tree_area_um2(choice, drawing="shared"):
-    return subtree_area_um2(choice, LOCAL_LEVELS, drawing)
+    """A local tree; its row leaves count as the band of their two halves at the row pitch."""
+    levels = _levels(choice)
+    wells = local_wells(levels)
+    if wells is None:
+        return subtree_area_um2(choice, LOCAL_LEVELS, drawing)
+    others = [level for level in LOCAL_LEVELS if levels[level]["spec"]["kind"] != "row"]
+    rest = 0.0
+    for level in others:
+        pairs = 1 << (max(LOCAL_LEVELS) - level)
+        rest += area_um2(levels[level]["spec"], drawing) * levels[level]["count"] * pairs
+    return wells["band_um"] * ROW_HEIGHT + rest
 
 
 def tree_area_um2(choice, drawing="shared"):

@@ -4,12 +4,15 @@ import sys
 from pathlib import Path
 
 from ladder_study import area, estimate
+from ladder_study import corners as study_corners
 
 TARGET_NS = 800.0          # the estimate reads 13 to 19 % slower than the whole tree; leaves room for extraction
 LEAK_BOUND_LSB = 0.05
 LEAK_TARGET_LSB = 0.045    # the whole tree read 1.5 % over the estimate at ff_hot; leaves room for extraction
 LEAK_CORNERS = ("ss", "ff_hot")
 LOCKED_CORNERS = ("tt", "ss", "ff")
+COLD_CORNERS = ("ss_cold", "tt_cold")   # held like the locked corners
+DEFAULT_RESTARTS = 2
 COUNTS = (1, 2, 3, 4, 6, 8)
 CHOICE = Path("doc/study/choice.json")
 ATTEMPT = "doc/study/attempt_{}.json"
@@ -28,7 +31,15 @@ def tied_lower(kind):
     return {level: (kind,) if level < 5 else ("tg", "bulk") for level in range(8)}
 
 
+# The body-free attempts hold the cold crossings like the locked corners.
+# string_418 estimates a shorter unit, 418 ohm at tt, which string_current
+# still allows at ff.
+STRING_418_LENGTH = 2.42     # tclsh sizing/lever.tcl: the least length at 418 ohm or more at tt
+
 ATTEMPTS = {
+    "body_free": {"leak_bound": LEAK_TARGET_LSB, "kinds": {}, "restarts": 2, "first": COLD_CORNERS},
+    "string_418": {"leak_bound": LEAK_TARGET_LSB, "kinds": {}, "restarts": 2, "first": COLD_CORNERS,
+                   "unit_length": STRING_418_LENGTH},
     "current": {"leak_bound": LEAK_TARGET_LSB, "kinds": {}, "restarts": 1},
     "settle_first": {"leak_bound": None, "kinds": {}, "restarts": 2},
     "iso_lower": {"leak_bound": None, "kinds": tied_lower("iso"), "restarts": 2},
@@ -112,9 +123,10 @@ def meets(figures, bound):
 class Candidates:
     """Leaves that have a table at every study corner, with cached per-level parts."""
 
-    def __init__(self, folder, corners=estimate.CORNER_NAMES, kinds=None):
+    def __init__(self, folder, corners=estimate.CORNER_NAMES, kinds=None, unit_length=None):
         self.folder = Path(folder)
         self.corners = list(corners)
+        self.unit_length = unit_length
         self.kinds = dict(kinds or {})
         index = estimate.table_index(self.folder)
         keys = sorted({key for key, _ in index})
@@ -126,6 +138,9 @@ class Candidates:
                        for key in self.keys for corner in self.corners}
         self.ohm = {corner: estimate.unit_ohm([self.tables[(key, corner)] for key in self.keys])
                     for corner in self.corners}
+        if unit_length is not None:
+            self.ohm = {corner: unit_ohm(corner, unit_length) for corner in self.corners}
+        self.loads = {}
         self.vdd = {corner: self.tables[(self.keys[0], corner)]["vdd"] for corner in self.corners}
         self.levels = {key: [level for level in range(estimate.LEVELS)
                              if all(level in self.tables[(key, corner)]["leak"] for corner in self.corners)]
@@ -154,21 +169,40 @@ class Candidates:
             self.evaluated[(tree, corner)] = self.evaluate(tree, corner)
         return self.evaluated[(tree, corner)]
 
+    def load(self, tree, corner):
+        """Wells and wiring of a tree, which hang on its local levels only."""
+        local = tree[:len(area.LOCAL_LEVELS)]
+        if (local, corner) not in self.loads:
+            load = estimate.tree_load(as_levels(local + tree[len(local):]), corner, self.folder)
+            load["shift"] = estimate.load_shift(load, self.ohm[corner])
+            self.loads[(local, corner)] = load
+        return self.loads[(local, corner)]
+
     def evaluate(self, tree, corner):
         parts = [self.part(key, level, corner) for level, (key, _) in enumerate(tree)]
         counts = [count for _, count in tree]
+        load = self.load(tree, corner)
         settle_ns, leak_lsb = estimate.combine(parts, counts, self.ohm[corner], self.vdd[corner],
-                                               codes=SEARCH_CODES)
+                                               codes=SEARCH_CODES, load=load)
         figures = estimate.figures(settle_ns, leak_lsb, codes=SEARCH_CODES)
 
         # A tree under the target on the search codes is taken at all 256,
         # because a code between them can be slower by a few tenths of a percent.
         if figures["settle_ns"] < TARGET_NS:
-            figures = estimate.figures(*estimate.combine(parts, counts, self.ohm[corner], self.vdd[corner]))
+            figures = estimate.figures(*estimate.combine(parts, counts, self.ohm[corner], self.vdd[corner],
+                                                         load=load))
         return figures
 
     def figures(self, tree):
         return {corner: self.figure(tree, corner) for corner in self.corners}
+
+
+def unit_ohm(corner, length):
+    """A kit unit of another length at the corner, with the string's wiring."""
+    try:
+        return study_corners.unit_ohm(study_corners.corner(corner), length) + estimate.WIRING_OHM
+    except study_corners.CornerError as error:
+        raise ChoiceError(str(error)) from None
 
 
 def as_levels(tree):
@@ -223,13 +257,13 @@ def moves(candidates, tree):
                     yield tree[:level] + ((key, count),) + tree[level + 1:]
 
 
-def priority(rows):
-    locked = [row for row in rows if row[0] in LOCKED_CORNERS]
+def priority(rows, first=()):
+    locked = [row for row in rows if row[0] in LOCKED_CORNERS + tuple(first)]
     leaks = [row for row in rows if row not in locked and row[1] == "leak_lsb"]
     return locked + leaks + [row for row in rows if row not in locked and row not in leaks]
 
 
-def search(candidates, log=None, leak_bound=LEAK_TARGET_LSB, restarts=1):
+def search(candidates, log=None, leak_bound=LEAK_TARGET_LSB, restarts=1, first=()):
     def figures_at(tree, corner):
         return {corner: candidates.figure(tree, corner)}
 
@@ -261,7 +295,7 @@ def search(candidates, log=None, leak_bound=LEAK_TARGET_LSB, restarts=1):
 
     # KEPT AND MISSED BOUNDS
     kept, missed = [], []
-    for bound in priority(bounds(candidates.corners, leak_bound)):
+    for bound in priority(bounds(candidates.corners, leak_bound), first):
         if not any(holds(tree, kept + [bound]) for tree in trees):
             closest = min((tree for tree in trees if holds(tree, kept)),
                           key=lambda tree: (ratio_of(tree, bound),) + order(tree))
@@ -331,12 +365,18 @@ def tied_comparison(candidates, tree):
 
 # REPORT
 def summary(folder, tree, missed, command, corners=estimate.CORNER_NAMES, tied=(),
-            leak_bound=LEAK_TARGET_LSB, attempt=None, kinds=None, restarts=1):
+            leak_bound=LEAK_TARGET_LSB, attempt=None, kinds=None, restarts=1, unit_length=None, first=()):
     levels = as_levels(tree)
     index = estimate.table_index(folder)
     figures_by_corner = {}
+    loads = {}
     for corner in corners:
-        settle_ns, leak_lsb = estimate.estimate(estimate.load_levels(folder, levels, corner, index))
+        ohm = None if unit_length is None else unit_ohm(corner, unit_length)
+        settle_ns, leak_lsb = estimate.estimate(estimate.load_levels(folder, levels, corner, index),
+                                                folder=folder, ohm=ohm)
+        load = estimate.tree_load(levels, corner, folder)
+        loads[corner] = {"well_farad_max": max(load["well_farad"]), "wire_farad": load["wire_farad"],
+                         "centre_amps_max": float(max(abs(load["centre_amps"])))}
         figures = estimate.figures(settle_ns, leak_lsb)
         leak_bounded = leak_bound is not None and corner in LEAK_CORNERS
         figures["bounded"] = ["settle_ns"] + (["leak_lsb"] if leak_bounded else [])
@@ -355,6 +395,14 @@ def summary(folder, tree, missed, command, corners=estimate.CORNER_NAMES, tied=(
         "not_run": [corner for corner in estimate.CORNER_NAMES if corner not in corners],
         "tied_lower_levels": list(tied),
     }
+    wells = area.local_wells(levels)
+    if wells is not None:
+        result["local_wells"] = {"pwell_um": list(wells["pwell"]), "nwell_um": list(wells["nwell"]),
+                                 "band_um": wells["band_um"], "per_corner": loads}
+    if unit_length is not None:
+        result["unit_length_um"] = unit_length
+    if first:
+        result["held_first"] = list(first)
 
     # the default choice keeps its former keys
     if attempt is not None:
@@ -416,7 +464,8 @@ def main(arguments=None):
     parser.add_argument("--kinds", action="append", type=kinds_option, metavar="LEVELS=KINDS",
                         help="kinds allowed on a level or range, for example 0-4=iso (repeat)")
     parser.add_argument("--restarts", type=restarts_option,
-                        help="descents that lower the missed figures, from trees spread through the sweep (default 1)")
+                        help="descents that lower the missed figures, from trees spread through the sweep"
+                             f" (default {DEFAULT_RESTARTS})")
     options = parser.parse_args(arguments)
     if options.attempt and (options.leak_bound is not None or options.kinds or options.restarts):
         parser.error("--attempt names its own leak bound, kinds and restarts")
@@ -427,24 +476,28 @@ def main(arguments=None):
         leak_bound = ATTEMPTS[options.attempt]["leak_bound"]
         kind_ranges = [ATTEMPTS[options.attempt]["kinds"]]
         restarts = ATTEMPTS[options.attempt]["restarts"]
+        first = ATTEMPTS[options.attempt].get("first", ())
+        unit_length = ATTEMPTS[options.attempt].get("unit_length")
         out = Path(options.out or ATTEMPT.format(options.attempt))
     else:
         leak_bound = {None: LEAK_TARGET_LSB, "none": None}.get(options.leak_bound, options.leak_bound)
         kind_ranges = options.kinds or []
-        restarts = options.restarts or 1
+        restarts = options.restarts or DEFAULT_RESTARTS
+        first = COLD_CORNERS
+        unit_length = None
         out = Path(options.out or CHOICE)
 
     try:
         kinds = merge_kinds(kind_ranges)
-        candidates = Candidates(options.tables, corners, kinds)
+        candidates = Candidates(options.tables, corners, kinds, unit_length)
         for key in candidates.incomplete:
             print(f"choose: leaf {estimate.spec_label(estimate.spec_dict(key))} lacks tables at some corners, left out",
                   file=sys.stderr)
         tree, missed = search(candidates, log=lambda text: print(f"choose: {text}", file=sys.stderr),
-                              leak_bound=leak_bound, restarts=restarts)
+                              leak_bound=leak_bound, restarts=restarts, first=first)
         tied = tied_comparison(candidates, tree)
         result = summary(options.tables, tree, missed, command, corners, tied, leak_bound, options.attempt, kinds,
-                         restarts)
+                         restarts, unit_length, first)
         result["left_out"] = [estimate.spec_label(estimate.spec_dict(key)) for key in candidates.incomplete]
     except (ChoiceError, estimate.TableError, area.AreaError, ValueError) as error:
         print(f"choose: {error}", file=sys.stderr)

@@ -22,7 +22,8 @@ CORNERS = [
 
 RESISTOR_PROCESS = {"typical": "tt", "high": "ss", "low": "ff"}
 RESISTOR_FILES = {"typical": "nom", "high": "high", "low": "low"}
-UNIT = "sky130_fd_pr__res_high_po_2p85 l=3.19"
+UNIT_MODEL = "sky130_fd_pr__res_high_po_2p85"
+UNIT_LENGTH = 3.19
 UNIT_VOLTS = 1.8 / 256
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -55,9 +56,54 @@ def pdk_root():
 
 
 def header(entry):
-    """ngspice lines loading the transistor models and temperature of a corner."""
+    """ngspice lines loading the transistor and well diode models and temperature of a corner."""
     entry = _entry(entry)
-    return [f".lib {pdk_root()}/{LIBRARY} {entry['process']}", f".temp {entry['temp']:g}"]
+    return [f".lib {pdk_root()}/{LIBRARY} {entry['process']}", *well_diode_lines(entry),
+            f".temp {entry['temp']:g}"]
+
+
+# WELL DIODES
+# The n-well to substrate (ps2nw) and isolated p-well to deep n-well (pw2dn)
+# junctions use the kit's models without series resistance from its ngspice
+# parasitics library.  The combined library that loads the transistors has
+# neither, and their junction multipliers live in the ngspice library's
+# corner files, from which they are read as written.  The models take area in
+# um^2 and pj in um.
+WELL_MODELS = {"ps2nw": "sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor",
+               "pw2dn": "sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor"}
+NGSPICE = "sky130A/libs.tech/ngspice"
+
+
+def _read_kit(path):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise CornerError(f"cannot read {path} ({error.strerror})") from None
+
+
+def well_diode_lines(entry):
+    """.param and .include lines of the two well diode models at the corner's process."""
+    entry = _entry(entry)
+    folder = Path(pdk_root(), NGSPICE)
+    corner_file = folder / "corners" / entry["process"] / "nonfet.spice"
+    text = _read_kit(corner_file)
+    lines = []
+    for junction, model in WELL_MODELS.items():
+        for part in ("ajunction", "pjunction"):
+            name = f"sky130_fd_pr__model__parasitic__diode_{junction}__{part}_mult"
+            found = re.findall(rf"^\+\s*{name}\s*=\s*([^\s;]+)", text, re.M)
+            if len(found) != 1:
+                raise CornerError(f"{corner_file} sets {name} {len(found)} times, once expected")
+            try:
+                value = float(found[0])
+            except ValueError:
+                raise CornerError(f"{corner_file}: {name} = {found[0]!r} is not a number") from None
+            lines.append(f".param {name} = {value!r}")
+        model_file = folder / "parasitics" / f"{model}.model.spice"
+        if not re.search(rf"^\.model\s+{model}\s+d\b", _read_kit(model_file), re.M):
+            raise CornerError(f"{model_file} holds no diode model {model}")
+        lines.append(f".include {model_file}")
+    return lines
 
 
 def lsb(entry):
@@ -95,14 +141,14 @@ def resistor_models(res):
     return lines
 
 
-def unit_deck(entry):
+def unit_deck(entry, length=UNIT_LENGTH):
     entry = _entry(entry)
     return "\n".join([
         f"Kit unit at resistor corner {entry['res']}, {entry['temp']:g} C",
         *resistor_models(entry["res"]),
         f".temp {entry['temp']:g}",
         f"va a 0 {UNIT_VOLTS!r}",
-        f"x1 a 0 0 {UNIT}",
+        f"x1 a 0 0 {UNIT_MODEL} l={length:g}",
         ".control",
         "set num_threads=1",
         "set numdgt=12",
@@ -136,8 +182,8 @@ def read_unit(text, where):
 
 
 @functools.lru_cache(maxsize=None)
-def _unit_ohm(res, temp):
-    deck = unit_deck({"name": "unit", "res": res, "temp": temp})
+def _unit_ohm(res, temp, length):
+    deck = unit_deck({"name": "unit", "res": res, "temp": temp}, length)
     with tempfile.TemporaryDirectory(prefix="unit_ohm.") as folder:
         Path(folder, "unit.sp").write_text(deck)
         try:
@@ -151,7 +197,9 @@ def _unit_ohm(res, temp):
     return read_unit(result.stdout, where)
 
 
-def unit_ohm(entry):
+def unit_ohm(entry, length=UNIT_LENGTH):
     """Ohms of one kit unit at the corner's resistors and temperature (no wiring)."""
     entry = _entry(entry)
-    return _unit_ohm(entry["res"], float(entry["temp"]))
+    if not (isinstance(length, (int, float)) and math.isfinite(length) and length > 0):
+        raise CornerError(f"unit length {length!r} is not a positive number of um")
+    return _unit_ohm(entry["res"], float(entry["temp"]), float(length))

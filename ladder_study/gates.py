@@ -22,6 +22,9 @@ SUMMARY = ROOT / "doc" / "study" / "gates.csv"
 CODES = 256
 LEVELS = 8
 ISO_LEVELS = 5          # iso leaves are allowed on levels 0 to 4 only
+LOCAL_LEVELS = range(0, 4)   # row leaves: the local trees
+GLOBAL_LEVELS = range(4, 8)  # sorted leaves: the global tree
+ROW_UNITS = 16
 RON_VOLTS = 1e-3
 CAP_FREQUENCY = 1e6
 CAP_MARGIN = 0.1        # caps are taken from 0.1 V to VDD - 0.1 V
@@ -41,10 +44,20 @@ class GateError(PlacedError):
 
 # CANDIDATE GRID
 # Every device is written as 2 um fingers, so a wider leaf would only repeat
-# the fingers of the 16/32 leaf, which the chooser can already put in parallel.
+# the fingers of the 8/16 leaf, which the chooser can already put in parallel
+# (a 16/32 leaf's deck held 4 GB in ngspice).
+# The body-free study takes the tg, row and sorted leaves (--kind); iso, nw
+# and bulk were the first study's.
 def candidates():
     grid = []
-    for wn, wp in ((1, 2), (2, 4), (4, 8), (8, 16), (16, 32)):
+    for wn, wp in ((1, 2), (2, 4), (4, 8), (8, 16)):
+        for lp in (0.15, 0.18):
+            grid.append({"kind": "row", "wn": wn, "wp": wp, "ln": 0.15, "lp": lp})
+    # a sorted pair's off pfet at L 0.15 leaks 16 nA per um at ff, 125 C
+    for wn, wp in ((2, 4), (4, 8), (8, 16)):
+        for lp in (0.18, 0.25):
+            grid.append({"kind": "sorted", "wn": wn, "wp": wp, "ln": 0.15, "lp": lp})
+    for wn, wp in ((1, 2), (2, 4), (4, 8), (8, 16)):
         for lp in (0.15, 0.18, 0.25):
             grid.append({"kind": "tg", "wn": wn, "wp": wp, "ln": 0.15, "lp": lp})
     for wn, wp in ((1, 2), (2, 4), (4, 8), (8, 16), (16, 32)):
@@ -60,7 +73,18 @@ def candidates():
 
 
 def levels(spec):
-    return range(ISO_LEVELS if spec["kind"] == "iso" else LEVELS)
+    return {"iso": range(ISO_LEVELS), "row": LOCAL_LEVELS, "sorted": GLOBAL_LEVELS}.get(spec["kind"], range(LEVELS))
+
+
+def instance(name, a0, a1, y, select, spec, wells):
+    """One leaf; a row leaf's two wells go to the node wells."""
+    tail = f" {wells} {wells}" if spec["kind"] == "row" else ""
+    return f"{name} {a0} {a1} {y} {select} vdd 0{tail} leaf"
+
+
+def centre_volts(index, lsb):
+    """B-source expression of the centre tap of the row that holds tap index."""
+    return f"(min(floor(({index})/{ROW_UNITS}), {CODES // ROW_UNITS - 1})*{ROW_UNITS} + {ROW_UNITS // 2})*{lsb!r}"
 
 
 def parse_spec(text):
@@ -89,18 +113,29 @@ def cap_biases(vdd):
 
 
 # NAMES OF THE WRITTEN VECTORS
-def ron_names():
-    return ["index", "i_a0", "i_a1", "i_y"]
+def ron_names(spec=None):
+    names = ["index", "i_a0", "i_a1", "i_y"]
+    if spec is not None and spec["kind"] == "sorted":
+        names += [f"i_sel_{level}_{side}_{copy}" for level in levels(spec) for side in SIDES for copy in (0, 1)]
+    return names
+
+
+def leak_terminals(spec):
+    """Terminals whose current a leak entry keeps: a row leaf's wells (w) as well."""
+    return TERMINALS + (("w",) if spec["kind"] == "row" else ())
 
 
 def leak_names(spec):
     return ["index"] + [f"i_{terminal}_{level}_{side}" for level in levels(spec)
-                        for side in SIDES for terminal in TERMINALS]
+                        for side in SIDES for terminal in leak_terminals(spec)]
+
+
+CAP_PAIRS = (("on", "off"), ("on1", "off1"))   # gate 0 on, then gate 1 on
 
 
 def cap_names(vdd):
-    return ["frequency"] + [f"c_{part}_{point}" for point in range(len(cap_biases(vdd)))
-                            for part in ("a_on", "y", "a_off")]
+    return ["frequency"] + [f"c_{part}{suffix}_{point}" for point in range(len(cap_biases(vdd)))
+                            for suffix in ("", "1") for part in ("a_on", "y", "a_off")]
 
 
 # DECK
@@ -120,15 +155,44 @@ def deck(spec, corner):
     def drive(node, terminal, name):
         lines.append(f"vm_{name} {node} {terminal} 0")
 
-    # on-resistance, gate 0 on, a1 held with y so that gate 1 has nothing across
+    # on-resistance, gate 0 on, a1 held with y so that gate 1 has nothing across;
+    # a row leaf's wells sit at the centre tap of the signal's row
     lines.append(f"b_ron_a ron_a 0 v = v(sw)*{lsb!r}")
     lines.append(f"b_ron_y ron_y 0 v = v(sw)*{lsb!r} + {RON_VOLTS!r}")
+    lines.append(f"b_ron_w ron_w 0 v = {centre_volts('v(sw)', lsb)}")
     drive("ron_a", "ron_a0", "ron_a0")
     drive("ron_y", "ron_a1", "ron_a1")
     drive("ron_y", "ron_y0", "ron_y")
-    lines.append("x_ron ron_a0 ron_a1 ron_y0 0 vdd vdd 0 leaf")
+    lines.append(instance("x_ron", "ron_a0", "ron_a1", "ron_y0", "0 vdd", spec, "ron_w"))
 
-    # leaks, inputs 2^k LSB apart, y with the selected input
+    # SORTED ON-RESISTANCE
+    # A sorted pair's bodies sit on its inputs, so its on-resistance depends
+    # on the sibling, 2^k LSB above (gate 0 on, side low) or below (gate 1
+    # on, side high).  Two copies differ only in y (1 mV above the selected
+    # input, then at it), and the difference of the selected input's current
+    # leaves out the current of its own wells.
+    if spec["kind"] == "sorted":
+        for level in levels(spec):
+            span = 2 ** level
+            for side in SIDES:
+                tag = f"{level}_{side}"
+                other = (f"min(v(sw) + {span}, {CODES})" if side == "low" else f"max(v(sw) - {span}, 0)")
+                lines.append(f"b_rs_{tag} rs_{tag} 0 v = v(sw)*{lsb!r}")
+                lines.append(f"b_ro_{tag} ro_{tag} 0 v = {other}*{lsb!r}")
+                lines.append(f"b_ry_{tag} ry_{tag} 0 v = v(sw)*{lsb!r} + {RON_VOLTS!r}")
+                for copy in (0, 1):
+                    sel, off = (f"r{copy}a0_{tag}", f"r{copy}a1_{tag}")
+                    if side == "high":
+                        sel, off = off, sel
+                    drive(f"rs_{tag}", sel, f"sel_{tag}_{copy}")
+                    drive(f"ro_{tag}", off, f"off_{tag}_{copy}")
+                    drive(f"ry_{tag}" if copy == 0 else f"rs_{tag}", f"r{copy}y_{tag}", f"ry_{tag}_{copy}")
+                    select = "0 vdd" if side == "low" else "vdd 0"
+                    lines.append(instance(f"x_r{copy}_{tag}", f"r{copy}a0_{tag}", f"r{copy}a1_{tag}",
+                                          f"r{copy}y_{tag}", select, spec, None))
+
+    # leaks, inputs 2^k LSB apart, y with the selected input, a row leaf's
+    # wells at the centre tap of the lower input's row
     for level in levels(spec):
         span = 2 ** level
         for side in SIDES:
@@ -138,32 +202,50 @@ def deck(spec, corner):
             drive(f"lo_{tag}", f"a0_{tag}", f"a0_{tag}")
             drive(f"hi_{tag}", f"a1_{tag}", f"a1_{tag}")
             drive(f"lo_{tag}" if side == "low" else f"hi_{tag}", f"y_{tag}", f"y_{tag}")
+            if spec["kind"] == "row":
+                lines.append(f"b_w_{tag} wc_{tag} 0 v = {centre_volts(f'min(v(sw), {CODES - span})', lsb)}")
+                drive(f"wc_{tag}", f"w_{tag}", f"w_{tag}")
             select = "0 vdd" if side == "low" else "vdd 0"
-            lines.append(f"x_{tag} a0_{tag} a1_{tag} y_{tag} {select} vdd 0 leaf")
+            lines.append(instance(f"x_{tag}", f"a0_{tag}", f"a1_{tag}", f"y_{tag}", select, spec, f"w_{tag}"))
 
     # CAPACITANCE
-    # One pair of leaves per bias, all three terminals at the bias and gate 0
-    # on.  In the first, a0 and y carry 1 V of ac together, as they are one
-    # node through the on gate, and the imaginary part of each one's current
-    # over omega (with the sign of the source, whose terminal swings by -1 V) is the capacitance that it adds to that node.  In the second
-    # only a1 carries ac, which gives the off input's capacitance.
+    # Two pairs of leaves per bias, all terminals at the bias (a row leaf's
+    # wells too, which hold no ac), gate 0 on in the first pair and gate 1 on
+    # in the second.  In the first leaf of a pair the on input and y carry 1 V
+    # of ac together, as they are one node through the on gate, and the
+    # imaginary part of each one's current over omega (with the sign of the
+    # source, whose terminal swings by -1 V) is the capacitance that it adds
+    # to that node.  In the second only the off input carries ac.  A sorted
+    # pair's wells make its inputs differ, so the table keeps the larger of
+    # the two selections.
     for point, bias in enumerate(cap_biases(vdd)):
         lines.append(f"vcb_{point} cb_{point} 0 {bias:.6g}")
-        for pair, ac in (("on", (1, 0, 1)), ("off", (0, 1, 0))):
-            for terminal, value in zip(TERMINALS, ac):
-                lines.append(f"vc_{pair}_{terminal}_{point} cb_{point} c{pair}_{terminal}_{point} dc 0 ac {value}")
-            lines.append(f"x_c{pair}_{point} con_a0_{point} con_a1_{point} con_y_{point} 0 vdd vdd 0 leaf"
-                         .replace("con_", f"c{pair}_"))
+        for (on, off), select, ac_on, ac_off in ((CAP_PAIRS[0], "0 vdd", (1, 0, 1), (0, 1, 0)),
+                                                 (CAP_PAIRS[1], "vdd 0", (0, 1, 1), (1, 0, 0))):
+            for pair, ac in ((on, ac_on), (off, ac_off)):
+                for terminal, value in zip(TERMINALS, ac):
+                    lines.append(f"vc_{pair}_{terminal}_{point} cb_{point} c{pair}_{terminal}_{point} dc 0 ac {value}")
+                lines.append(instance(f"x_c{pair}_{point}", f"c{pair}_a0_{point}", f"c{pair}_a1_{point}",
+                                      f"c{pair}_y_{point}", select, spec, f"cb_{point}"))
+
+    # Only the sources' currents are kept: a wide sorted leaf's deck held 4 GB with every node.
+    sources = [line.split()[0] for line in lines if line.startswith(("vm_", "vc_"))]
+    lines += [".save " + " ".join(f"i({name})" for name in sources[start:start + 40])
+              for start in range(0, len(sources), 40)]
 
     # CONTROL
     lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "set numdgt=9",
               "dc vsw 0 256 1"]
     lines += [f"let i_{terminal} = i(vm_ron_{terminal})" for terminal in TERMINALS]
-    lines.append("wrdata ron.txt i_a0 i_a1 i_y")
+    if spec["kind"] == "sorted":
+        for level in levels(spec):
+            for side in SIDES:
+                lines += [f"let i_sel_{level}_{side}_{copy} = i(vm_sel_{level}_{side}_{copy})" for copy in (0, 1)]
+    lines.append("wrdata ron.txt " + " ".join(ron_names(spec)[1:]))
     leak = []
     for level in levels(spec):
         for side in SIDES:
-            for terminal in TERMINALS:
+            for terminal in leak_terminals(spec):
                 name = f"i_{terminal}_{level}_{side}"
                 lines.append(f"let {name} = i(vm_{terminal}_{level}_{side})")
                 leak.append(name)
@@ -171,10 +253,11 @@ def deck(spec, corner):
     lines.append(f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}")
     caps = []
     for point in range(len(cap_biases(vdd))):
-        for part, source in (("a_on", f"vc_on_a0_{point}"), ("y", f"vc_on_y_{point}"),
-                             ("a_off", f"vc_off_a1_{point}")):
-            lines.append(f"let c_{part}_{point} = -imag(i({source}))/(2*pi*{CAP_FREQUENCY:g})")
-            caps.append(f"c_{part}_{point}")
+        for suffix, on, off in (("", "a0", "a1"), ("1", "a1", "a0")):
+            for part, source in (("a_on", f"vc_on{suffix}_{on}_{point}"), ("y", f"vc_on{suffix}_y_{point}"),
+                                 ("a_off", f"vc_off{suffix}_{off}_{point}")):
+                lines.append(f"let c_{part}{suffix}_{point} = -imag(i({source}))/(2*pi*{CAP_FREQUENCY:g})")
+                caps.append(f"c_{part}{suffix}_{point}")
     lines.append("wrdata caps.txt " + " ".join(caps))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -295,15 +378,25 @@ def build_table(spec, corner, unit, folder):
     vdd = corner["vdd"]
     lsb = corners.lsb(corner)
 
-    ron = read_wrdata(folder / "ron.txt", ron_names(), CODES + 1)
+    ron = read_wrdata(folder / "ron.txt", ron_names(spec), CODES + 1)
     check_index(folder / "ron.txt", ron["index"])
-    volts = ron["index"] * lsb
-    current = -ron["i_a0"]
-    if not np.all(current > 0):
-        bad = int(np.argmin(current > 0))
-        raise GateError(folder / "ron.txt", bad + 2, f"on gate carries {current[bad]:.6g} A, not a positive current")
-    volts = np.array(rounded(volts, 10))
-    ohms = np.array(rounded(RON_VOLTS / current))
+    volts = np.array(rounded(ron["index"] * lsb, 10))
+
+    def ohms_of(current):
+        if not np.all(current > 0):
+            bad = int(np.argmin(current > 0))
+            raise GateError(folder / "ron.txt", bad + 2,
+                            f"on gate carries {current[bad]:.6g} A, not a positive current")
+        return np.array(rounded(RON_VOLTS / current))
+
+    ohms = ohms_of(-ron["i_a0"])
+    ron_levels = {}
+    if spec["kind"] == "sorted":
+        for level in levels(spec):
+            ron_levels[str(level)] = {side: ohms_of(ron[f"i_sel_{level}_{side}_1"] - ron[f"i_sel_{level}_{side}_0"])
+                                      .tolist() for side in SIDES}
+        # the plain curve (both wells with the signal) gives way to the worst sibling
+        ohms = np.max([ohms] + [np.array(entry[side]) for entry in ron_levels.values() for side in SIDES], axis=0)
     peak_ohms, peak_volts = peak(volts, ohms, folder / "ron.txt")
 
     names = leak_names(spec)
@@ -314,22 +407,26 @@ def build_table(spec, corner, unit, folder):
         count = CODES + 1 - 2 ** level
         leak[str(level)] = {side: {"volts": rounded(np.arange(count) * lsb, 10),
                                    **{f"i_{terminal}": rounded(leak_data[f"i_{terminal}_{level}_{side}"][:count])
-                                      for terminal in TERMINALS}}
+                                      for terminal in leak_terminals(spec)}}
                             for side in SIDES}
 
     names = cap_names(vdd)
     caps = read_wrdata(folder / "caps.txt", names, 1)
     cap = {}
     for part in ("a_on", "a_off", "y"):
-        values = np.array([caps[f"c_{part}_{point}"][0] for point in range(len(cap_biases(vdd)))])
+        values = np.array([caps[f"c_{part}{suffix}_{point}"][0] for point in range(len(cap_biases(vdd)))
+                           for suffix in ("", "1")])
         if not np.all(values > 0):
             raise GateError(folder / "caps.txt", 2, f"capacitance {part} is not positive at every bias")
         cap[part] = rounded(values.max())[0]
 
-    return {"spec": dict(spec), "corner": dict(corner), "unit_ohm": unit,
-            "ron": {"volts": volts.tolist(), "ohms": ohms.tolist()},
-            "peak_ron": {"ohms": peak_ohms, "volts": peak_volts},
-            "leak": leak, "cap": cap}
+    table = {"spec": dict(spec), "corner": dict(corner), "unit_ohm": unit,
+             "ron": {"volts": volts.tolist(), "ohms": ohms.tolist()},
+             "peak_ron": {"ohms": peak_ohms, "volts": peak_volts},
+             "leak": leak, "cap": cap}
+    if ron_levels:
+        table["ron_levels"] = ron_levels
+    return table
 
 
 def simulate(spec, corner, keep=None):
@@ -384,6 +481,8 @@ def write_summary(folder=TABLES, path=SUMMARY):
     kinds = {kind: number for number, kind in enumerate(leaves.KINDS)}
     rows = []
     for name in sorted(Path(folder).glob("*.json")):
+        if name.name.startswith("wells_"):   # the local trees' well tables share the folder
+            continue
         try:
             table = json.loads(name.read_text())
         except json.JSONDecodeError as error:

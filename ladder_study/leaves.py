@@ -1,17 +1,15 @@
 import math
 import numbers
-import re
-from pathlib import Path
 
-from ladder_study import corners
+from ladder_study import area, corners
 
-KINDS = ("tg", "iso", "nw", "bulk")
+KINDS = ("tg", "iso", "nw", "bulk", "row", "sorted")
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-PW_DNW = "sky130_fd_pr__model__parasitic__diode_pw2dn"
-PS_DNW = "sky130_fd_pr__model__parasitic__diode_ps2dn"
+PW_DNW = corners.WELL_MODELS["pw2dn"]
+PS_NW = corners.WELL_MODELS["ps2nw"]
 PORTS = "a0 a1 y s s_b vdd vss"
-DIODES = "sky130A/libs.tech/combined/continuous/models_diodes.spice"
+ROW_PORTS = PORTS + " pw nw"   # the row leaf's wells belong to its local tree
 
 # INTENDED DRAWING (um)
 # Fingers of equal width, at most FINGER_MAX each, with contacted diffusion
@@ -23,9 +21,6 @@ DIFF_SPACE = 0.27      # diffusion to diffusion or tap
 TAP = 0.29             # width of a well or substrate tap stripe
 NWELL_OVER_P = 0.18    # n-well beyond p+ diffusion
 PWELL_MARGIN = 0.34    # n+ diffusion to the n-well ring of an isolated p-well
-DNW_UNDER_RING = 1.03  # deep n-well beyond the isolated p-well
-RING_OVER_DNW = 0.4    # n-well ring beyond the deep n-well
-DNW_MIN = 3.0
 TIE_W = 0.42           # bulk leaf well ties
 TIE_L = 0.5
 
@@ -83,14 +78,20 @@ def _rectangle(name, model, anode, cathode, width, height):
             "area": width * height, "perim": 2 * (width + height), "size": (width, height)}
 
 
+def ports(kind):
+    return ROW_PORTS if kind == "row" else PORTS
+
+
 def junctions(spec):
     """Junctions of the leaf's drawing in um^2 and um.
 
     "n", "p" (and "tie" for bulk): one device of each gate, with nf, finger
     width and the area and perimeter of its terminals a and y.  "wells": the
-    well junctions that the leaf owns, each with its kit diode, anode,
+    well junctions that the leaf owns, each with its kit diode model, anode,
     cathode (ports, or wb0/wb1 for the bulk leaf's switched wells), area and
-    perimeter.
+    perimeter.  A row leaf owns none: its local tree's wells are drawn once
+    for all its pairs (area.local_wells).  The deep n-well's own junction to
+    the substrate lies between the rails and is left out.
     """
     check_spec(spec)
     kind = spec["kind"]
@@ -99,66 +100,36 @@ def junctions(spec):
     result = {"n": nfet, "p": pfet, "wells": []}
 
     # N-WELL OF BOTH PFETS, TIED TO Y
-    # Both pfets and an n-tap in one n-well on the substrate.  The combined
-    # library loaded here has no n-well to substrate diode (the kit keeps
-    # ps2nw only in its older parasitics library), so the substrate to deep
-    # n-well junction (ps2dn) stands in.  Its capacitance is the higher one.
     if kind in ("iso", "nw"):
         width = 2 * pfet["x"] + 2 * DIFF_SPACE + TAP + 2 * NWELL_OVER_P
         height = pfet["height"] + 2 * NWELL_OVER_P
-        result["wells"].append(_rectangle("nwell_y", PS_DNW, "vss", "y", width, height))
+        result["wells"].append(_rectangle("nwell_y", PS_NW, "vss", "y", width, height))
 
     # ISOLATED P-WELL OF BOTH NFETS, TIED TO Y
     # Both nfets and a p-tap in a p-well hole inside an n-well ring over deep
-    # n-well at vdd.  The p-well bottom and sides meet n-type at vdd (pw2dn),
-    # and the deep n-well with its ring meets the substrate (ps2dn, between
-    # the rails, so it draws supply current only).
+    # n-well at vdd; the hole's bottom and sides meet n-type at vdd.
     if kind == "iso":
         width = 2 * nfet["x"] + 2 * DIFF_SPACE + TAP + 2 * PWELL_MARGIN
         height = nfet["height"] + 2 * PWELL_MARGIN
         result["wells"].append(_rectangle("pwell_y", PW_DNW, "y", "vdd", width, height))
-        outer_width = max(DNW_MIN, width + 2 * DNW_UNDER_RING) + 2 * RING_OVER_DNW
-        outer_height = max(DNW_MIN, height + 2 * DNW_UNDER_RING) + 2 * RING_OVER_DNW
-        result["wells"].append(_rectangle("dnwell", PS_DNW, "vss", "vdd", outer_width, outer_height))
+
+    # SORTED PAIR: P-WELL ON A0, N-WELL ON A1
+    if kind == "sorted":
+        hole, well = area.sorted_wells(spec)
+        result["wells"].append(_rectangle("pwell_a0", PW_DNW, "a0", "vdd", *hole))
+        result["wells"].append(_rectangle("nwell_a1", PS_NW, "vss", "a1", *well))
 
     # SWITCHED N-WELLS OF THE BULK LEAF
-    # Each gate's pfet sits in its own n-well with an n-tap (ps2dn stands in
-    # for n-well to substrate as above).  Its two ties sit in an n-well at vdd
-    # shared with other leaves, so a tie's p+ stripes at wb and at y or vdd
-    # meet a well at vdd and no tie well is counted here.
+    # Each gate's pfet sits in its own n-well with an n-tap.  Its two ties sit
+    # in an n-well at vdd shared with other leaves, so a tie's p+ stripes at
+    # wb and at y or vdd meet a well at vdd and no tie well is counted here.
     if kind == "bulk":
         result["tie"] = device(TIE_W, TIE_L)
         width = pfet["x"] + DIFF_SPACE + TAP + 2 * NWELL_OVER_P
         height = pfet["height"] + 2 * NWELL_OVER_P
         for gate in (0, 1):
-            result["wells"].append(_rectangle(f"nwell_wb{gate}", PS_DNW, "vss", f"wb{gate}", width, height))
+            result["wells"].append(_rectangle(f"nwell_wb{gate}", PS_NW, "vss", f"wb{gate}", width, height))
     return result
-
-
-# WELL DIODES WITHOUT SERIES RESISTANCE
-# The kit's well diodes carry rs = 9e-10 ohm, which ngspice divides by the
-# area in um^2.  That puts a conductance near 1e10 S behind every well
-# junction, and where the anode sits away from ground (the p-well at y) the
-# rounding of the node voltage shows as microamps of false current at the
-# leaf's terminals.  Each leaf therefore holds copies of the kit's subckts
-# with the rs line dropped, so cj, js, their temperature terms and the
-# corner parameters stay the kit's own.
-def well_diode(model, name):
-    path = Path(corners.pdk_root(), DIODES)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LeafError(f"cannot read {path} ({error.strerror})") from None
-    found = re.search(rf"^\.subckt\s+{model}\s.*?^\.ends\s+{model}[ \t]*$", text, re.S | re.M)
-    if found is None:
-        raise LeafError(f"{path} holds no subckt {model}")
-    lines = found[0].split("\n")
-    kept = [line for line in lines if not re.match(r"\+\s*rs\s*=", line)]
-    if len(lines) - len(kept) != 1:
-        raise LeafError(f"subckt {model} of {path} holds {len(lines) - len(kept)} rs lines, 1 expected")
-    kept[0] = kept[0].replace(model, name, 1)
-    kept[-1] = f".ends {name}"
-    return "\n".join(kept) + "\n"
 
 
 def _number(value):
@@ -179,30 +150,27 @@ def _fet(name, drain, gate, source, body, model, width, length, parts):
 
 
 def mux2_subckt(spec, name):
-    """.subckt text of one mux2 leaf with ports a0 a1 y s s_b vdd vss.
+    """.subckt text of one mux2 leaf with ports a0 a1 y s s_b vdd vss (and pw nw for a row leaf).
 
     Gate 1 (a1 to y) is on when s is high, gate 0 (a0 to y) when s is low.
-    Every device is drawn with drain at its input and source at y.  Leaves
-    with wells are preceded by their diode subckts, NAME_pw2dn and NAME_ps2dn.
+    Every device is drawn with drain at its input and source at y.  Well
+    junctions use the kit's diode models, which corners.header loads.
     """
     check_spec(spec)
     if not name or not name.replace("_", "").isalnum():
         raise LeafError(f"subckt name {name!r} must be letters, digits and _")
     kind = spec["kind"]
     parts = junctions(spec)
-    n_body = "y" if kind == "iso" else "vss"
-    p_body = {"tg": ("vdd", "vdd"), "iso": ("y", "y"), "nw": ("y", "y"), "bulk": ("wb0", "wb1")}[kind]
+    n_body = {"iso": ("y", "y"), "row": ("pw", "pw"), "sorted": ("a0", "a0")}.get(kind, ("vss", "vss"))
+    p_body = {"tg": ("vdd", "vdd"), "iso": ("y", "y"), "nw": ("y", "y"), "bulk": ("wb0", "wb1"),
+              "row": ("nw", "nw"), "sorted": ("a1", "a1")}[kind]
     wn, wp, ln, lp = spec["wn"], spec["wp"], spec["ln"], spec["lp"]
 
-    models = sorted({well["model"] for well in parts["wells"]})
-    local = {model: f"{name}_{model.rsplit('_', 1)[-1]}" for model in models}
-    head = "".join(well_diode(model, local[model]) for model in models)
-
-    lines = [f".subckt {name} {PORTS}"]
+    lines = [f".subckt {name} {ports(kind)}"]
     # gate 0 on when s is low, gate 1 when s is high
-    lines.append(_fet("xn0", "a0", "s_b", "y", n_body, NFET, wn, ln, parts["n"]))
+    lines.append(_fet("xn0", "a0", "s_b", "y", n_body[0], NFET, wn, ln, parts["n"]))
     lines.append(_fet("xp0", "a0", "s", "y", p_body[0], PFET, wp, lp, parts["p"]))
-    lines.append(_fet("xn1", "a1", "s", "y", n_body, NFET, wn, ln, parts["n"]))
+    lines.append(_fet("xn1", "a1", "s", "y", n_body[1], NFET, wn, ln, parts["n"]))
     lines.append(_fet("xp1", "a1", "s_b", "y", p_body[1], PFET, wp, lp, parts["p"]))
 
     # well ties, each on while its own gate is on (to y) or off (to vdd)
@@ -214,7 +182,12 @@ def mux2_subckt(spec, name):
         lines.append(_fet("xt1v", "wb1", "s", "vdd", "vdd", PFET, TIE_W, TIE_L, tie))
 
     for well in parts["wells"]:
-        lines.append(f"xd_{well['name']} {well['anode']} {well['cathode']} {local[well['model']]}"
-                     f" area={_number(well['area'])} perim={_number(well['perim'])}")
+        lines.append(well_line(f"d_{well['name']}", well["anode"], well["cathode"], well["model"],
+                               well["area"], well["perim"]))
     lines.append(f".ends {name}")
-    return head + "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n"
+
+
+def well_line(name, anode, cathode, model, area_um2, perim_um):
+    """One kit well diode, area in um^2 and perimeter in um."""
+    return f"{name} {anode} {cathode} {model} area={_number(area_um2)} pj={_number(perim_um)}"

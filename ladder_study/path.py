@@ -1,12 +1,14 @@
 import argparse
 import sys
+
+import numpy as np
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ladder_eval import settle
-from ladder_study import corners, estimate, treedeck
+from ladder_study import corners, estimate, treedeck, wells
 from ladder_study.treedeck import CODES, LEVELS, DeckError
 
 STEPS = [(0, 144), (255, 144), (0, 255), (127, 128)]
@@ -83,11 +85,18 @@ def pair_network(choice, from_code, to_code):
             inputs.append(tie)
             ties += [f"sa{level}_{index}_{side} {treedeck.tap_node(before)} {tie} one phase tieswitch",
                      f"sb{level}_{index}_{side} {treedeck.tap_node(after)} {tie} phase 0 tieswitch"]
-        lines += treedeck.pair_lines(level, index, count, *inputs, treedeck.output_node(level, index))
+        lines += treedeck.pair_lines(level, index, count, *inputs, treedeck.output_node(level, index),
+                                     treedeck.wells_node(choice, level, index))
     return lines + ties
 
 
-def bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf, title):
+def bench_rows(choice, to_code):
+    """Local trees that hold a pair of the bench."""
+    return sorted({treedeck.local_row(level, index) for level, index in bench_pairs(to_code)
+                   if level < treedeck.LOCAL_LEVELS})
+
+
+def bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf, title, wiring=None):
     treedeck.check_choice(choice)
     treedeck.check_code(from_code)
     treedeck.check_code(to_code)
@@ -99,26 +108,83 @@ def bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf, title):
     lines += treedeck.string_lines(unit_ohm, vdd)
     lines += select_lines(from_code, to_code, vdd)
     lines += pair_network(choice, from_code, to_code)
+    lines += treedeck.load_lines(choice, bench_rows(choice, to_code), wiring)
     lines.append(f"cload out 0 {LOAD!r}")
     return lines
 
 
-def transient_lines(hold=HOLD):
+def transient_lines(hold=HOLD, nodes=()):
     stop = hold_end(hold) + 1e-9
     # keep OUT only, so that memory does not grow with the hold
-    return [".options reltol=1e-4 klu", ".save v(out)", ".control", "set num_threads=1",
-            f"tran 0.1n {stop!r} 0 {TMAX!r}",
-            "set wr_vecnames", "wrdata step.txt v(out)", ".endc", ".end"]
+    lines = [".options reltol=1e-4 klu", ".save v(out)" + "".join(f" v({node})" for node in nodes),
+             ".control", "set num_threads=1", f"tran 0.1n {stop!r} 0 {TMAX!r}", "set wr_vecnames",
+             "wrdata step.txt v(out)"]
+    if nodes:
+        lines += ["set wr_singlescale", "wrdata nodes.txt " + " ".join(f"v({node})" for node in nodes)]
+    return lines + [".endc", ".end"]
 
 
-def step_deck(choice, vdd, unit_ohm, header, from_code, to_code, leaf=treedeck.mux2_subckt, hold=HOLD):
+def step_deck(choice, vdd, unit_ohm, header, from_code, to_code, leaf=treedeck.mux2_subckt, hold=HOLD,
+              wiring=None):
     lines = bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf,
-                       f"Eight-pair path from code {from_code} to {to_code} into 1 pF")
+                       f"Eight-pair path from code {from_code} to {to_code} into 1 pF", wiring)
     lines += transient_lines(hold)
     return "\n".join(lines) + "\n"
 
 
-def tree_step_deck(choice, vdd, unit_ohm, header, from_code, to_code, leaf=treedeck.mux2_subckt, hold=HOLD):
+# FORWARD BIAS
+# Every node of the whole tree is saved, and each pair's junctions are read
+# against its wells: a row pair's n+ and p+ against the centre tap that holds
+# both wells, a sorted pair's n+ against its p-well on a0 and its p+ against
+# its n-well on a1.
+def tree_nodes():
+    nodes = [treedeck.tap_node(tap) for tap in range(treedeck.CODES + 1)]
+    for level in range(LEVELS):
+        nodes += [treedeck.output_node(level, index) for index in range(treedeck.pair_count(level))]
+    return nodes
+
+
+def forward_bias(choice, volts):
+    """Largest forward bias (V) of any junction of each level over the run; volts maps node to samples."""
+    worst = []
+    for level, (spec, _) in enumerate(choice):
+        found = None
+        for index in range(treedeck.pair_count(level)):
+            a0, a1 = treedeck.input_nodes(level, index)
+            y = treedeck.output_node(level, index)
+            if spec["kind"] == "row":
+                centre = volts[treedeck.wells_node(choice, level, index)]
+                bias = [abs(volts[node] - centre) for node in (a0, a1, y)]
+            elif spec["kind"] == "sorted":
+                bias = [volts[a0] - volts[a1], volts[a0] - volts[y], volts[y] - volts[a1]]
+            else:
+                continue
+            peak = max(float(value.max()) for value in bias)
+            found = peak if found is None else max(found, peak)
+        worst.append(found)
+    return worst
+
+
+def read_nodes(path, nodes):
+    """Samples of every saved node from a wrdata file with one time column and v(node) columns."""
+    names = ["time"] + [f"v({node})" for node in nodes]
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            if [name.lower() for name in header] != names:
+                raise DeckError(f"{path}:1: header must be time and the {len(nodes)} saved nodes")
+            values = np.loadtxt(stream, ndmin=2)
+    except OSError as error:
+        raise DeckError(f"{path}: cannot read ({error.strerror})") from None
+    except ValueError as error:
+        raise DeckError(f"{path}: a row is not {len(names)} numbers ({error})") from None
+    if values.shape[0] < 2 or values.shape[1] != len(names) or not np.all(np.isfinite(values)):
+        raise DeckError(f"{path}: expected finite rows of {len(names)} numbers, found shape {values.shape}")
+    return {node: values[:, column + 1] for column, node in enumerate(nodes)}
+
+
+def tree_step_deck(choice, vdd, unit_ohm, header, from_code, to_code, leaf=treedeck.mux2_subckt, hold=HOLD,
+                   wiring=None, nodes=()):
     """The same step on the whole tree of 255 pairs, which loads every tap of the string."""
     treedeck.check_choice(choice)
     treedeck.check_code(from_code)
@@ -130,8 +196,9 @@ def tree_step_deck(choice, vdd, unit_ohm, header, from_code, to_code, leaf=treed
     lines += treedeck.string_lines(unit_ohm, vdd)
     lines += select_lines(from_code, to_code, vdd)
     lines += treedeck.whole_tree(choice)
+    lines += treedeck.load_lines(choice, wiring=wiring)
     lines.append(f"cload out 0 {LOAD!r}")
-    lines += transient_lines(hold)
+    lines += transient_lines(hold, nodes)
     return "\n".join(lines) + "\n"
 
 
@@ -184,12 +251,22 @@ def worst(results, key):
 
 
 # RUNS
-def run_step(choice, setup, from_code, to_code, folder, leaf=treedeck.mux2_subckt, whole=False, hold=HOLD):
-    make = tree_step_deck if whole else step_deck
+def run_step(choice, setup, from_code, to_code, folder, leaf=treedeck.mux2_subckt, whole=False, hold=HOLD,
+             forward=False):
+    """The step's OUT file, and with forward set the worst forward bias per level of the whole tree."""
     folder = Path(folder) / f"{'tree_' if whole else ''}step_{from_code}_{to_code}"
-    deck = make(choice, setup["vdd"], setup["unit_ohm"], setup["header"], from_code, to_code, leaf, hold)
+    wiring = setup.get("wiring_farad")
+    if whole:
+        nodes = tree_nodes() if forward else ()
+        deck = tree_step_deck(choice, setup["vdd"], setup["unit_ohm"], setup["header"], from_code, to_code, leaf,
+                              hold, wiring, nodes)
+    else:
+        deck = step_deck(choice, setup["vdd"], setup["unit_ohm"], setup["header"], from_code, to_code, leaf, hold,
+                         wiring)
     treedeck.run_ngspice(deck, folder, "step")
-    return folder / "step.txt"
+    if whole and forward:
+        return folder / "step.txt", forward_bias(choice, read_nodes(folder / "nodes.txt", nodes))
+    return folder / "step.txt", None
 
 
 def run_dc(choice, setup, code, folder, leaf=treedeck.mux2_subckt):
@@ -209,7 +286,7 @@ def run_tree_dc(choice, setup, codes, folder, leaf=treedeck.mux2_subckt):
 
 
 def run_corner(choice, setup, folder, steps=STEPS, dc_codes=DC_CODES, jobs=2, leaf=treedeck.mux2_subckt,
-               whole=False, hold=HOLD):
+               whole=False, hold=HOLD, forward=False):
     """Step and dc results of one corner; every step's end code also gets an operating point.
 
     With whole set, every step is also run on the whole tree, and measured
@@ -221,7 +298,8 @@ def run_corner(choice, setup, folder, steps=STEPS, dc_codes=DC_CODES, jobs=2, le
     ends = sorted({b for _, b in steps})
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         if whole:
-            tree_waves = [pool.submit(run_step, choice, setup, a, b, folder, leaf, True, hold) for a, b in steps]
+            tree_waves = [pool.submit(run_step, choice, setup, a, b, folder, leaf, True, hold, forward)
+                          for a, b in steps]
             tree_points = pool.submit(run_tree_dc, choice, setup, ends, folder, leaf)
         waves = [pool.submit(run_step, choice, setup, a, b, folder, leaf, False, hold) for a, b in steps]
         points = [pool.submit(run_dc, choice, setup, code, folder, leaf) for code in codes]
@@ -231,25 +309,36 @@ def run_corner(choice, setup, folder, steps=STEPS, dc_codes=DC_CODES, jobs=2, le
             tree_waves = [future.result() for future in tree_waves]
             tree_points = tree_points.result()
     results = [step_result(wave, a, b, setup["vdd"], points[b]["out_volts"], hold=hold)
-               for wave, (a, b) in zip(waves, steps)]
+               for (wave, _), (a, b) in zip(waves, steps)]
     if whole:
-        results += [step_result(wave, a, b, setup["vdd"], tree_points[b], case="tree_step", hold=hold)
-                    for wave, (a, b) in zip(tree_waves, steps)]
+        for (wave, bias), (a, b) in zip(tree_waves, steps):
+            results.append(step_result(wave, a, b, setup["vdd"], tree_points[b], case="tree_step", hold=hold))
+            results[-1]["forward_v"] = bias
     return results + [points[code] for code in codes]
 
 
 # COMMAND LINE
 # The final value is the mean of the last 100 ns, so a hold needs twice that.
 hold_option = estimate.whole_number_option("hold in ns", 200)
+code_option = estimate.whole_number_option("end code", 0, CODES - 1)
 
 
-def rows_of(results):
+def wiring_farad(choice):
+    try:
+        return wells.wire_farad([{"spec": spec, "count": count} for spec, count in choice])
+    except wells.WellError as error:
+        raise DeckError(str(error)) from None
+
+
+def rows_of(results, forward=False):
     rows = []
     for entry in results:
         rows.append([entry["case"], str(entry["from"]), str(entry["to"]),
                      treedeck.number(entry["settle_ns"], 5), treedeck.number(entry["settle_op_ns"], 5),
                      treedeck.number(entry["start_lsb"], 4), treedeck.number(entry["out_lsb"], 4),
                      treedeck.number(entry["tap_lsb"], 4)])
+        if forward:
+            rows[-1] += [treedeck.number(value, 4) for value in (entry.get("forward_v") or [None] * LEVELS)]
     return rows
 
 
@@ -269,7 +358,15 @@ def main(arguments=None):
                         help="run every step on the whole tree as well (rows tree_step)")
     parser.add_argument("--hold-ns", type=hold_option, default=round(HOLD * 1e9),
                         help=f"hold after each step edge (default {HOLD * 1e9:.0f})")
+    parser.add_argument("--end", type=code_option, action="append", default=[],
+                        help="also step to this code from 0 and from 255 (repeat)")
+    parser.add_argument("--forward-bias", action="store_true",
+                        help="save every node of the whole tree and report the worst forward bias per level")
+    parser.add_argument("--no-wiring", action="store_true", help="leave out the estimated tap wiring")
     options = parser.parse_args(arguments)
+    if options.forward_bias and not options.whole_tree:
+        parser.error("--forward-bias needs --whole-tree")
+    steps = STEPS + [step for end in options.end for step in ((0, end), (CODES - 1, end)) if step not in STEPS]
 
     status = 0
     try:
@@ -283,9 +380,11 @@ def main(arguments=None):
     for name in options.corner:
         try:
             setup = treedeck.corner_setup(name)
+            if not options.no_wiring:
+                setup["wiring_farad"] = wiring_farad(choice)
             start = time.monotonic()
-            results = run_corner(choice, setup, base / name, jobs=options.jobs, whole=options.whole_tree,
-                                 hold=options.hold_ns * 1e-9)
+            results = run_corner(choice, setup, base / name, steps, jobs=options.jobs, whole=options.whole_tree,
+                                 hold=options.hold_ns * 1e-9, forward=options.forward_bias)
             seconds = time.monotonic() - start
             stepped = [entry for entry in results if entry["case"] != "dc"]
             slowest = {case: (worst([entry for entry in stepped if entry["case"] == case], "settle_ns"),
@@ -308,6 +407,9 @@ def main(arguments=None):
             print(f"  {label} step {entry['from']:>3} to {entry['to']:>3}: settle {entry['settle_ns']:7.1f} ns"
                   f" ({entry['settle_op_ns']:7.1f} ns to the operating point),"
                   f" start {entry['start_lsb']:+.3f} LSB, final {entry['out_lsb']:+.3f} LSB")
+            if entry.get("forward_v"):
+                print("    worst forward bias per level (V): "
+                      + " ".join("-" if value is None else f"{value:.3f}" for value in entry["forward_v"]))
         for case, (by_mean, by_point) in slowest.items():
             print(f"  slowest {case} {by_mean['from']} to {by_mean['to']}: {by_mean['settle_ns']:.1f} ns,"
                   f" against the operating point {by_point['from']} to {by_point['to']}:"
@@ -323,10 +425,15 @@ def main(arguments=None):
                      " settle_to_op_ns takes the operating point of the end code",
                      "errors are in LSB of vdd/256 against the ideal tap of the unloaded string",
                      "in rows step and dc only the bench's own pairs leak and load the string"
-                     " (the path and the chains of its siblings), rows tree_step hold all 255 pairs"]
+                     " (the path and the chains of its siblings), rows tree_step hold all 255 pairs",
+                     "wells of the local trees from the area model; tap wiring "
+                     + ("left out" if options.no_wiring else f"{setup['wiring_farad'] * 1e15:.2f} fF per tap")]
+            if options.forward_bias:
+                notes.append("forward_v_l0..l7: worst forward bias of any junction of the level over the step (V)")
+            columns = COLUMNS + ([f"forward_v_l{level}" for level in range(LEVELS)] if options.forward_bias else [])
             treedeck.write_csv(Path(options.out_dir) / f"path_{name}.csv",
-                               treedeck.command_line("ladder_study.path", arguments), notes, COLUMNS,
-                               rows_of(results))
+                               treedeck.command_line("ladder_study.path", arguments), notes, columns,
+                               rows_of(results, options.forward_bias))
     return status
 
 

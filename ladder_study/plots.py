@@ -17,7 +17,8 @@ SIZE = (6.4, 3.6)  # inches
 def curves(choice, tables, corners=estimate.CORNER_NAMES):
     levels = estimate.read_choice(choice)
     index = estimate.table_index(tables)
-    return {corner: estimate.estimate(estimate.load_levels(tables, levels, corner, index)) for corner in corners}
+    return {corner: estimate.estimate(estimate.load_levels(tables, levels, corner, index), folder=tables)
+            for corner in corners}
 
 
 def draw(path, command, results, column, ylabel, limits, scale="linear"):

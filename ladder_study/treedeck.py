@@ -12,12 +12,15 @@ import time
 from pathlib import Path
 
 # Corner and leaf code is reached only through these names.
-from ladder_study.corners import CornerError, corner as corner_entry, header as model_header
+from ladder_study import area
+from ladder_study.corners import WELL_MODELS, CornerError, corner as corner_entry, header as model_header
 from ladder_study.corners import unit_ohm as kit_unit_ohm
-from ladder_study.leaves import LeafError, check_spec, mux2_subckt
+from ladder_study.leaves import LeafError, check_spec, mux2_subckt, well_line
 
 LEVELS = 8
 CODES = 256
+LOCAL_LEVELS = 4
+ROW_UNITS = 16
 WIRING_OHM = 8.30  # extracted wiring per unit on top of the kit unit
 STAND_IN_SPEC = {"kind": "tg", "wn": 4, "wp": 8, "ln": 0.15, "lp": 0.15}
 
@@ -145,16 +148,52 @@ def supply_lines(vdd):
     return [f"vdd vdd 0 {vdd!r}"]
 
 
-def pair_lines(level, index, count, a0, a1, y):
-    return [f"x{level}_{index}_{copy} {a0} {a1} {y} s{level} sb{level} vdd 0 {leaf_name(level)}"
+def pair_lines(level, index, count, a0, a1, y, wells=None):
+    tail = f" {wells} {wells}" if wells else ""
+    return [f"x{level}_{index}_{copy} {a0} {a1} {y} s{level} sb{level} vdd 0{tail} {leaf_name(level)}"
             for copy in range(count)]
+
+
+def local_row(level, index):
+    """Row (local tree) that pair (level, index) of levels 0 to 3 belongs to."""
+    return (index << (level + 1)) // ROW_UNITS
+
+
+def centre_node(row):
+    return tap_node(ROW_UNITS * row + ROW_UNITS // 2)
+
+
+def wells_node(choice, level, index):
+    """The node that a row leaf's wells go to, the centre tap of its row, or None."""
+    return centre_node(local_row(level, index)) if choice[level][0]["kind"] == "row" else None
 
 
 def whole_tree(choice):
     lines = []
     for level, (_, count) in enumerate(choice):
         for index in range(pair_count(level)):
-            lines += pair_lines(level, index, count, *input_nodes(level, index), output_node(level, index))
+            lines += pair_lines(level, index, count, *input_nodes(level, index), output_node(level, index),
+                                wells_node(choice, level, index))
+    return lines
+
+
+# WELLS AND WIRING
+# A local tree of row leaves has one p-well (to the deep n-well at vdd) and
+# one n-well (to the substrate), both on its centre tap, as drawn by the
+# area model.  Every inner tap carries the estimated wiring capacitance.
+def load_lines(choice, rows=range(CODES // ROW_UNITS), wiring=None):
+    choice_levels = [{"spec": spec, "count": count} for spec, count in choice]
+    lines = []
+    found = area.local_wells(choice_levels)
+    if found is not None:
+        pwell = area.well_junction(found["pwell"])
+        nwell = area.well_junction(found["nwell"])
+        for row in rows:
+            centre = centre_node(row)
+            lines.append(well_line(f"dpw{row}", centre, "vdd", WELL_MODELS["pw2dn"], *pwell))
+            lines.append(well_line(f"dnw{row}", "0", centre, WELL_MODELS["ps2nw"], *nwell))
+    if wiring:
+        lines += [f"cw{tap} {tap_node(tap)} 0 {wiring!r}" for tap in range(1, CODES)]
     return lines
 
 
@@ -181,6 +220,7 @@ def tree_deck(choice, vdd, unit_ohm, header, codes, leaf=mux2_subckt):
     for level, (select, select_b) in enumerate(first):
         lines += [f"vs{level} s{level} 0 {select!r}", f"vsb{level} sb{level} 0 {select_b!r}"]
     lines += whole_tree(choice)
+    lines += load_lines(choice)
 
     # OPERATING POINTS
     lines += [".options klu", ".control", "set num_threads=1", "option reltol=1e-6"]

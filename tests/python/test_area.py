@@ -86,3 +86,49 @@ def test_bad_drawing_and_count_raise():
         area.tree_area_um2(tree(TG, TG, count=0))
     with pytest.raises(area.AreaError):
         area.tree_area_um2({"levels": [{"spec": TG, "count": 1}] * 7})
+
+
+# BODY-FREE LEAVES
+# A 4/8 um row tree at L 0.15: an n pair is 2 (1.17) + 0.54 + 0.29 = 3.17 um,
+# pitched 3.44 um; its strip pitch 2 + 0.13 + 0.44 + 0.21 = 2.78 um, and two
+# strips fit the 7.03 um between holes (2 x 2.78 - 0.21 + 0.68 = 6.03 um).
+# The pfet pair (four 2 um fingers) is 2 (2.05) + 0.83 = 4.93 um, pitched 5.2
+# um, strip pitch 2.825 um, and two strips fit the 6.6 um between n-wells.
+def test_local_wells_by_hand():
+    row = spec("row", lp=0.15)
+    choice = tree(row, spec("sorted"))
+    wells = area.local_wells(choice)
+    n_length = 15 * 3.44 / 2 - 0.27
+    p_length = 15 * 5.2 / 2 - 0.27
+    assert wells["pwell"] == pytest.approx((n_length + 0.68, 2 * 2.78 - 0.21 + 0.68))
+    assert wells["nwell"] == pytest.approx((p_length + 0.36, 2 * 2.825 - 0.21 + 0.36))
+    band = wells["pwell"][0] + 2 * 1.03 + 0.4 + 4.5 + wells["nwell"][0] + 1.27 / 2
+    assert wells["band_um"] == pytest.approx(band)
+    assert area.local_tree_area_um2(choice) == pytest.approx(band * area.ROW_HEIGHT)
+
+
+def test_local_wells_count_parallel_leaves():
+    one = area.local_wells(tree(spec("row"), spec("sorted")))
+    two = area.local_wells(tree(spec("row"), spec("sorted"), count=2))
+    assert two["pwell"][0] > 1.9 * one["pwell"][0]
+    assert two["pwell"][1] == pytest.approx(one["pwell"][1])
+
+
+def test_local_wells_only_with_row_leaves():
+    assert area.local_wells(tree(TG, spec("sorted"))) is None
+    mixed = tree(spec("row"), TG, split=2)
+    assert area.local_tree_area_um2(mixed) > area.local_wells(mixed)["band_um"] * area.ROW_HEIGHT
+
+
+# Fingers stop at 2 um, so only a row pitch under one strip can fail.
+def test_row_pitch_under_one_strip_fails(monkeypatch):
+    monkeypatch.setattr(area, "ROW_HEIGHT", 3.5)
+    with pytest.raises(area.AreaError, match="does not fit"):
+        area.local_wells(tree(spec("row"), spec("sorted")))
+
+
+def test_sorted_pair_as_an_iso_pair():
+    assert area.area_um2(spec("sorted")) == pytest.approx(area.area_um2(spec("iso")))
+    hole, well = area.sorted_wells(spec("sorted", lp=0.15))
+    assert hole == pytest.approx((3.17 + 0.68, 2.0 + 0.68))
+    assert well == pytest.approx((4.93 + 0.36, 2.0 + 0.36))

@@ -50,7 +50,7 @@ def ron_for(folder, spec, corner, target):
 
     def slowest(ron):
         tables.write(folder, spec, corner, ron=ron)
-        settle, _ = estimate.estimate(estimate.load_levels(folder, tables.uniform(spec), corner))
+        settle, _ = estimate.estimate(estimate.load_levels(folder, tables.uniform(spec), corner), folder=folder)
         return float(np.max(settle))
 
     low, high = 1.0, 1e6
@@ -96,7 +96,7 @@ def test_choice_follows_the_leak_bound(tmp_path, monkeypatch, shift, all_small):
     probe = tmp_path / "probe"
     probe.mkdir()
     tables.write(probe, SMALL, "ff_hot", leak=unit_leak)
-    _, leak = estimate.estimate(estimate.load_levels(probe, tables.uniform(SMALL), "ff_hot"))
+    _, leak = estimate.estimate(estimate.load_levels(probe, tables.uniform(SMALL), "ff_hot"), folder=probe)
     scale = choose.LEAK_TARGET_LSB * (1 + shift) / np.max(np.abs(leak))
 
     def leak_at_bound(level, side):
@@ -234,7 +234,7 @@ def test_choice_follows_a_given_leak_bound(tmp_path, monkeypatch, shift, all_sma
     probe = tmp_path / "probe"
     probe.mkdir()
     tables.write(probe, SMALL, "ss", leak=unit_leak)
-    _, leak = estimate.estimate(estimate.load_levels(probe, tables.uniform(SMALL), "ss"))
+    _, leak = estimate.estimate(estimate.load_levels(probe, tables.uniform(SMALL), "ss"), folder=probe)
     scale = 0.1 * (1 + shift) / np.max(np.abs(leak))
 
     def leak_at_bound(level, side):
@@ -412,3 +412,69 @@ def test_command_refuses_bad_attempts(run_module, tmp_path, arguments, message):
     assert result.returncode == 2
     assert message in result.stderr
     assert not out.exists()
+
+
+# BODY-FREE SEARCH
+def test_cold_crossings_held_first():
+    rows = choose.bounds()
+    plain = choose.priority(rows)
+    held = choose.priority(rows, choose.COLD_CORNERS)
+    assert plain.index(("ff_hot", "leak_lsb", choose.LEAK_TARGET_LSB)) < plain.index(
+        ("ss_cold", "settle_ns", choose.TARGET_NS))
+    assert [row[0] for row in held[:5]] == ["tt", "ss", "ff", "ss_cold", "tt_cold"]
+    assert held.index(("ss", "leak_lsb", choose.LEAK_TARGET_LSB)) < held.index(
+        ("ff_hot", "leak_lsb", choose.LEAK_TARGET_LSB))
+    assert sorted(held) == sorted(plain)
+
+
+# With the cold crossing held first, a tree that meets it wins over one that
+# meets the ff_hot leak bound instead.
+def test_held_cold_crossing_outranks_the_hot_leak(tmp_path, monkeypatch):
+    tables.write_corners(tmp_path, SMALL)
+    tables.write_corners(tmp_path, LARGE)
+    tables.write(tmp_path, SMALL, "ss_cold", ron=400e3)
+    tables.write(tmp_path, LARGE, "ff_hot", leak=lambda level, side: (0.0, 1e-6, 0.0))
+    monkeypatch.setattr(choose, "COUNTS", (1,))
+    candidates = choose.Candidates(tmp_path)
+    plain, missed = choose.search(candidates)
+    assert missed == [("ss_cold", "settle_ns", choose.TARGET_NS)]
+    held, missed = choose.search(candidates, first=choose.COLD_CORNERS)
+    assert missed == [("ff_hot", "leak_lsb", choose.LEAK_TARGET_LSB)]
+    assert {key for key, _ in held} == {estimate.spec_key(LARGE)}
+
+
+def test_unit_length_replaces_the_unit(tmp_path, monkeypatch):
+    tables.write_corners(tmp_path, SMALL)
+    monkeypatch.setattr(choose.study_corners, "unit_ohm", lambda entry, length: 100.0 * length)
+    candidates = choose.Candidates(tmp_path, unit_length=2.42)
+    assert candidates.ohm["ss"] == pytest.approx(242.0 + estimate.WIRING_OHM, rel=1e-12, abs=0)
+    assert choose.Candidates(tmp_path).ohm["ss"] == pytest.approx(600.26 + estimate.WIRING_OHM, rel=1e-12, abs=0)
+
+
+def test_bad_unit_length_fails(tmp_path):
+    tables.write_corners(tmp_path, SMALL)
+    with pytest.raises(choose.ChoiceError, match="unit length"):
+        choose.Candidates(tmp_path, unit_length=-1.0)
+
+
+def test_body_free_attempts_hold_the_cold_crossings():
+    for name in ("body_free", "string_418"):
+        assert choose.ATTEMPTS[name]["first"] == choose.COLD_CORNERS
+        assert choose.ATTEMPTS[name]["leak_bound"] == choose.LEAK_TARGET_LSB
+    assert choose.ATTEMPTS["string_418"]["unit_length"] < 3.19
+
+
+# A row tree's summary names its wells; the wells of a local tree are shared,
+# so its area counts the band once, not the leaves.
+def test_summary_of_a_row_tree(tmp_path):
+    row = {"kind": "row", "wn": 2.0, "wp": 4.0, "ln": 0.15, "lp": 0.15}
+    high = {"kind": "sorted", "wn": 4.0, "wp": 8.0, "ln": 0.15, "lp": 0.18}
+    for corner in estimate.CORNER_NAMES:
+        tables.write(tmp_path, row, corner, levels=range(4), well=0.0)
+        tables.write(tmp_path, high, corner, levels=range(4, 8), ron_sides=(RON, RON))
+    tree = tuple([(estimate.spec_key(row), 1)] * 4 + [(estimate.spec_key(high), 1)] * 4)
+    result = choose.summary(tmp_path, tree, [], "test")
+    assert result["local_wells"]["band_um"] == pytest.approx(area.local_wells(result["levels"])["band_um"])
+    assert set(result["local_wells"]["per_corner"]) == set(estimate.CORNER_NAMES)
+    assert result["local_tree"]["local_tree_um2"] == pytest.approx(
+        result["local_wells"]["band_um"] * area.ROW_HEIGHT, rel=1e-12, abs=0)

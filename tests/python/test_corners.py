@@ -25,12 +25,54 @@ def test_lsb():
 
 
 # MODEL HEADER
-def test_header(monkeypatch, tmp_path):
-    library = tmp_path / corners.LIBRARY
+# A made-up kit holds the library and the two well diodes' multipliers and models.
+def fake_kit(root, multipliers="+ sky130_fd_pr__model__parasitic__diode_{}__{}_mult = 1.25    ; Units\n", copies=1):
+    library = root / corners.LIBRARY
     library.parent.mkdir(parents=True)
     library.write_text("* models\n")
+    folder = root / corners.NGSPICE
+    (folder / "corners" / "ss").mkdir(parents=True)
+    (folder / "parasitics").mkdir()
+    (folder / "corners" / "ss" / "nonfet.spice").write_text(
+        ".param\n" + "".join(multipliers.format(junction, part) * copies for junction in corners.WELL_MODELS
+                             for part in ("ajunction", "pjunction")))
+    for model in corners.WELL_MODELS.values():
+        (folder / "parasitics" / f"{model}.model.spice").write_text(f".model {model} d\n+ level = 3.0\n")
+    return folder
+
+
+def test_header(monkeypatch, tmp_path):
+    folder = fake_kit(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    assert corners.header("ss_cold") == [f".lib {tmp_path}/{corners.LIBRARY} ss", ".temp -40"]
+    header = corners.header("ss_cold")
+    assert header[0] == f".lib {tmp_path}/{corners.LIBRARY} ss"
+    assert header[-1] == ".temp -40"
+    assert ".param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult = 1.25" in header
+    assert f".include {folder}/parasitics/{corners.WELL_MODELS['ps2nw']}.model.spice" in header
+    assert len(header) == 2 + 3 * len(corners.WELL_MODELS)
+
+
+@pytest.mark.parametrize("multipliers, copies, words", [
+    ("", 1, "0 times"),
+    ("+ sky130_fd_pr__model__parasitic__diode_{}__{}_mult = 1.2\n", 2, "2 times"),
+    ("+ sky130_fd_pr__model__parasitic__diode_{}__{}_mult = big\n", 1, "not a number"),
+])
+def test_header_with_bad_multipliers(monkeypatch, tmp_path, multipliers, copies, words):
+    fake_kit(tmp_path, multipliers, copies)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(corners.CornerError, match=words):
+        corners.header("ss")
+
+
+def test_header_without_diode_model(monkeypatch, tmp_path):
+    folder = fake_kit(tmp_path)
+    (folder / "parasitics" / f"{corners.WELL_MODELS['pw2dn']}.model.spice").write_text("* empty\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(corners.CornerError, match="holds no diode model"):
+        corners.header("ss")
+    (folder / "parasitics" / f"{corners.WELL_MODELS['pw2dn']}.model.spice").unlink()
+    with pytest.raises(corners.CornerError, match="cannot read"):
+        corners.header("ss")
 
 
 def test_header_without_pdk_root(monkeypatch):

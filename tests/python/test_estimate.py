@@ -21,7 +21,7 @@ LSB_SS = 1.62 / 256
 
 def run(folder, corner="ss", levels=None):
     levels = levels or tables.uniform(TG)
-    return estimate.estimate(estimate.load_levels(folder, levels, corner))
+    return estimate.estimate(estimate.load_levels(folder, levels, corner), load=estimate.no_load())
 
 
 def only_level(level, low, high=(0.0, 0.0, 0.0)):
@@ -38,7 +38,7 @@ def only_level(level, low, high=(0.0, 0.0, 0.0)):
 def test_one_current_moves_the_tap_by_transfer(tmp_path):
     tables.write(tmp_path, TG, "ss", leak=only_level(7, (0.0, CURRENT, 0.0)))
     _, leak = run(tmp_path)
-    assert leak[100] == pytest.approx(-CURRENT * R_SS * 100 * 28 / 256 / LSB_SS, rel=1e-12)
+    assert leak[100] == pytest.approx(-CURRENT * R_SS * 100 * 28 / 256 / LSB_SS, rel=1e-12, abs=0)
     assert leak[0] == 0.0        # G(0, 128) = 0
     assert leak[200] == 0.0      # bit 7 set, high side carries nothing
 
@@ -48,7 +48,7 @@ def test_one_current_moves_the_tap_by_transfer(tmp_path):
 def test_every_pair_of_a_level_counts(tmp_path):
     tables.write(tmp_path, TG, "ss", leak=only_level(0, (0.0, CURRENT, 0.0)))
     _, leak = run(tmp_path)
-    assert leak[128] == pytest.approx(-CURRENT * 4096 * R_SS / LSB_SS, rel=1e-12)
+    assert leak[128] == pytest.approx(-CURRENT * 4096 * R_SS / LSB_SS, rel=1e-12, abs=0)
 
 
 # An off gate passing I from the far input into y.  At code 127 the low side
@@ -62,12 +62,12 @@ def test_side_sets_the_sign(tmp_path):
     tables.write(tmp_path, TG, "ss", ron=ron, leak=only_level(7, forward, backward))
     _, leak = run(tmp_path)
     raised = CURRENT * (R_SS * 127 * 129 / 256 - R_SS * 127 * 1 / 256 + 8 * ron) / LSB_SS
-    assert leak[127] == pytest.approx(raised, rel=1e-12)
+    assert leak[127] == pytest.approx(raised, rel=1e-12, abs=0)
     assert leak[127] > 0
 
     tables.write(tmp_path, TG, "ss", ron=ron, leak=only_level(7, backward, forward))
     _, leak = run(tmp_path)
-    assert leak[127] == pytest.approx(-CURRENT * ron / LSB_SS, rel=1e-12)
+    assert leak[127] == pytest.approx(-CURRENT * ron / LSB_SS, rel=1e-12, abs=0)
     assert leak[127] < 0
 
 
@@ -76,7 +76,7 @@ def test_count_multiplies_currents(tmp_path):
     levels = tables.uniform(TG)
     levels[7]["count"] = 3
     _, leak = run(tmp_path, levels=levels)
-    assert leak[100] == pytest.approx(-3 * CURRENT * R_SS * 100 * 28 / 256 / LSB_SS, rel=1e-12)
+    assert leak[100] == pytest.approx(-3 * CURRENT * R_SS * 100 * 28 / 256 / LSB_SS, rel=1e-12, abs=0)
 
 
 # SETTLING BY HAND
@@ -132,7 +132,7 @@ def test_own_code_does_not_move(tmp_path):
 # selected at 60 + 40 fF and 127 unselected at 60 + 20 fF.
 def test_string_capacitance_by_hand(tmp_path):
     parts = big_parts(tmp_path)
-    assert estimate.string_farad(parts, [1] * 8) == pytest.approx(7.68e-12 + 12e-12 + 10.16e-12, rel=1e-12)
+    assert estimate.string_farad(parts, [1] * 8) == pytest.approx(7.68e-12 + 12e-12 + 10.16e-12, rel=1e-12, abs=0)
 
 
 def test_all_modes_leave_no_residual():
@@ -153,7 +153,7 @@ def test_ron_is_read_at_the_code_voltage(tmp_path):
     low_ron, _ = run(tmp_path)
     tables.write(tmp_path, TG, "ss", ron=1000.0 + 2000.0 * 64 * LSB_SS)
     flat, _ = run(tmp_path)
-    assert low_ron[64] == pytest.approx(flat[64], rel=1e-12)
+    assert low_ron[64] == pytest.approx(flat[64], rel=1e-12, abs=0)
     assert low_ron[200] > flat[200]
 
 
@@ -381,3 +381,92 @@ def test_settling_matches_a_linear_network(tmp_path, start, code):
     assert result.returncode == 0, result.stdout + result.stderr
     measured = last_outside(folder / "out.txt", code * LSB_SS, 0.5 * LSB_SS)
     assert settle[code] == pytest.approx(measured, rel=0.05)
+
+
+# BODY-FREE LEAVES
+ROW = {"kind": "row", "wn": 4.0, "wp": 8.0, "ln": 0.15, "lp": 0.15}
+SORTED = {"kind": "sorted", "wn": 8.0, "wp": 16.0, "ln": 0.15, "lp": 0.25}
+
+
+@pytest.mark.parametrize("low, high", [(1000.0, 3000.0), (3000.0, 1000.0)])
+def test_sorted_gate_takes_its_side(tmp_path, low, high):
+    tables.write(tmp_path, SORTED, "ss", ron=500.0, levels=range(4, 8), ron_sides=(low, high))
+    table = estimate.read_table(tmp_path / tables.name(SORTED, "ss"))
+    ron = estimate.level_parts(table, 7, R_SS)["ron"]
+    assert ron[127] == low and ron[128] == high
+    ron = estimate.level_parts(table, 4, R_SS)["ron"]
+    assert (ron[15], ron[16], ron[32]) == (low, high, low)
+
+
+def test_sorted_table_needs_its_sides(tmp_path):
+    tables.write(tmp_path, SORTED, "ss", levels=range(4, 8))
+    with pytest.raises(estimate.TableError, match="needs ron_levels"):
+        estimate.read_table(tmp_path / tables.name(SORTED, "ss"))
+
+
+def test_row_table_needs_its_well_current(tmp_path):
+    data = tables.table(ROW, "ss", levels=range(4), well=1e-9)
+    del data["leak"]["2"]["high"]["i_w"]
+    (tmp_path / tables.name(ROW, "ss")).write_text(json.dumps(data))
+    with pytest.raises(estimate.TableError, match="needs i_w on both sides"):
+        estimate.read_table(tmp_path / tables.name(ROW, "ss"))
+
+
+# Eight level-0 pairs of each row draw I from its centre tap: tap c drops by
+# 8 I sum_r G(c, 16 r + 8).  At c = 0 nothing moves; at c = 128, by hand.
+def test_row_well_current_is_drawn_from_the_centre_tap(tmp_path):
+    tables.write(tmp_path, ROW, "ss", levels=range(4), well=CURRENT)
+    table = estimate.read_table(tmp_path / tables.name(ROW, "ss"))
+    shift = estimate.level_parts(table, 0, R_SS)["shift"]
+    centres = [16 * row + 8 for row in range(16)]
+    by_hand = -8 * CURRENT * sum(R_SS * min(128, tap) * (256 - max(128, tap)) / 256 for tap in centres)
+    assert shift[128] == pytest.approx(by_hand, rel=1e-9, abs=0)
+    assert shift[0] == 0.0
+
+
+# A current I into every centre tap raises tap c by I sum_r G(c, 16 r + 8).
+def test_well_load_by_hand(tmp_path):
+    tables.write_wells(tmp_path, "ss", amps_um2=1e-12, farad_um2=1e-15)
+    choice = tables.uniform(ROW)
+    load = estimate.tree_load(choice, "ss", tmp_path)
+    wells_area = sum(x * y for x, y in (load_sizes(choice)))
+    assert load["centre_amps"] == pytest.approx([1e-12 * wells_area] * 16, rel=1e-12, abs=0)
+    assert load["well_farad"] == pytest.approx([1e-15 * wells_area] * 16, rel=1e-12, abs=0)
+    assert load["tap_farad"] == pytest.approx(load["wire_farad"] + 16e-15 * wells_area / 255, rel=1e-12, abs=0)
+    shift = estimate.load_shift(load, R_SS)
+    by_hand = 1e-12 * wells_area * sum(R_SS * min(100, tap) * (256 - max(100, tap)) / 256
+                                       for tap in range(8, 256, 16))
+    assert shift[100] == pytest.approx(by_hand, rel=1e-9, abs=0)
+
+
+def load_sizes(choice):
+    from ladder_study import area
+    wells = area.local_wells(choice)
+    return wells["pwell"], wells["nwell"]
+
+
+def test_load_raises_the_leak(tmp_path):
+    tables.write(tmp_path, TG, "ss")
+    levels = estimate.load_levels(tmp_path, tables.uniform(TG), "ss")
+    load = estimate.no_load()
+    load["shift"] = np.full(256, 0.5 * LSB_SS)
+    _, leak = estimate.estimate(levels, load=load)
+    _, flat = estimate.estimate(levels, load=estimate.no_load())
+    assert leak - flat == pytest.approx(np.full(256, 0.5), rel=1e-9, abs=0)
+
+
+# More capacitance on every tap slows the string's own pole.
+def test_tap_load_slows_settling(tmp_path):
+    tables.write(tmp_path, TG, "ss", ron=3000.0, caps=TINY_CAPS)
+    levels = estimate.load_levels(tmp_path, tables.uniform(TG), "ss")
+    loaded = dict(estimate.no_load(), tap_farad=20e-15)
+    slow, _ = estimate.estimate(levels, load=loaded)
+    fast, _ = estimate.estimate(levels, load=estimate.no_load())
+    assert slow[128] > fast[128] * 1.05
+
+
+def test_missing_well_table_fails(tmp_path):
+    tables.write(tmp_path, TG, "ss")
+    (tmp_path / "wells_ss.json").unlink()
+    with pytest.raises(estimate.TableError, match="cannot read the well table"):
+        estimate.estimate(estimate.load_levels(tmp_path, tables.uniform(TG), "ss"), folder=tmp_path)

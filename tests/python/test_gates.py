@@ -1,4 +1,5 @@
 import json
+import math
 import shutil
 import subprocess
 import tempfile
@@ -138,7 +139,7 @@ def test_table(run_folder):
             assert len(entry["i_a0"]) == len(entry["i_a1"]) == len(entry["i_y"]) == len(entry["volts"])
             assert entry["volts"][-1] == pytest.approx(1.62 - 2 ** level * LSB, abs=1e-6)
     assert set(table["cap"]) == {"a_on", "a_off", "y"}
-    assert table["cap"]["y"] == pytest.approx(1.26079819e-14, rel=1e-5)
+    assert table["cap"]["y"] == pytest.approx(1.66289023e-14, rel=1e-5, abs=0)
     json.dumps(table)
 
 
@@ -233,7 +234,7 @@ def test_deck_levels_and_threads():
     assert "dc vsw 0 256 1" in text
     assert "x_4_high " in text and "x_5_low " not in text
     leaves_placed = [line for line in text.splitlines() if line.startswith("x_") and line.endswith(" leaf")]
-    assert len(leaves_placed) == 1 + 5 * 2 + 2 * len(gates.cap_biases(1.62))
+    assert len(leaves_placed) == 1 + 5 * 2 + 4 * len(gates.cap_biases(1.62))
     assert "b_lo_4_low lo_4_low 0 v = min(v(sw), 240)*0.006328125" in text
 
 
@@ -359,3 +360,79 @@ def test_ron_against_plan():
     ], ["i(va)"])
     ohms = 1e-3 / values["i(va)"]
     assert 3.65e3 / 2 < ohms < 3.65e3 * 2
+
+
+# BODY-FREE LEAVES
+ROW = {"kind": "row", "wn": 2, "wp": 4, "ln": 0.15, "lp": 0.15}
+SORTED = {"kind": "sorted", "wn": 8, "wp": 16, "ln": 0.15, "lp": 0.25}
+
+
+@pytest.mark.parametrize("index, centre", [(0, 8), (15, 8), (16, 24), (247, 248), (256, 248)])
+def test_centre_volts(index, centre):
+    text = gates.centre_volts(str(index), LSB).replace("floor", "math.floor")
+    assert eval(text, {"math": math, "min": min}) == pytest.approx(centre * LSB, rel=1e-12)
+
+
+def test_row_deck_ties_the_wells():
+    text = gates.deck(ROW, SS_COLD)
+    assert "x_ron ron_a0 ron_a1 ron_y0 0 vdd vdd 0 ron_w ron_w leaf" in text
+    assert "x_3_high a0_3_high a1_3_high y_3_high vdd 0 vdd 0 w_3_high w_3_high leaf" in text
+    assert "x_4_low " not in text
+    assert "let i_w_2_low = i(vm_w_2_low)" in text
+    assert gates.leak_names(ROW)[1:5] == ["i_a0_0_low", "i_a1_0_low", "i_y_0_low", "i_w_0_low"]
+
+
+def test_sorted_deck_measures_both_sides():
+    text = gates.deck(SORTED, SS_COLD)
+    assert "x_0_low " not in text and "x_4_low " in text
+    assert "b_ro_7_low ro_7_low 0 v = min(v(sw) + 128, 256)*0.006328125" in text
+    assert "b_ro_4_high ro_4_high 0 v = max(v(sw) - 16, 0)*0.006328125" in text
+    # the selected input of side high is a1, and copy 1 holds y with it
+    assert "vm_sel_5_high_1 rs_5_high r1a1_5_high 0" in text
+    assert "vm_ry_5_high_1 rs_5_high r1y_5_high 0" in text
+    assert "vm_ry_5_high_0 ry_5_high r0y_5_high 0" in text
+    assert gates.ron_names(SORTED)[-1] == "i_sel_7_high_1"
+
+
+def sorted_ron(low, high):
+    """ron.txt rows with the plain gate at 1 kohm and each side's current difference as given."""
+    names = gates.ron_names(SORTED)
+    rows = np.zeros((gates.CODES + 1, len(names)))
+    rows[:, 0] = np.arange(gates.CODES + 1)
+    rows[:, 1] = -gates.RON_VOLTS / (1000.0 + 10 * np.sin(np.pi * rows[:, 0] / 256))
+    for level in range(4, 8):
+        for side, ohms in (("low", low), ("high", high)):
+            first = names.index(f"i_sel_{level}_{side}_0")
+            rows[:, first] = -1e-9 - gates.RON_VOLTS / ohms
+            rows[:, first + 1] = -1e-9
+    return names, rows
+
+
+@pytest.mark.parametrize("low, high", [(2000.0, 3000.0), (3000.0, 2000.0)])
+def test_sorted_table_keeps_each_side(run_folder, low, high):
+    folder = run_folder(spec=SORTED)
+    bump = np.sin(np.pi * np.arange(257) / 256)
+    write_wrdata(folder / "ron.txt", *sorted_ron(low + 100 * bump, high + 200 * bump))
+    table = gates.build_table(SORTED, SS_COLD, 600.26, folder)
+    assert sorted(table["ron_levels"]) == ["4", "5", "6", "7"]
+    assert table["ron_levels"]["6"]["low"][10] == pytest.approx(low + 100 * bump[10], rel=1e-5)
+    assert table["ron_levels"]["6"]["high"][10] == pytest.approx(high + 200 * bump[10], rel=1e-5)
+    # the table's own curve is the worst of the plain gate and every side
+    assert table["ron"]["ohms"][10] == pytest.approx(max(low + 100 * bump[10], high + 200 * bump[10]), rel=1e-5)
+
+
+def test_sorted_side_without_current_fails(run_folder):
+    folder = run_folder(spec=SORTED)
+    bump = 2000.0 + 100 * np.sin(np.pi * np.arange(257) / 256)
+    names, rows = sorted_ron(bump, bump)
+    rows[40, names.index("i_sel_5_low_0")] = rows[40, names.index("i_sel_5_low_1")]
+    write_wrdata(folder / "ron.txt", names, rows)
+    with pytest.raises(gates.GateError, match="not a positive current"):
+        gates.build_table(SORTED, SS_COLD, 600.26, folder)
+
+
+def test_row_table_keeps_the_well_current(run_folder):
+    table = gates.build_table(ROW, SS_COLD, 600.26, run_folder(spec=ROW))
+    assert sorted(table["leak"]) == ["0", "1", "2", "3"]
+    assert "i_w" in table["leak"]["3"]["high"] and "i_w" not in gates.build_table(
+        TG, SS_COLD, 600.26, run_folder())["leak"]["3"]["high"]

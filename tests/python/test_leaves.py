@@ -44,13 +44,24 @@ def test_stripes(width, stripes_a, stripes_y):
 
 
 def test_wells_by_kind():
-    names = {kind: [(well["name"], well["model"].split("_")[-1], well["anode"], well["cathode"])
+    names = {kind: [(well["name"], well["model"].split("_")[-2], well["anode"], well["cathode"])
                     for well in leaves.junctions(spec(kind))["wells"]] for kind in leaves.KINDS}
     assert names["tg"] == []
-    assert names["nw"] == [("nwell_y", "ps2dn", "vss", "y")]
-    assert names["iso"] == [("nwell_y", "ps2dn", "vss", "y"), ("pwell_y", "pw2dn", "y", "vdd"),
-                            ("dnwell", "ps2dn", "vss", "vdd")]
-    assert names["bulk"] == [("nwell_wb0", "ps2dn", "vss", "wb0"), ("nwell_wb1", "ps2dn", "vss", "wb1")]
+    assert names["row"] == []
+    assert names["nw"] == [("nwell_y", "ps2nw", "vss", "y")]
+    assert names["iso"] == [("nwell_y", "ps2nw", "vss", "y"), ("pwell_y", "pw2dn", "y", "vdd")]
+    assert names["sorted"] == [("pwell_a0", "pw2dn", "a0", "vdd"), ("nwell_a1", "ps2nw", "vss", "a1")]
+    assert names["bulk"] == [("nwell_wb0", "ps2nw", "vss", "wb0"), ("nwell_wb1", "ps2nw", "vss", "wb1")]
+
+
+# The sorted pair's wells are the area model's hole and n-well, by hand for
+# 4/8 um: two 2 um fingers of 0.15 um give 1.17 um, a pair row 2.34 + 0.54 +
+# 0.29 = 3.17 um, and the hole 0.34 um beyond it (3.85 x 2.68 um).
+def test_sorted_wells_by_hand():
+    pwell, nwell = leaves.junctions(spec("sorted", lp=0.15))["wells"]
+    assert pwell["size"] == pytest.approx((3.17 + 0.68, 2.0 + 0.68))
+    assert pwell["perim"] == pytest.approx(2 * (3.85 + 2.68))
+    assert nwell["size"] == pytest.approx((2 * 2.05 + 0.83 + 0.36, 2.0 + 0.36))
 
 
 def test_iso_pwell_grows_with_width():
@@ -119,28 +130,27 @@ def test_iso_bodies_at_y():
     assert all(line.split()[4] == "y" for line in lines if line.startswith(("xn", "xp")))
 
 
-def test_wells_use_local_diodes():
+def test_row_wells_are_ports():
+    lines = leaves.mux2_subckt(spec("row"), "mux_row").splitlines()
+    assert lines[0] == ".subckt mux_row a0 a1 y s s_b vdd vss pw nw"
+    bodies = {line.split()[0][:2]: line.split()[4] for line in lines if line.startswith(("xn", "xp"))}
+    assert bodies == {"xn": "pw", "xp": "nw"}
+    assert not any(line.startswith("d_") for line in lines)
+
+
+def test_sorted_bodies_on_its_inputs():
+    lines = leaves.mux2_subckt(spec("sorted"), "mux_sorted").splitlines()
+    assert lines[0] == ".subckt mux_sorted a0 a1 y s s_b vdd vss"
+    assert {line.split()[4] for line in lines if line.startswith("xn")} == {"a0"}
+    assert {line.split()[4] for line in lines if line.startswith("xp")} == {"a1"}
+
+
+def test_wells_use_the_kit_models():
     text = leaves.mux2_subckt(spec("iso"), "mux_iso")
-    heads = [line.split()[:2] for line in text.splitlines() if line.startswith(".subckt")]
-    assert heads == [[".subckt", "mux_iso_ps2dn"], [".subckt", "mux_iso_pw2dn"], [".subckt", "mux_iso"]]
-    assert "xd_pwell_y y vdd mux_iso_pw2dn area=" in text
-    assert "xd_nwell_y vss y mux_iso_ps2dn area=" in text
-    assert "cj = {sw_pw_dnw_cj*1e-12}" in text
-    assert " rs = " not in text and "+ rs" not in text
-    assert "_ps2dn" not in leaves.mux2_subckt(spec("tg"), "mux_tg")
-
-
-def test_kit_diode_without_rs_line(monkeypatch, tmp_path):
-    path = tmp_path / leaves.DIODES
-    path.parent.mkdir(parents=True)
-    path.write_text(".subckt sky130_fd_pr__model__parasitic__diode_ps2dn a c\nD1 a c d1\n.model d1 d\n"
-                    "+ cj = 1e-15\n.ends sky130_fd_pr__model__parasitic__diode_ps2dn\n")
-    (tmp_path / corners.LIBRARY).write_text("* models\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(leaves.LeafError, match="0 rs lines"):
-        leaves.well_diode(leaves.PS_DNW, "leaf_ps2dn")
-    with pytest.raises(leaves.LeafError, match="no subckt"):
-        leaves.well_diode(leaves.PW_DNW, "leaf_pw2dn")
+    assert [line.split()[0] for line in text.splitlines() if line.startswith(".subckt")] == [".subckt"]
+    assert "d_pwell_y y vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=" in text
+    assert "d_nwell_y vss y sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=" in text
+    assert ".model" not in text and "ps2dn" not in text
 
 
 # Through the kit's own diodes, with their tiny rs, the iso leaf showed about

@@ -138,7 +138,7 @@ def test_bad_hold_option_fails(text):
 def test_ideal_step_settles_as_rc(tmp_path, ideal_leaf):
     need_ngspice()
     setup = {"vdd": VDD, "unit_ohm": UNIT, "header": ["* no models"]}
-    wave = path.run_step(treedeck.stand_in_choice(), setup, 0, 144, tmp_path, leaf=ideal_leaf)
+    wave, _ = path.run_step(treedeck.stand_in_choice(), setup, 0, 144, tmp_path, leaf=ideal_leaf)
     result = path.step_result(wave, 0, 144, VDD, 144 * LSB)
     tau_ns = UNIT * 144 * 112 / 256 * 1e-12 * 1e9
     assert result["settle_ns"] == pytest.approx(math.log(288) * tau_ns, abs=0.01 * tau_ns)
@@ -196,7 +196,7 @@ def test_short_waveform_raises(cases):
 def test_hold_past_the_waveform_raises(tmp_path, ideal_leaf):
     need_ngspice()
     setup = {"vdd": VDD, "unit_ohm": UNIT, "header": ["* no models"]}
-    wave = path.run_step(treedeck.stand_in_choice(), setup, 0, 144, tmp_path, leaf=ideal_leaf)
+    wave, _ = path.run_step(treedeck.stand_in_choice(), setup, 0, 144, tmp_path, leaf=ideal_leaf)
     with pytest.raises(DeckError, match="after the waveform ends"):
         path.step_result(wave, 0, 144, VDD, 144 * LSB, hold=2e-6)
 
@@ -266,3 +266,78 @@ def test_whole_tree_step_deck():
     assert re.search(r"^vs4 s4 0 pwl\(", deck, re.M)
     assert not re.search(r"^vs3 s3 0 pwl\(", deck, re.M)
     assert "wrdata step.txt v(out)" in deck
+
+
+# FORWARD BIAS
+ROW = {"kind": "row", "wn": 2, "wp": 4, "ln": 0.15, "lp": 0.15}
+SORTED = {"kind": "sorted", "wn": 8, "wp": 16, "ln": 0.15, "lp": 0.25}
+BODY_FREE = [(dict(ROW), 1)] * 4 + [(dict(SORTED), 1)] * 4
+
+
+def steady(volts=None):
+    """Every node at code 0: each pair passes its lower input, so node (k, i) sits at tap i 2^(k+1)."""
+    import numpy as np
+    values = {f"t{tap}": np.full(3, tap * LSB) for tap in range(257)}
+    for level in range(8):
+        for index in range(treedeck.pair_count(level)):
+            values[treedeck.output_node(level, index)] = np.full(3, (index << (level + 1)) * LSB)
+    values.update(volts or {})
+    return values
+
+
+# At code 0 a row tree's farthest node, tap 16 r, sits 8 LSB under its centre
+# tap, and a sorted pair's a0 and y sit 2^k LSB under its a1.
+def test_forward_bias_in_steady_state():
+    bias = path.forward_bias(BODY_FREE, steady())
+    assert bias[:4] == pytest.approx([8 * LSB] * 4, rel=1e-9)
+    assert bias[4:] == [0.0] * 4
+
+
+@pytest.mark.parametrize("swing", [0.3, -0.3])
+def test_forward_bias_of_a_row_node_either_way(swing):
+    import numpy as np
+    volts = steady({"n1_5": np.array([20 * LSB, 24 * LSB + swing, 20 * LSB])})
+    bias = path.forward_bias(BODY_FREE, volts)
+    assert bias[1] == pytest.approx(abs(swing), rel=1e-9)
+    assert bias[2] == pytest.approx(abs(swing), rel=1e-9)   # n1_5 is an input of pair (2, 2)
+    assert bias[0] == pytest.approx(8 * LSB, rel=1e-9)
+
+
+# A sorted pair's n+ at a1 or y forward-biases its p-well on a0 when a0
+# rises above them, its p+ at a0 or y its n-well on a1 when they rise above a1.
+# Pair (4, 0) holds a0 = n3_0 (0 V), a1 = n3_1 (16 LSB) and y = n4_0 (0 V).
+@pytest.mark.parametrize("node, value, expected", [("n4_0", 0.2, 0.2 - 16 * LSB), ("n4_0", -0.2, 0.2),
+                                                   ("n3_1", -0.25, 0.25), ("n3_0", 0.1, 0.1)])
+def test_forward_bias_of_a_sorted_pair(node, value, expected):
+    import numpy as np
+    volts = steady({node: np.array([0.0, value, 0.0])})
+    volts[node][[0, 2]] = steady()[node][[0, 2]]
+    assert path.forward_bias(BODY_FREE, volts)[4] == pytest.approx(expected, abs=1e-12)
+
+
+def test_read_nodes(tmp_path):
+    nodes = ["t0", "n0_0"]
+    (tmp_path / "nodes.txt").write_text(" time v(t0) v(n0_0)\n 0 0 0.1\n 1e-9 0 0.2\n")
+    values = path.read_nodes(tmp_path / "nodes.txt", nodes)
+    assert list(values["n0_0"]) == [0.1, 0.2]
+
+
+@pytest.mark.parametrize("text, words", [(" time v(t0)\n 0 0\n 1 0\n", "header"),
+                                         (" time v(t0) v(n0_0)\n 0 0 x\n 1 0 0\n", "not 3 numbers"),
+                                         (" time v(t0) v(n0_0)\n 0 0 nan\n 1 0 0\n", "finite"),
+                                         (" time v(t0) v(n0_0)\n 0 0 0\n", "finite rows")])
+def test_bad_nodes_file_fails(tmp_path, text, words):
+    (tmp_path / "nodes.txt").write_text(text)
+    with pytest.raises(DeckError, match=words):
+        path.read_nodes(tmp_path / "nodes.txt", ["t0", "n0_0"])
+
+
+def test_missing_nodes_file_fails(tmp_path):
+    with pytest.raises(DeckError, match="cannot read"):
+        path.read_nodes(tmp_path / "nodes.txt", ["t0"])
+
+
+def test_bench_rows_of_code_144():
+    # the path of 144 sits in row 9; the sibling chains of levels 1 to 3 stay in row 9,
+    # and those of levels 4 to 7 start at 144 ^ 16 = 128, 176, 208 and 16
+    assert path.bench_rows(BODY_FREE, 144) == [1, 8, 9, 11, 13]

@@ -215,3 +215,42 @@ def test_broken_deck_fails(tmp_path):
     with pytest.raises(DeckError):
         treedeck.run_ngspice(deck, tmp_path, "tree_dc")
     assert not (tmp_path / "tree_dc.txt").exists()
+
+
+# BODY-FREE TREE
+ROW = {"kind": "row", "wn": 2, "wp": 4, "ln": 0.15, "lp": 0.15}
+SORTED = {"kind": "sorted", "wn": 8, "wp": 16, "ln": 0.15, "lp": 0.25}
+BODY_FREE = [(dict(ROW), 1)] * 4 + [(dict(SORTED), 1)] * 4
+
+
+# Pair (k, i) of a local level covers taps i 2^(k+1) on, so its row is
+# i 2^(k+1) // 16, by hand for the corners of two rows.
+@pytest.mark.parametrize("level, index, centre", [(0, 0, "t8"), (0, 7, "t8"), (0, 8, "t24"), (1, 3, "t8"),
+                                                  (1, 4, "t24"), (3, 0, "t8"), (3, 15, "t248")])
+def test_row_wells_on_the_centre_tap(level, index, centre):
+    assert treedeck.wells_node(BODY_FREE, level, index) == centre
+
+
+def test_sorted_and_tg_leaves_have_no_wells_node():
+    assert treedeck.wells_node(BODY_FREE, 4, 0) is None
+    assert treedeck.wells_node(treedeck.stand_in_choice(), 0, 0) is None
+
+
+def test_whole_tree_ties_row_wells():
+    lines = treedeck.whole_tree(BODY_FREE)
+    assert "x0_8_0 t16 t17 n0_8 s0 sb0 vdd 0 t24 t24 mux2_l0" in lines
+    assert "x4_0_0 n3_0 n3_1 n4_0 s4 sb4 vdd 0 mux2_l4" in lines
+    assert sum(line.endswith(" t248 t248 mux2_l3") for line in lines) == 1
+
+
+def test_load_lines():
+    from ladder_study import area
+    wells = area.local_wells([{"spec": spec, "count": count} for spec, count in BODY_FREE])
+    lines = treedeck.load_lines(BODY_FREE, rows=[0, 15], wiring=1e-14)
+    pwell = area.well_junction(wells["pwell"])
+    assert lines[0] == (f"dpw0 t8 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor"
+                        f" area={pwell[0]:.6g} pj={pwell[1]:.6g}")
+    assert lines[3].startswith("dnw15 0 t248 sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=")
+    caps = [line for line in lines if line.startswith("cw")]
+    assert len(caps) == 255 and caps[0] == "cw1 t1 0 1e-14" and caps[-1] == "cw255 t255 0 1e-14"
+    assert treedeck.load_lines(treedeck.stand_in_choice()) == []
