@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ladder_study import area, leaves
+from ladder_study import area, leaves, wells
 from ladder_study.corners import CornerError, corner as corner_entry, header as model_header, read_printed
 from ladder_study.treedeck import (DeckError, command_line, number, pair_count, read_choice, read_table,
                                    run_ngspice, write_csv)
@@ -37,12 +37,8 @@ WAVE_FILE = "decoder.txt"
 
 # SELECT WIRING
 # Minimum met1 at the kit's Magic extraction figures (sky130A.tech), neighbours at minimum space taken as ground.
-MET1_WIDTH = 0.14
-MET1_SPACE = 0.14
-MET1_AREA_AF = 25.78
-MET1_FRINGE_AF = 40.57
-MET1_SIDEWALL_AF = 44.0
-MET1_SIDEWALL_OFFSET = 0.25
+MET1_WIDTH = 0.14          # met1.1
+MET1_SPACE = 0.14          # met1.2
 
 
 class DecoderError(Exception):
@@ -130,9 +126,11 @@ def wiring_farad(choice_data):
         raise DecoderError(f"cannot size the local tree band: {error}") from None
     pairs_per_tree = pair_count(LEVEL) // area.LOCAL_TREES
     length = band / pairs_per_tree + area.ROW_HEIGHT / pairs_per_tree
-    per_um = (MET1_AREA_AF * MET1_WIDTH + 2 * MET1_FRINGE_AF
-              + 2 * MET1_SIDEWALL_AF / (MET1_SPACE + MET1_SIDEWALL_OFFSET))
-    return length * per_um * 1e-18
+    try:
+        per_um = wells.metal_farad_per_um(1, MET1_WIDTH, MET1_SPACE)
+    except (wells.WellError, CornerError) as error:
+        raise DecoderError(str(error)) from None
+    return length * per_um
 
 
 def leaf_ports(text):

@@ -144,7 +144,8 @@ def local_load(choice, table):
 # with the kit's extraction coefficients for metal 2 to substrate (area and
 # fringe).  The sidewall to the neighbouring taps is left out, because the
 # string's slow modes move neighbouring taps together.
-def metal2_farad_per_um():
+def metal_farad_per_um(number=2, width=WIRE_WIDTH, space=None):
+    """Metal-to-substrate capacitance of a wire on metal number, per um (F), and to both neighbours at space."""
     path = Path(corners.pdk_root(), TECH)
     try:
         text = path.read_text()
@@ -154,14 +155,23 @@ def metal2_farad_per_um():
     if section is None:
         raise WellError(f"{path} has no extract section")
     extract = text[section.start():]
+    keys = ("defaultareacap", "defaultperimeter") + (("defaultsidewall",) if space is not None else ())
     values = {}
-    for key in ("defaultareacap", "defaultperimeter"):
-        found = re.search(rf"^\s*{key}\s+allm2\s+metal2\s+([0-9.]+)", extract, re.M)
+    for key in keys:
+        found = re.search(rf"^\s*{key}\s+allm{number}\s+metal{number}\s+([0-9.]+)(?:\s+([0-9.]+))?", extract, re.M)
         if found is None:
-            raise WellError(f"{path} has no {key} for metal2 in its extract section")
-        values[key] = float(found[1])
-    attofarad = values["defaultareacap"] * WIRE_WIDTH + 2 * values["defaultperimeter"]
+            raise WellError(f"{path} has no {key} for metal{number} in its extract section")
+        values[key] = (float(found[1]), float(found[2]) if found[2] else 0.0)
+    attofarad = values["defaultareacap"][0] * width + 2 * values["defaultperimeter"][0]
+    if space is not None:
+        # Magic's sidewall coupling is its coefficient over the spacing plus the offset
+        coupling, offset = values["defaultsidewall"]
+        attofarad += 2 * coupling / (space + offset)
     return attofarad * 1e-18
+
+
+def metal2_farad_per_um():
+    return metal_farad_per_um(2)
 
 
 def wire_farad(choice):

@@ -139,3 +139,14 @@ def test_tech_without_extract_section_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(wells.WellError, match="no extract section"):
         wells.metal2_farad_per_um()
+
+
+# Magic's sidewall coupling is its coefficient over the spacing plus its offset.
+def test_sidewall_by_hand(monkeypatch, tmp_path):
+    fake_tech(tmp_path, "extract\n defaultsidewall    allm1 metal1 44\t0.25\n defaultareacap     allm1 metal1 25.78\n"
+                        " defaultperimeter   allm1 metal1 40.57\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    by_hand = (25.78 * 0.14 + 2 * 40.57 + 2 * 44 / (0.14 + 0.25)) * 1e-18
+    assert wells.metal_farad_per_um(1, 0.14, 0.14) == pytest.approx(by_hand, rel=1e-12, abs=0)
+    with pytest.raises(wells.WellError, match="no defaultareacap for metal2"):
+        wells.metal_farad_per_um(2)
