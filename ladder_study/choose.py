@@ -33,13 +33,17 @@ def tied_lower(kind):
 
 # The body-free attempts hold the cold crossings like the locked corners.
 # string_418 estimates a shorter unit, 418 ohm at tt, which string_current
-# still allows at ff.
+# still allows at ff.  settle_1000 bounds the estimate at the row's 1000 ns
+# instead of the 800 ns target, because on the body-free tree the estimate
+# reads 1.3 to 1.5 times the whole tree.
 STRING_418_LENGTH = 2.42     # tclsh sizing/lever.tcl: the least length at 418 ohm or more at tt
 
 ATTEMPTS = {
     "body_free": {"leak_bound": LEAK_TARGET_LSB, "kinds": {}, "restarts": 2, "first": COLD_CORNERS},
     "string_418": {"leak_bound": LEAK_TARGET_LSB, "kinds": {}, "restarts": 2, "first": COLD_CORNERS,
                    "unit_length": STRING_418_LENGTH},
+    "settle_1000": {"leak_bound": LEAK_TARGET_LSB, "kinds": {}, "restarts": 2, "first": COLD_CORNERS,
+                    "target_ns": 1000.0},
     "current": {"leak_bound": LEAK_TARGET_LSB, "kinds": {}, "restarts": 1},
     "settle_first": {"leak_bound": None, "kinds": {}, "restarts": 2},
     "iso_lower": {"leak_bound": None, "kinds": tied_lower("iso"), "restarts": 2},
@@ -54,9 +58,9 @@ class ChoiceError(Exception):
     pass
 
 
-def bounds(corners=estimate.CORNER_NAMES, leak_bound=LEAK_TARGET_LSB):
+def bounds(corners=estimate.CORNER_NAMES, leak_bound=LEAK_TARGET_LSB, target=TARGET_NS):
     """(corner, figure, limit) of every bounded figure at the given corners."""
-    rows = [(corner, "settle_ns", TARGET_NS) for corner in corners]
+    rows = [(corner, "settle_ns", target) for corner in corners]
     if leak_bound is not None:
         rows += [(corner, "leak_lsb", leak_bound) for corner in LEAK_CORNERS if corner in corners]
     return rows
@@ -127,6 +131,7 @@ class Candidates:
         self.folder = Path(folder)
         self.corners = list(corners)
         self.unit_length = unit_length
+        self.target = TARGET_NS
         self.kinds = dict(kinds or {})
         index = estimate.table_index(self.folder)
         keys = sorted({key for key, _ in index})
@@ -188,7 +193,7 @@ class Candidates:
 
         # A tree under the target on the search codes is taken at all 256,
         # because a code between them can be slower by a few tenths of a percent.
-        if figures["settle_ns"] < TARGET_NS:
+        if figures["settle_ns"] < max(TARGET_NS, self.target):
             figures = estimate.figures(*estimate.combine(parts, counts, self.ohm[corner], self.vdd[corner],
                                                          load=load))
         return figures
@@ -263,7 +268,7 @@ def priority(rows, first=()):
     return locked + leaks + [row for row in rows if row not in locked and row not in leaks]
 
 
-def search(candidates, log=None, leak_bound=LEAK_TARGET_LSB, restarts=1, first=()):
+def search(candidates, log=None, leak_bound=LEAK_TARGET_LSB, restarts=1, first=(), target=TARGET_NS):
     def figures_at(tree, corner):
         return {corner: candidates.figure(tree, corner)}
 
@@ -295,7 +300,8 @@ def search(candidates, log=None, leak_bound=LEAK_TARGET_LSB, restarts=1, first=(
 
     # KEPT AND MISSED BOUNDS
     kept, missed = [], []
-    for bound in priority(bounds(candidates.corners, leak_bound), first):
+    candidates.target = target
+    for bound in priority(bounds(candidates.corners, leak_bound, target), first):
         if not any(holds(tree, kept + [bound]) for tree in trees):
             closest = min((tree for tree in trees if holds(tree, kept)),
                           key=lambda tree: (ratio_of(tree, bound),) + order(tree))
@@ -365,7 +371,8 @@ def tied_comparison(candidates, tree):
 
 # REPORT
 def summary(folder, tree, missed, command, corners=estimate.CORNER_NAMES, tied=(),
-            leak_bound=LEAK_TARGET_LSB, attempt=None, kinds=None, restarts=1, unit_length=None, first=()):
+            leak_bound=LEAK_TARGET_LSB, attempt=None, kinds=None, restarts=1, unit_length=None, first=(),
+            target=TARGET_NS):
     levels = as_levels(tree)
     index = estimate.table_index(folder)
     figures_by_corner = {}
@@ -389,7 +396,7 @@ def summary(folder, tree, missed, command, corners=estimate.CORNER_NAMES, tied=(
         "area_islands_um2": area.tree_area_um2(levels, "islands"),
         "local_tree": area.beside_row(levels),
         "row_um2": area.row_area_um2(),
-        "target_ns": TARGET_NS,
+        "target_ns": target,
         "leak_bound_lsb": leak_bound,
         "corners": figures_by_corner,
         "not_run": [corner for corner in estimate.CORNER_NAMES if corner not in corners],
@@ -478,6 +485,7 @@ def main(arguments=None):
         restarts = ATTEMPTS[options.attempt]["restarts"]
         first = ATTEMPTS[options.attempt].get("first", ())
         unit_length = ATTEMPTS[options.attempt].get("unit_length")
+        target = ATTEMPTS[options.attempt].get("target_ns", TARGET_NS)
         out = Path(options.out or ATTEMPT.format(options.attempt))
     else:
         leak_bound = {None: LEAK_TARGET_LSB, "none": None}.get(options.leak_bound, options.leak_bound)
@@ -485,6 +493,7 @@ def main(arguments=None):
         restarts = options.restarts or DEFAULT_RESTARTS
         first = COLD_CORNERS
         unit_length = None
+        target = TARGET_NS
         out = Path(options.out or CHOICE)
 
     try:
@@ -494,10 +503,10 @@ def main(arguments=None):
             print(f"choose: leaf {estimate.spec_label(estimate.spec_dict(key))} lacks tables at some corners, left out",
                   file=sys.stderr)
         tree, missed = search(candidates, log=lambda text: print(f"choose: {text}", file=sys.stderr),
-                              leak_bound=leak_bound, restarts=restarts, first=first)
+                              leak_bound=leak_bound, restarts=restarts, first=first, target=target)
         tied = tied_comparison(candidates, tree)
         result = summary(options.tables, tree, missed, command, corners, tied, leak_bound, options.attempt, kinds,
-                         restarts, unit_length, first)
+                         restarts, unit_length, first, target)
         result["left_out"] = [estimate.spec_label(estimate.spec_dict(key)) for key in candidates.incomplete]
     except (ChoiceError, estimate.TableError, area.AreaError, ValueError) as error:
         print(f"choose: {error}", file=sys.stderr)

@@ -478,3 +478,22 @@ def test_summary_of_a_row_tree(tmp_path):
     assert set(result["local_wells"]["per_corner"]) == set(estimate.CORNER_NAMES)
     assert result["local_tree"]["local_tree_um2"] == pytest.approx(
         result["local_wells"]["band_um"] * area.ROW_HEIGHT, rel=1e-12, abs=0)
+
+
+def test_settle_target_of_an_attempt():
+    rows = choose.bounds(target=1000.0)
+    assert {limit for _, name, limit in rows if name == "settle_ns"} == {1000.0}
+    assert choose.ATTEMPTS["settle_1000"]["target_ns"] == 1000.0
+    assert choose.ATTEMPTS["settle_1000"]["first"] == choose.COLD_CORNERS
+
+
+# The small tree settles ss_cold in 900 ns, between the two targets, so only
+# the higher target lets it win over the larger tree.
+@pytest.mark.parametrize("target, all_small", [(choose.TARGET_NS, False), (1000.0, True)])
+def test_search_takes_the_target(tmp_path, monkeypatch, target, all_small):
+    ron = ron_for(tmp_path / "probe", SMALL, "ss_cold", 900.0)
+    write_pair(tmp_path, small_ron=ron)
+    monkeypatch.setattr(choose, "COUNTS", (1,))
+    tree, missed = choose.search(choose.Candidates(tmp_path), target=target)
+    assert missed == []
+    assert all(key == estimate.spec_key(SMALL) for key, _ in tree) == all_small
