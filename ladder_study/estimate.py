@@ -291,8 +291,9 @@ def level_parts(table, level, ohm):
 
     # a row leaf's well current is drawn from its row's centre tap
     if WELL_CURRENT in table["leak"][level][SIDES[0]]:
-        well = np.where(high, *[lookup(table["leak"][level][side]["volts"], table["leak"][level][side][WELL_CURRENT],
-                                       lower * lsb, f"{table['path']}: leak.{level}.{side}") for side in SIDES])
+        sides = [lookup(table["leak"][level][side]["volts"], table["leak"][level][side][WELL_CURRENT],
+                        lower * lsb, f"{table['path']}: leak.{level}.{side}") for side in SIDES]
+        well = np.where(high, sides[1], sides[0])
         centre = (lower // ROW_UNITS) * ROW_UNITS + ROW_UNITS // 2
         parts["shift"] -= np.sum(well * transfer(ohm, column, centre), axis=1)
 

@@ -18,7 +18,7 @@ def table(spec, corner, ron=1000.0, caps=CAPS, leak=no_leak, levels=range(8), we
 
     ron: ohms, or a function of the signal voltage.
     leak: function of (level, side) giving constant (i_a0, i_a1, i_y) in A.
-    well: a row leaf's current into its wells (i_w) in A, at every level.
+    well: a row leaf's current into its wells (i_w) in A at every level, or a function of the side.
     ron_sides: (low, high) ohms of a sorted leaf at every level.
     """
     entry = estimate.CORNERS[estimate.CORNER_NAMES.index(corner)]
@@ -44,7 +44,8 @@ def table(spec, corner, ron=1000.0, caps=CAPS, leak=no_leak, levels=range(8), we
                 "volts": points, **{name: [float(value)] * len(points)
                                     for name, value in zip(("i_a0", "i_a1", "i_y"), currents)}}
             if spec["kind"] == "row":
-                result["leak"][str(level)][side]["i_w"] = [float(well)] * len(points)
+                value = well(side) if callable(well) else well
+                result["leak"][str(level)][side]["i_w"] = [float(value)] * len(points)
     if ron_sides is not None:
         result["ron_levels"] = {str(level): {side: [float(value)] * volts.size
                                              for side, value in zip(("low", "high"), ron_sides)}

@@ -470,3 +470,18 @@ def test_missing_well_table_fails(tmp_path):
     (tmp_path / "wells_ss.json").unlink()
     with pytest.raises(estimate.TableError, match="cannot read the well table"):
         estimate.estimate(estimate.load_levels(tmp_path, tables.uniform(TG), "ss"), folder=tmp_path)
+
+
+# A pair whose code bit is set selects its upper input and takes the high
+# side's well current: at code 0 every level-0 pair is on its low side, at
+# code 255 on its high side, so the shift at tap 128 follows the side given.
+@pytest.mark.parametrize("low, high", [(CURRENT, 0.0), (0.0, CURRENT)])
+def test_row_well_current_takes_the_pair_side(tmp_path, low, high):
+    tables.write(tmp_path, ROW, "ss", levels=range(4), well=lambda side: low if side == "low" else high)
+    table = estimate.read_table(tmp_path / tables.name(ROW, "ss"))
+    shift = estimate.level_parts(table, 0, R_SS)["shift"]
+    centres = [16 * row + 8 for row in range(16)]
+    full = -8 * CURRENT * sum(R_SS * min(128, tap) * (256 - max(128, tap)) / 256 for tap in centres)
+    # code 128 has bit 0 clear, code 129 set; every level-0 pair follows the code's own bit
+    assert shift[128] == pytest.approx(full if low else 0.0, rel=1e-9, abs=1e-15)
+    assert shift[129] != pytest.approx(shift[128], rel=1e-3)
