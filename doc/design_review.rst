@@ -9,7 +9,9 @@ The changes made while building ``ladder256`` (odd rows mirrored, metal 3 straps
 
 The changes made while adding the supply and mc benches, the measurement package and the layout check (both benches on ``ladder256`` until ``rstring8`` exists, a lone kit unit in the supply bench, mismatch drawn at tt only by the signoff run, the unit spread of one sample, the layout check's rules, the layout faults as patches of the build script, cut_res_spacing on both cells, the pinned venv) were reviewed by a reviewer who had no part in them. It read the requirements, the plan, the earlier reviews, the limits and the built sources, and ran the build, the layout check, the test suite, a whole signoff run, the mc bench at each corner, the spread module on every sample, the wiring deck and its own layout damage. It found DR22 to DR25. It did not check anything of ``rstring8``, tap leakage with a tree attached, the sizing split beyond its tests, density or antennas.
 
-The switch study's choice of a leaf, size and count for every tree level (doc/switch_study.rst) changes the plan's tree, and was reviewed by a reviewer who had no part in it. It read the requirements, the plan and a summary of the change (the tree, how it was chosen and its figures), and could read the study's code and gate tables but not the earlier reviews. It ran ngspice on single devices and on the whole tree's operating point with copies of the study code, numpy estimates of wiring load and of the floorplan, and the trial cells of ``bench/study/iso_trial.tcl`` in Magic. It found SW1 to SW4. It found the deep n-well rules of the area model, the bulk-switched leaf's tie polarities, the decoder's largest load and the re-estimated attempts sound. It did not check decoder edges, latch-up around the y-tied wells, or any extracted tree. The tree it read was chosen before SW1 was mended, so its figures are those of the earlier tree.
+The switch study's choice of a leaf, size and count for every tree level (doc/switch_study_first.rst) changes the plan's tree, and was reviewed by a reviewer who had no part in it. It read the requirements, the plan and a summary of the change (the tree, how it was chosen and its figures), and could read the study's code and gate tables but not the earlier reviews. It ran ngspice on single devices and on the whole tree's operating point with copies of the study code, numpy estimates of wiring load and of the floorplan, and the trial cells of ``bench/study/iso_trial.tcl`` in Magic. It found SW1 to SW4. It found the deep n-well rules of the area model, the bulk-switched leaf's tie polarities, the decoder's largest load and the re-estimated attempts sound. It did not check decoder edges, latch-up around the y-tied wells, or any extracted tree. The tree it read was chosen before SW1 was mended, so its figures are those of the earlier tree.
+
+After the switch study the plan gained a tree with no body effect on any level (its Switch sizing section, "The body-free tree"), and that change was reviewed by a reviewer who had no part in it. It read the requirements, the plan, the first study and the kit's Magic rules, and ran path benches with tap resistance, a whole body-free tree of 255 pairs on a 256-unit string at ss, -40 C, 1.62 V, and the kit's well diodes at 125 C. It found BF1 to BF5, which the plan's review record lists and which are copied here with what covers them. It ran no Magic, DRC, LVS or extraction, no locked corner of the whole tree and no decoder edges.
 
 Each finding below has the failing case, its severity, the fix that was made to the plan and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part is listed in ``signoff/pending``.
 
@@ -36,12 +38,12 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - high
      - At ss, -40 C and 1.62 V a 4/8 um gate peaks at 249 kohm near 0.9 V, and the step from code 0 to 145 takes 2.31 us with 16 um gates and 1.03 us with 64 um. No width settles 1 pF in 1 us there.
      - Switch sizing is a study of on-resistance and leakage per level at every corner and crossing. The body-tied gate ``sw_tg_iso`` on the lower levels is the first mend to try. A crossing still missed after three recorded attempts is listed with its best figure.
-     - In part. The switch study (doc/switch_study.rst) repeats the peak with the leaves written as fingers (214.7 kohm for tg 4/8 um at ss_cold) and records six searches in doc/study/attempt_*.json. Under the 0.05 LSB leakage bound the best ss_cold estimate is 12,894 ns, and only body-tied lower levels reach 3,228 ns, at 0.4 LSB of leakage at 125 C. The chosen tree's path bench with a 12 us hold gives 7,312 ns for 0 to 144 against the operating point, and 2,723 ns at tt_cold at ss_cold. Listed as ``miss:study:cold_crossings``. The crossings run on ``rstring8`` is not built yet.
+     - In part. The switch study (doc/switch_study_first.rst) repeats the peak with the leaves written as fingers (214.7 kohm for tg 4/8 um at ss_cold) and records six searches in doc/study/first/attempt_*.json. Under the 0.05 LSB leakage bound the best ss_cold estimate is 12,894 ns, and only body-tied lower levels reach 3,228 ns, at 0.4 LSB of leakage at 125 C. The chosen tree's path bench with a 12 us hold gives 7,312 ns for 0 to 144 against the operating point, and 2,723 ns at tt_cold at ss_cold. The body-free tree (doc/switch_study.rst) brings the whole tree to 1,653 ns at ss_cold and 979 ns at tt_cold (0 to 144 and its neighbours, ``python3 -m ladder_study.path --whole-tree``), still over the 1,000 ns row at ss_cold. Listed as ``miss:study:cold_crossings``. The crossings run on ``rstring8`` is not built yet.
    * - DR4
      - high
      - At ff, 125 C and 1.62 V the off p-switch next to the code-127 path leaks into the 40 kohm tap source. With 12/24 um gates code 127 reads 1.9 LSB high and DNL(128) is -1.89. At the locked ss corner model_gap passes 0.1 LSB once the p-switch is wider than about 30 um.
      - The switch study bounds leakage times tap source resistance under 0.05 LSB at ss, 125 C and at the hot crossing. Width goes to the body-tied lower levels, and narrow or longer-channel devices go to the upper levels.
-     - In part. The whole tree's dc at ff_hot with high-corner resistors reads +0.0078 LSB at code 127 and +0.0414 LSB at code 191, the worst, against the estimate's +0.0405 (``python3 -m ladder_eval.treedeck``, doc/study/tree_dc_ff_hot.csv), with L = 0.18 um pfets on levels 4 to 6 and 0.25 um on level 7. The crossings run and model_gap at ss in CI wait for ``rstring8``.
+     - In part. The whole tree's dc at ff_hot with high-corner resistors reads +0.0078 LSB at code 127 and +0.0414 LSB at code 191, the worst, against the estimate's +0.0405 (``python3 -m ladder_study.treedeck``), with L = 0.18 um pfets on levels 4 to 6 and 0.25 um on level 7 (doc/study/first/tree_dc_ff_hot.csv). The body-free tree reads +0.0385 LSB at code 127, its worst, against the estimate's +0.0386 (doc/study/tree_dc_ff_hot.csv). The crossings run and model_gap at ss in CI wait for ``rstring8``.
    * - DR5
      - high
      - The settling steps ended only at codes 0, 127, 128 and 255, but the gates' resistance peaks at codes 142 to 147 at 1.62 V. At the cold crossing 0 to 128 settles in 0.41 us while 0 to 145 takes 2.31 us, so the bench would pass a DAC that fails.
@@ -91,7 +93,7 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - high
      - The sizing's settling budget takes 32 kohm for the tree (eight 4/8 um gates) at every corner, but that holds only at ss and 125 C. In the review's ngspice sweeps at 1.62 V one gate peaks at 22.0 kohm at ss and 27 C, 28.9 kohm at ff and -40 C, 90.3 kohm at tt and -40 C and 259 kohm at ss and -40 C, which estimates 1.18 us, 1.43 us, 4.2 us and 11.7 us for the worst step, all inside the specification's ranges. The string's 64 R is about 2 % of the cold path, so no unit size mends it, and the sizing note's claim that half of the budget covered the cold crossing was false.
      - The sizing note no longer makes that claim and says where R_tree holds. The mend belongs to the switch study, which must settle the tree before the ``ladder256`` floorplan fixes where the trees go. Low-threshold devices measured 3.4 kohm cold but leak 1.55 uA at ff and 125 C, and the requirements name nfet_01v8 and pfet_01v8, so that option is not taken without the user's word. A case still missed after three recorded attempts stays listed with its best figure.
-     - In part. The gate tables give the peaks at every study corner (doc/study/gates.csv), and the whole-tree transient adds a cause that the review did not name: the tree's capacitance on the string, about 7 pF, which the estimate now counts. The chosen tree settles every locked corner on the whole tree (doc/switch_study.rst) and misses the cold crossings (``miss:study:cold_crossings``). doc/sizing.rst is regenerated with the corrected text, and tests/tcl/sizing.test holds it to the script.
+     - In part. The gate tables give the peaks at every study corner (doc/study/first/gates.csv), and the whole-tree transient adds a cause that the review did not name: the tree's capacitance on the string, about 7 pF, which the estimate now counts. The chosen tree settles every locked corner on the whole tree (doc/switch_study_first.rst) and misses the cold crossings (``miss:study:cold_crossings``). doc/sizing.rst is regenerated with the corrected text, and tests/tcl/sizing.test holds it to the script.
    * - DR14
      - medium
      - ``ladder::ring`` grows the box to whole 1 um segments and splits the excess, which left the north and south ring edges 0.195 um short of the array. The dummy bars end on the array edge, so all 38 dummies floated on 34 nets. LVS still passed, because it drops shorted dummies on both sides.
@@ -156,22 +158,22 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - high
      - The bulk-switched gate's body ties leak at every code, which the plan's estimate did not count.
      - Ties are drawn at L of at least 0.5 um and counted in the leaf's tables and the per-code estimate.
-     - The bulk leaf of ``ladder_eval.leaves`` holds its four 0.42/0.5 um ties, counted in its gate tables. The leaf was dropped from the choice, because its wells float where the ties stop conducting and ngspice finds no operating point at ss_cold and tt_cold (doc/switch_study.rst). Every leak is taken at the leaf's own sizes, and every device as its drawn fingers (SW1).
+     - The bulk leaf of ``ladder_study.leaves`` holds its four 0.42/0.5 um ties, counted in its gate tables. The leaf was dropped from the choice, because its wells float where the ties stop conducting and ngspice finds no operating point at ss_cold and tt_cold (doc/switch_study_first.rst). Every leak is taken at the leaf's own sizes, and every device as its drawn fingers (SW1).
    * - CR2
      - medium
      - At code 127 the top pair of every level passes T255 into a lower tap, which no path bench holds.
      - The estimate injects all 255 pairs' currents through the string, and a whole-tree dc confirms codes 63, 127, 191 and 223 at ff_hot with high-corner resistors.
-     - ``python3 -m ladder_eval.treedeck`` at ff_hot and ss agrees with the estimate within 0.004 LSB at those codes (doc/study/tree_dc_*.csv).
+     - ``python3 -m ladder_study.treedeck`` at ff_hot and ss agrees with the estimate within 0.004 LSB at those codes (doc/study/first/tree_dc_*.csv).
    * - CR3
      - medium
      - Separate deep n-well islands for 248 pairs take at least 21,000 um2.
      - The study compares one deep n-well per local tree, separate islands and the n-well-only pair by area, capacitance and settling.
-     - ``ladder_eval.area`` gives 16,364 against 45,609 um2 for iso 2/4 um on levels 0 to 4, and the choice compares settling and leakage of each drawing. The trial cells of ``bench/study/iso_trial.tcl`` (one deep n-well with a p-well hole per pair, and an island per pair) give 0 errors in Magic's full DRC. The chosen tree ties level 3 only, one pair per local tree. The islands' area in the model is high (``miss:study:islands_area``).
+     - ``ladder_study.area`` gives 16,364 against 45,609 um2 for iso 2/4 um on levels 0 to 4, and the choice compares settling and leakage of each drawing. The trial cells of ``bench/study/iso_trial.tcl`` (one deep n-well with a p-well hole per pair, and an island per pair) give 0 errors in Magic's full DRC. The chosen tree ties level 3 only, one pair per local tree. The islands' area in the model is high (``miss:study:islands_area``).
    * - CR4
      - medium
      - The kit's fet wrappers default the junction areas to zero.
      - Every study bench gives areas and perimeters from the leaf's drawing, and sw_tg_iso stays on levels 0 to 4.
-     - ``ladder_eval.leaves.junctions`` and tests/python/test_leaves.py, which also hold the finger instances (SW1). The gate tables show the tied n-well forward-biased on level 7 (0.77 mA for nw 4/8 um at ff_hot).
+     - ``ladder_study.leaves.junctions`` and tests/python/test_leaves.py, which also hold the finger instances (SW1). The gate tables show the tied n-well forward-biased on level 7 (0.77 mA for nw 4/8 um at ff_hot).
    * - CR5
      - low
      - The worst case for leakage is ff devices at 125 C and 1.62 V with high-corner resistors.
@@ -181,11 +183,11 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - high
      - The study wrote every device as one instance of its whole width, so ngspice took the kit's wide-device bin, while the leaves are drawn, and will extract, as 2 um fingers. At ff, 125 C and 1.62 V an 8/0.18 um pfet with 0.9 V across passes 2.75 nA as one instance and 8.78 nA as four fingers. With finger tables the earlier tree read +0.066 LSB at code 127 in the estimate and +0.068 LSB in the whole tree's operating point, over the 0.05 LSB bound.
      - Every leaf device is written as its drawn fingers, each at most 2 um wide with its share of the junctions. The gate tables were rebuilt and the tree chosen again. The 32/64 um leaf left the grid, because it only repeats the fingers of two 16/32 um leaves.
-     - ``test_fingers_add_up`` and ``test_tg_subckt`` in tests/python/test_leaves.py. ``ngspice -b bench/study/finger_bins.sp`` gives the three currents of one wide, one nf = 4 and four finger instances. The gate tables and choice in doc/switch_study.rst, and the whole-tree dc at ff_hot and ss.
+     - ``test_fingers_add_up`` and ``test_tg_subckt`` in tests/python/test_leaves.py. ``ngspice -b bench/study/finger_bins.sp`` gives the three currents of one wide, one nf = 4 and four finger instances. The gate tables and choice in doc/switch_study_first.rst, and the whole-tree dc at ff_hot and ss.
    * - SW2
      - medium
      - The local tree was said to fit "a 3.6 um strip along its row", its area over the row length. The rows abut at their 7.87 um pitch, so a local tree can only sit at its row's end, where one line of the earlier tree's leaves was 77.4 um long and widened ``ladder256`` from 116.3 um to about 194 um.
-     - ``ladder_eval.area.beside_row`` gives the least width of a band at the row pitch, and the study states the width that the trees add (56.5 um in one line for the chosen tree). The chooser still ranks trees by area.
+     - ``ladder_study.area.beside_row`` gives the least width of a band at the row pitch, and the study states the width that the trees add (56.5 um in one line for the chosen tree). The chooser still ranks trees by area.
      - ``test_beside_row`` in tests/python/test_area.py. Ranking by footprint is listed as ``unbuilt:study:tree_footprint``.
    * - SW3
      - low
@@ -196,4 +198,29 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - low
      - The plan and the study said that the kit has no n-well to substrate diode. The kit keeps ps2nw in its parasitics library, which the combined library that the study loads does not include. Its capacitance is lower than that of the ps2dn stand-in (7.8 against 10.5 fF for the level-4 n-well of the earlier tree), so the stand-in is conservative for settling.
      - The study says so. Whether ps2nw, whose leakage parameters differ, should replace the stand-in is left open.
-     - Not yet (``unbuilt:study:extracted_tree``).
+     - Mended in the body-free study. Every well junction is the kit's ps2nw or pw2dn model without series resistance, with the junction multipliers read from the kit's corner files, and the stand-in and its copied subcircuits are gone (``test_header`` in tests/python/test_corners.py, ``test_wells_use_the_kit_models`` in tests/python/test_leaves.py, ``test_kit_junction_against_hand`` in tests/python/test_wells.py).
+   * - BF1
+     - high
+     - A local tree whose 15 pairs share one p-well and one n-well needs about 12 um across its wells, as the clean iso trial cell is. The row band is 7.87 um tall, and side-by-side wells put an n-well against a deep n-well at every abutment.
+     - The floorplan is open between a tree block beside the array with its taps routed over the rows, and a tree split into an n half and a p half (the p-well holes in one merged deep n-well column, the tap-biased n-wells in a second column). It is chosen by area and by the tap wiring, which counts in settling.
+     - In part. ``ladder_study.area.local_wells`` draws the split tree, two strips of each half in the row pitch, and the study takes its wells and its band (44.5 um for the chosen tree) into the estimate and the whole tree (``test_local_wells_by_hand`` in tests/python/test_area.py). The drawn tree16 and rstring8 in drc, lvs and pex are not built yet (``unbuilt:cell:tree16``).
+   * - BF2
+     - high
+     - The whole body-free tree on a 256-unit string at ss, -40 C, 1.62 V, with 4/8 um local and 8/16 um global pairs, 160 fF of well per centre tap and 10 fF of wiring per tap, settles in 1,065 ns, over the 1,000 ns row. Wider switches made it slower.
+     - Sizes are judged on the whole tree with the string, the wells from their drawn areas and the tap wiring. The string's unit is the next lever, estimated before any unit is redrawn, and a crossing still missed stays listed with its best figure.
+     - The whole-tree runs at all eight corners with wells and wiring (``python3 -m ladder_study.path --whole-tree``, doc/study/path_CORNER.csv), and the attempts body_free, string_418 and settle_1000 (doc/study/attempt_*.json). The review's tree (doc/study/review_tree.json) with its wells and 7.4 fF of wiring per tap settles 0 to 144 in 994 ns here. The chosen tree takes 1,653 ns at ss_cold, listed as ``miss:study:cold_crossings``. The crossings on the extracted rstring8 wait for it (``unbuilt:run:crossings``).
+   * - BF3
+     - medium
+     - The fixed tran chain ends at 136, 144 and 152, but the body-free tree's slowest steps end elsewhere (148 from 0 and 140 from 255 in the review's tree).
+     - The chain adds the study's slowest end codes of the chosen tree as a fixed list in the bench.
+     - In part. The estimate's slowest end codes of the chosen tree are 145 and 144 at ss_cold and 146 and 145 at tt_cold (doc/study/estimate_choice_ss_cold.csv), and the whole-tree runs step to 145 and 146 from 0 and from 255 as well. The tran bench and its chain are not built yet (``rstring8:spec:settling``).
+   * - BF4
+     - medium
+     - rstring8 was built from 17 identical tree16 of one mux2, while the local and global trees have different leaves, body nets and sizes, so LVS could not match.
+     - Two pair subcircuits (mux2_row, mux2_sorted), tree16 of mux2_row with its wells on the centre tap, a global tree of mux2_sorted, each matching its leaves.
+     - In part. ``ladder_study.leaves`` writes both pairs with their body nets and the study's decks tie a row pair's wells to its centre tap (``test_row_wells_are_ports``, ``test_sorted_bodies_on_its_inputs``, ``test_whole_tree_ties_row_wells``). The leaves, netlists and LVS are not built yet (``unbuilt:leaf:mux2_row``, ``unbuilt:leaf:mux2_sorted``).
+   * - BF5
+     - low
+     - "No junction is ever forward-biased" holds only in steady state. 1 ns after the step 0 to 255 at tt, 1.8 V a row-15 path node sits 0.64 V below its p-well. The vertical npn of n+, isolated p-well and deep n-well is not in the kit's models.
+     - The claim is stated for steady state, and the study records the worst transient forward bias per level on the whole tree at 125 C.
+     - ``python3 -m ladder_study.path --whole-tree --forward-bias`` at ss and ff_hot reads every junction of the whole tree against its well during each step (doc/study/path_ss.csv and path_ff_hot.csv, ``test_forward_bias_of_a_row_node_either_way`` and ``test_forward_bias_of_a_sorted_pair`` in tests/python/test_path.py). The worst is 0.64 V on level 3 and 0.63 V on level 5 at ff_hot in the step 0 to 255, and 0.30 V on level 0. The npn's injection is not modelled, and the transient on the extracted tree waits for it (``miss:study:forward_bias``).

@@ -1,5 +1,7 @@
-Switch study
-============
+Switch study: the rail-bodied tree
+==================================
+
+This note records the first study, whose tree the body-free tree replaced (see the switch study). Its figures come from the commits named below, when the study's modules were ``ladder_eval`` and its results lay in ``doc/study``. They now lie in ``doc/study/first``.
 
 The tree of ``rstring8`` is 255 two-input pairs (mux2) in 8 levels, driven by the code bits, with OUT unbuffered into 1 pF. Levels 0 to 3 form the 16 local 16:1 trees beside the string rows, and levels 4 to 7 the global 16:1 tree. In every pair one gate is on for every code, so every tree node is tied through on-gates to one tap, and the two inputs of a level-k pair sit 2^k LSB apart. The study measures candidate leaves at every corner and crossing, estimates settling and leakage for every code, picks a leaf, size and count per level, and checks the pick on an eight-pair path bench and on the whole tree.
 
@@ -147,9 +149,9 @@ Both are held to linear ngspice networks in pytest. The leakage agrees within 1e
 
 The estimate takes the on-resistance at the end voltage for the whole step, so it is pessimistic where the resistance peaks sharply, at the cold crossings most of all.
 
-.. image:: study/settle.png
+.. image:: study/first/settle.png
 
-.. image:: study/leak.png
+.. image:: study/first/leak.png
 
 The plots are drawn by ``python3 -m ladder_eval.plots`` for the chosen tree.
 

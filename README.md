@@ -2,7 +2,7 @@
 
 maze-ladder is a Magic Tcl library that tiles SKY130 leaf cells into linear resistor DACs. The leaves are a unit `sky130_fd_pr__res_high_po` resistor, its dummy and a ptap guard-ring segment and corner. `leaf/paint.tcl` paints all four in Magic: the unit and the dummy are the kit's own resistor generator output at the size in `sizing/unit.tcl`, with our metal 1 jumpers or tie bar added, and the ring pieces are painted box by box. The library places them into rows of units with end dummies, dummy rows and a closed guard ring, and labels the taps on metal in the top cell, so that the extracted layout keeps the INL of the schematic.
 
-The reference design is `rstring8`, an 8-bit resistor-string DAC on 1.8 V devices. Two of its blocks are built and pass DRC, LVS and R-C extraction in sign-off: `ladder16`, one row of 16 units with its dummies and ring, and `ladder256`, the whole string of 16 rows in interleaved order with its straps (doc/ladder256.rst). Two benches run on the extracted `ladder256` for now, because `rstring8` is not built yet: `bench/supply.sp` gives the string current and `bench/mc.sp` the tap voltages of each mismatch sample, which `ladder_eval.mc` turns into INL and DNL. They move to `rstring8` when it exists. The switch study (doc/switch_study.rst) has chosen a leaf, size and count for every tree level, and its tree misses settling at the two cold crossings. The tree, the decoder and the dc and tran benches are not built yet. `signoff/pending` lists every part and row that is still open.
+The reference design is `rstring8`, an 8-bit resistor-string DAC on 1.8 V devices. Two of its blocks are built and pass DRC, LVS and R-C extraction in sign-off: `ladder16`, one row of 16 units with its dummies and ring, and `ladder256`, the whole string of 16 rows in interleaved order with its straps (doc/ladder256.rst). Two benches run on the extracted `ladder256` for now, because `rstring8` is not built yet: `bench/supply.sp` gives the string current and `bench/mc.sp` the tap voltages of each mismatch sample, which `ladder_eval.mc` turns into INL and DNL. They move to `rstring8` when it exists. The switch study (doc/switch_study.rst) has chosen a body-free tree, with each local tree's wells on its row's centre tap and each global pair's wells on its own inputs. On the whole tree it settles every corner inside 1 us but ss at -40 C and 1.62 V, where it takes 1.65 us. The tree, the decoder and the dc and tran benches are not built yet. `signoff/pending` lists every part and row that is still open.
 
 ## Set-up
 
@@ -28,11 +28,12 @@ The flow runs on a machine with the SKY130 PDK under `$PDK_ROOT` (sky130A) and t
 | `make` | builds every layout from source and runs `signoff run signoff/rstring8.toml` |
 | `make test` | runs the Tcl test suites and the pytest suite in `tests/python`, and ends with a line `N passed, N failed` |
 | `make venv` | makes `build/venv` and installs the numpy, pytest and matplotlib versions pinned in `requirements.txt` from PyPI |
-| `make study` | reruns the switch study (doc/switch_study.rst): gate tables into `build/study/tables`, then the chooser, estimates, plots, path bench and whole-tree dc into `doc/study`; not run by CI, several hours on two cores (the gate tables alone take about 35 minutes on eight cores) |
+| `make study` | reruns the switch study (doc/switch_study.rst): gate and well tables into `build/study/tables`, then the chooser and its attempts, estimates, plots, path bench, whole tree, whole-tree dc and the decoder bit's bench into `doc/study`; not run by CI, several hours (the gate tables alone take about 40 minutes on eight cores) |
 | `make check-layout` | writes the GDS of both cells from Magic and runs `checks/layout_check.py` on each |
 | `make layout` | builds `build/mag/ladder16.mag` and `build/mag/ladder256.mag` with `designs/CELL/build.tcl` |
 | `make netlist` | retypes `netlist/ladder256.spice` with `netlist/ladder256.tcl` when the script changes |
 | `make sizing` | reruns `sizing/sizing.tcl`, which writes `doc/sizing.rst` and `sizing/unit.tcl` |
+| `tclsh sizing/lever.tcl` | prints sizing's figures (value at each corner, sigma_e, string current, predicted inl_mc) for the present unit, a unit of 418 ohm at tt and the shortest unit within the string current limit; an estimate for the switch study, which redraws nothing |
 | `make leaves` | repaints the leaves in `leaf/` from `sizing/unit.tcl` |
 
 LVS drops shorted dummies, so it cannot see a dummy that floats. `checks/ties.tcl` reads Magic's flat extraction of a built layout (made by `checks/extract_flat.tcl`) and requires every dummy to have both heads on VSS and the units to form one string from VREFL to VREFH. The tests run it on `ladder16` and `ladder256`.
