@@ -41,13 +41,13 @@ def _text(path, line, raw):
         raise TapError(path, line, "line is not ASCII text") from None
 
 
-def _number(path, line, field, name):
+def field_number(path, line, field, name, error=TapError):
     try:
         value = float(field)
     except ValueError:
-        raise TapError(path, line, f"{name} '{field}' is not a number") from None
+        raise error(path, line, f"{name} '{field}' is not a number") from None
     if not np.isfinite(value):
-        raise TapError(path, line, f"{name} '{field}' is not finite")
+        raise error(path, line, f"{name} '{field}' is not finite")
     return value
 
 
@@ -79,8 +79,8 @@ def read_taps(path):
             raise TapError(path, line, "blank line")
         if len(fields) != 2:
             raise TapError(path, line, f"expected 2 fields (tap and volts), found {len(fields)}")
-        index = _number(path, line, fields[0], "tap index")
-        value = _number(path, line, fields[1], "voltage")
+        index = field_number(path, line, fields[0], "tap index")
+        value = field_number(path, line, fields[1], "voltage")
         if index != tap:
             raise TapError(path, line, f"tap index {fields[0]} on the row of tap {tap}")
         volts[tap] = value

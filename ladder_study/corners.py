@@ -94,11 +94,7 @@ def well_diode_lines(entry):
             found = re.findall(rf"^\+\s*{name}\s*=\s*([^\s;]+)", text, re.M)
             if len(found) != 1:
                 raise CornerError(f"{corner_file} sets {name} {len(found)} times, once expected")
-            try:
-                value = float(found[0])
-            except ValueError:
-                raise CornerError(f"{corner_file}: {name} = {found[0]!r} is not a number") from None
-            lines.append(f".param {name} = {value!r}")
+            lines.append(f".param {name} = {finite(found[0], name, corner_file)!r}")
         model_file = folder / "parasitics" / f"{model}.model.spice"
         if not re.search(rf"^\.model\s+{model}\s+d\b", _read_kit(model_file), re.M):
             raise CornerError(f"{model_file} holds no diode model {model}")
@@ -165,12 +161,17 @@ def read_printed(text, name, where, error=CornerError):
     values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
     if len(values) != 1:
         raise error(f"{where}: expected one '{name} = ' line from ngspice, found {len(values)}")
+    return finite(values[0], name, where, error)
+
+
+def finite(text, name, where, error=CornerError):
+    """The finite number that text holds, raising error otherwise."""
     try:
-        value = float(values[0])
+        value = float(text)
     except ValueError:
-        raise error(f"{where}: {name} '{values[0]}' is not a number") from None
+        raise error(f"{where}: {name} '{text}' is not a number") from None
     if not math.isfinite(value):
-        raise error(f"{where}: {name} '{values[0]}' is not finite")
+        raise error(f"{where}: {name} '{text}' is not finite")
     return value
 
 

@@ -96,12 +96,16 @@ def table_path(folder, spec, corner, index=None):
 
 # TABLE READER
 # Everything that knows the gate tables' layout is in this one function.
+def read_json(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise TableError(f"{path}: cannot read the {what} ({error})") from None
+
+
 def read_table(path):
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise TableError(f"{path}: cannot read the table ({error})") from None
+    data = read_json(path, "table")
 
     def fail(reason):
         raise TableError(f"{path}: {reason}")
@@ -568,10 +572,7 @@ def figures(settle_ns, leak_lsb, codes=None):
 # CHOICE FILE
 def read_choice(path):
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise TableError(f"{path}: cannot read the choice ({error})") from None
+    data = read_json(path, "choice")
     levels = data.get("levels") if isinstance(data, dict) else None
     if not isinstance(levels, list) or len(levels) != LEVELS:
         raise TableError(f"{path}: 'levels' must list {LEVELS} entries, level 0 first")

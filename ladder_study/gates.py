@@ -1,7 +1,6 @@
 import argparse
 import csv
 import json
-import math
 import os
 import re
 import subprocess
@@ -14,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from ladder_study import corners, leaves
-from ladder_eval.taps import PlacedError, read_bytes
+from ladder_eval.taps import PlacedError, field_number, read_bytes
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "study" / "tables"  # not committed, tens of MB
@@ -304,13 +303,7 @@ def read_wrdata(path, names, rows):
         if len(fields) != len(names):
             raise GateError(path, number, f"expected {len(names)} fields, found {len(fields)}")
         for column, field in enumerate(fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise GateError(path, number, f"{names[column]} '{field}' is not a number") from None
-            if not math.isfinite(value):
-                raise GateError(path, number, f"{names[column]} '{field}' is not finite")
-            values[row, column] = value
+            values[row, column] = field_number(path, number, field, names[column], GateError)
     if len(lines) - 1 < rows:
         raise GateError(path, len(lines), f"file ends after {len(lines) - 1} data rows, expected {rows}")
     return {name: values[:, column] for column, name in enumerate(names)}
