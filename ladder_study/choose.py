@@ -6,7 +6,7 @@ from pathlib import Path
 from ladder_study import area, estimate
 from ladder_study import corners as study_corners
 
-TARGET_NS = 800.0          # the estimate reads 13 to 19 % slower than the whole tree; leaves room for extraction
+TARGET_NS = 800.0          # the estimate read 13 to 19 % over the whole tree on the first tree, 24 to 44 % on the body-free one
 LEAK_BOUND_LSB = 0.05
 LEAK_TARGET_LSB = 0.045    # the whole tree read 1.5 % over the estimate at ff_hot; leaves room for extraction
 LEAK_CORNERS = ("ss", "ff_hot")

@@ -94,8 +94,6 @@ def table_path(folder, spec, corner, index=None):
     return path
 
 
-# TABLE READER
-# Everything that knows the gate tables' layout is in this one function.
 def read_json(path, what):
     try:
         return json.loads(Path(path).read_text())
@@ -103,6 +101,8 @@ def read_json(path, what):
         raise TableError(f"{path}: cannot read the {what} ({error})") from None
 
 
+# TABLE READER
+# Everything that knows the gate tables' layout is in this one function.
 def read_table(path):
     path = Path(path)
     data = read_json(path, "table")
