@@ -56,13 +56,13 @@ Every tap is routed on metal 2 from its unit to the tree band at the row's end. 
 Gate tables
 -----------
 
-``python3 -m ladder_study.gates --kind tg --kind row --kind sorted`` simulates the 26 leaves at the 8 corners into ``build/study/tables``, which is not committed, and ``python3 -m ladder_study.wells`` adds each corner's well table. ``doc/study/gates.csv`` summarises the gate tables. The whole grid took about 40 minutes on eight cores, one corner a core.
+``python3 -m ladder_study.gates --kind tg --kind row --kind sorted`` simulates the 26 leaves at the 8 corners into ``build/study/tables``, which is not committed, and ``python3 -m ladder_study.wells`` adds each corner's well table. ``doc/study/gates.csv`` summarises the gate tables. The grid took about 40 minutes on eight cores, one corner a core. The tg tables were run before the deck took the capacitance with either gate on, which is the same for a tg leaf, and before it kept only the sources' currents, which moved a rerun tg 2/4 um table at tt by under 0.01 %.
 
 * A row leaf's wells sit at the centre tap of the signal's row in the on-resistance sweep, and at that of the lower input's row in the leak sweeps. The current into its wells is kept and drawn from that centre tap.
 * A sorted pair's on-resistance depends on its sibling, 2^k LSB above when gate 0 passes and below when gate 1 passes, so it is swept for every level and side. Two copies differ only in y (1 mV above the selected input, then at it), and the difference of the selected input's current leaves out the current of its own wells.
 * Capacitance is taken with either gate on, and the larger kept, because a sorted pair's inputs carry different wells.
 
-.. list-table:: Peak on-resistance of one gate, and the worst off current at the leaf's top level at ff_hot
+.. list-table:: Peak on-resistance of one gate, the worst off current at the leaf's top level at ff_hot, and its input capacitance at ss
    :header-rows: 1
 
    * - leaf (wn/wp um, pfet L um)
@@ -74,7 +74,7 @@ Gate tables
      - 429.5 kohm
      - 6839 ohm
      - 83 nA (level 7)
-     - 6.8, 3.9 fF
+     - 7.1, 4.0 fF
    * - row 1/2, 0.15
      - 56.7 kohm
      - 5426 ohm
@@ -106,7 +106,7 @@ Gate tables
      - 0.98 nA (level 7)
      - 81.7, 89.9 fF
 
-A row gate peaks near 0.92 V with 8 LSB or less between its body and its source, and a 2/4 um row gate reads 23.7 kohm at ss_cold against the plan's 23.8 kohm. A sorted pair's peak is its worst sibling's, where the body of the gate that does not pass its own input sits 2^k LSB away. Its wells put 15 to 20 fF on each input of a 2/4 um pair, four times the tg leaf's input.
+A row gate peaks near 0.92 V with 8 LSB or less between its body and its source, and a 2/4 um row gate reads 23.7 kohm at ss_cold against the plan's 23.8 kohm. A sorted pair's peak is its worst sibling's, where the body of the gate that does not pass its own input sits 2^k LSB away. With its wells a 2/4 um sorted pair's inputs carry 22 and 24 fF, against 7.7 and 4.1 fF for the tg leaf of the same size.
 
 Estimate
 --------
@@ -173,7 +173,7 @@ The estimate's leakage error agrees with the whole tree's operating point at cod
 Choice
 ------
 
-``python3 -m ladder_study.choose`` picks the least-area tree whose worst estimated settling is under 800 ns at every corner and whose worst estimated leakage error is under 0.045 LSB at ss and at ff_hot, at the first study's targets. The cold crossings are now held like the locked corners: a tree must meet tt, ss, ff, ss_cold and tt_cold before the leakage bounds are taken, and where no tree meets a cold crossing, the chooser lowers it in two descents that keep every bound it holds. ``doc/study/choice.json`` holds the tree with every figure, and ``doc/study/attempt_body_free.json`` the same run as an attempt.
+``python3 -m ladder_study.choose`` picks the least-area tree whose worst estimated settling is under 800 ns at every corner and whose worst estimated leakage error is under 0.045 LSB at ss and at ff_hot, at the first study's targets. The cold crossings are now held like the locked corners. The chooser takes the settling at tt, ss, ff, ss_cold and tt_cold first, then the leakage at ss and at ff_hot, and where no tree meets a cold crossing, the chooser lowers it in two descents that keep every bound it holds. ``doc/study/choice.json`` holds the tree with every figure, and ``doc/study/attempt_body_free.json`` the same run as an attempt.
 
 .. list-table:: The body-free choice beside the first study's
    :header-rows: 1
@@ -229,7 +229,7 @@ Choice
      - 7,006 um2
      -
 
-No tree of the grid meets either cold crossing in the estimate while it holds the locked corners, so both are lowered as far as the locked corners allow. The locked ss corner is what stops the search. At 125 C the gates are strong, and ss settling is set by the string's resistance and the capacitance that the tree, its wells and the wiring hang on it, so wider local leaves slow ss as much as they speed ss_cold. The rail-bodied tg leaf is not used.
+No tree of the grid meets either cold crossing in the estimate while it holds the locked corners, so both are lowered as far as the locked corners allow. The locked ss corner is what stops the search. At 125 C the gates are strong, and ss settling is set by the string's resistance and the capacitance that the tree, its wells and the wiring hang on it, so the wider local leaves that would speed ss_cold push ss over its target. The rail-bodied tg leaf is not used.
 
 The first body-free choice came from an estimate that took a row pair's well current from the wrong side of the pair. The whole tree's dc read +0.0512 LSB at code 127 at ff_hot, over the bound, where that estimate read +0.0371. The cross-check found the error, the estimate now agrees with the whole tree within 0.0003 LSB at the four codes (``test_row_well_current_takes_the_pair_side``), and the tree above was chosen again (commit 3e89c2e).
 
