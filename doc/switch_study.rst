@@ -268,7 +268,7 @@ string_418 puts 2/4 um row pairs on every local level and 8/16 um sorted pairs o
 Worst figures
 -------------
 
-``python3 -m ladder_study.path --choice doc/study/choice.json --whole-tree --end 145 --end 141 --corner NAME`` runs each step on the eight-pair path bench and on the whole tree of 255 pairs, both with the local trees' wells and the tap wiring, and measures settling as the plan defines it (``ladder_eval.settle``). The steps are 0 to 144, 255 to 144, 0 to 255 and 127 to 128, and 0 and 255 to 145 and to 141. The holds are 1.5 us, 3 us at tt_cold and 4 us at ss_cold. The results are in ``doc/study/path_CORNER.csv``. The table takes the slowest step against the end code's operating point and the estimate's worst code and leakage error.
+``python3 -m ladder_study.path --choice doc/study/choice.json --whole-tree --end 145 --end 141 --corner NAME`` runs each step on the eight-pair path bench and on the whole tree of 255 pairs, both with the local trees' wells and the tap wiring, and measures settling as the plan defines it (``ladder_eval.settle``). The steps are 0 to 144, 255 to 144, 0 to 255 and 127 to 128, and 0 and 255 to 145 and to 141. The holds are 1.5 us, 3 us at tt_cold and 4 us at ss_cold. The results are in ``doc/study/path_CORNER.csv``. The table takes the slowest step against the end code's operating point, the estimate's worst code and leakage error, and the whole tree's largest error of OUT against the ideal tap at the steps' end codes (the mean of the last 100 ns of each hold, which holds the leakage and what is left of the step).
 
 .. list-table:: Worst figures of the body-free choice, and of the first study's
    :header-rows: 1
@@ -278,6 +278,7 @@ Worst figures
      - path bench (ns)
      - whole tree (ns)
      - worst leak, estimate (LSB)
+     - whole tree, final error (LSB)
      - first tree, whole (ns)
      - first tree, leak (LSB)
    * - tt
@@ -285,12 +286,14 @@ Worst figures
      - 408 (255 to 141)
      - 499 (0 to 145)
      - -0.0000
+     - -0.0001 (141)
      - 543
      - +0.0001
    * - ss
      - 796 (143)
      - 503 (0 to 141)
      - 612 (0 to 145)
+     - -0.0030 (255)
      - -0.0030 (255)
      - 674
      - -0.0413
@@ -299,6 +302,7 @@ Worst figures
      - 321 (255 to 141)
      - 399 (0 to 145)
      - -0.0000
+     - -0.0000 (141)
      - 422
      - +0.0003
    * - ss_cold
@@ -306,6 +310,7 @@ Worst figures
      - 1,626 (0 to 145)
      - 1,653 (0 to 145)
      - -0.0000
+     - +0.0017 (141)
      - 7,312 (path bench)
      - +0.0000
    * - ff_hot
@@ -313,6 +318,7 @@ Worst figures
      - 456 (0 to 141)
      - 566 (0 to 145)
      - +0.0386 (127)
+     - -0.0193 (255)
      - 606
      - +0.0405
    * - tt_cold
@@ -320,6 +326,7 @@ Worst figures
      - 947 (255 to 141)
      - 979 (255 to 144)
      - -0.0000
+     - +0.0001 (144)
      - 2,723 (path bench)
      - +0.0000
    * - ss_rlow
@@ -327,6 +334,7 @@ Worst figures
      - 412 (0 to 145)
      - 490 (0 to 145)
      - -0.0029 (255)
+     - -0.0030 (255)
      - 539
      - -0.0322
    * - ff_rhigh
@@ -334,6 +342,7 @@ Worst figures
      - 403 (255 to 141)
      - 512 (0 to 145)
      - -0.0000
+     - -0.0001 (141)
      - 539
      - +0.0004
 
