@@ -28,11 +28,17 @@ ROW_WIDTH = 116.0
 LOCAL_LEVELS = range(0, 4)
 GLOBAL_LEVELS = range(4, 8)
 LOCAL_TREES = 16
+ROW_UNITS = 16             # taps a row, and a local tree's inputs
 DRAWINGS = ("shared", "islands")
 
 
 class AreaError(Exception):
     pass
+
+
+def centre_tap(tap):
+    """Centre tap of the row that holds tap (a number or an array of them)."""
+    return (tap // ROW_UNITS) * ROW_UNITS + ROW_UNITS // 2
 
 
 # ONE DEVICE

@@ -178,9 +178,8 @@ class Candidates:
         """Wells and wiring of a tree, which hang on its local levels only."""
         local = tree[:len(area.LOCAL_LEVELS)]
         if (local, corner) not in self.loads:
-            load = estimate.tree_load(as_levels(local + tree[len(local):]), corner, self.folder)
-            load["shift"] = estimate.load_shift(load, self.ohm[corner])
-            self.loads[(local, corner)] = load
+            self.loads[(local, corner)] = estimate.tree_load(as_levels(tree), corner, self.ohm[corner],
+                                                             self.folder)
         return self.loads[(local, corner)]
 
     def evaluate(self, tree, corner):
@@ -378,10 +377,13 @@ def summary(folder, tree, missed, command, corners=estimate.CORNER_NAMES, tied=(
     figures_by_corner = {}
     loads = {}
     for corner in corners:
-        ohm = None if unit_length is None else unit_ohm(corner, unit_length)
-        settle_ns, leak_lsb = estimate.estimate(estimate.load_levels(folder, levels, corner, index),
-                                                folder=folder, ohm=ohm)
-        load = estimate.tree_load(levels, corner, folder)
+        loaded = estimate.load_levels(folder, levels, corner, index)
+        if unit_length is None:
+            ohm = estimate.unit_ohm([entry["table"] for entry in loaded])
+        else:
+            ohm = unit_ohm(corner, unit_length)
+        load = estimate.tree_load(levels, corner, ohm, folder)
+        settle_ns, leak_lsb = estimate.estimate(loaded, folder=folder, ohm=ohm, load=load)
         loads[corner] = {"well_farad_max": max(load["well_farad"]), "wire_farad": load["wire_farad"],
                          "centre_amps_max": float(max(abs(load["centre_amps"])))}
         figures = estimate.figures(settle_ns, leak_lsb)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ladder_study import corners, leaves
+from ladder_study import area, corners, leaves
 from ladder_eval.taps import PlacedError, field_number, read_bytes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,9 +21,6 @@ SUMMARY = ROOT / "doc" / "study" / "gates.csv"
 CODES = 256
 LEVELS = 8
 ISO_LEVELS = 5          # iso leaves are allowed on levels 0 to 4 only
-LOCAL_LEVELS = range(0, 4)   # row leaves: the local trees
-GLOBAL_LEVELS = range(4, 8)  # sorted leaves: the global tree
-ROW_UNITS = 16
 RON_VOLTS = 1e-3
 CAP_FREQUENCY = 1e6
 CAP_MARGIN = 0.1        # caps are taken from 0.1 V to VDD - 0.1 V
@@ -72,7 +69,8 @@ def candidates():
 
 
 def levels(spec):
-    return {"iso": range(ISO_LEVELS), "row": LOCAL_LEVELS, "sorted": GLOBAL_LEVELS}.get(spec["kind"], range(LEVELS))
+    return {"iso": range(ISO_LEVELS), "row": area.LOCAL_LEVELS,
+            "sorted": area.GLOBAL_LEVELS}.get(spec["kind"], range(LEVELS))
 
 
 def instance(name, a0, a1, y, select, spec, wells):
@@ -82,8 +80,9 @@ def instance(name, a0, a1, y, select, spec, wells):
 
 
 def centre_volts(index, lsb):
-    """B-source expression of the centre tap of the row that holds tap index."""
-    return f"(min(floor(({index})/{ROW_UNITS}), {CODES // ROW_UNITS - 1})*{ROW_UNITS} + {ROW_UNITS // 2})*{lsb!r}"
+    """B-source expression of the centre tap of the row that holds tap index (area.centre_tap)."""
+    units = area.ROW_UNITS
+    return f"(min(floor(({index})/{units}), {CODES // units - 1})*{units} + {units // 2})*{lsb!r}"
 
 
 def parse_spec(text):

@@ -161,16 +161,16 @@ def mux2_subckt(spec, name):
         raise LeafError(f"subckt name {name!r} must be letters, digits and _")
     kind = spec["kind"]
     parts = junctions(spec)
-    n_body = {"iso": ("y", "y"), "row": ("pw", "pw"), "sorted": ("a0", "a0")}.get(kind, ("vss", "vss"))
+    n_body = {"iso": "y", "row": "pw", "sorted": "a0"}.get(kind, "vss")
     p_body = {"tg": ("vdd", "vdd"), "iso": ("y", "y"), "nw": ("y", "y"), "bulk": ("wb0", "wb1"),
               "row": ("nw", "nw"), "sorted": ("a1", "a1")}[kind]
     wn, wp, ln, lp = spec["wn"], spec["wp"], spec["ln"], spec["lp"]
 
     lines = [f".subckt {name} {ports(kind)}"]
     # gate 0 on when s is low, gate 1 when s is high
-    lines.append(_fet("xn0", "a0", "s_b", "y", n_body[0], NFET, wn, ln, parts["n"]))
+    lines.append(_fet("xn0", "a0", "s_b", "y", n_body, NFET, wn, ln, parts["n"]))
     lines.append(_fet("xp0", "a0", "s", "y", p_body[0], PFET, wp, lp, parts["p"]))
-    lines.append(_fet("xn1", "a1", "s", "y", n_body[1], NFET, wn, ln, parts["n"]))
+    lines.append(_fet("xn1", "a1", "s", "y", n_body, NFET, wn, ln, parts["n"]))
     lines.append(_fet("xp1", "a1", "s_b", "y", p_body[1], PFET, wp, lp, parts["p"]))
 
     # well ties, each on while its own gate is on (to y) or off (to vdd)

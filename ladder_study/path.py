@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ladder_eval import settle
-from ladder_study import corners, estimate, treedeck, wells
+from ladder_study import area, corners, estimate, treedeck, wells
 from ladder_study.treedeck import CODES, LEVELS, DeckError
 
 STEPS = [(0, 144), (255, 144), (0, 255), (127, 128)]
@@ -93,7 +93,7 @@ def pair_network(choice, from_code, to_code):
 def bench_rows(choice, to_code):
     """Local trees that hold a pair of the bench."""
     return sorted({treedeck.local_row(level, index) for level, index in bench_pairs(to_code)
-                   if level < treedeck.LOCAL_LEVELS})
+                   if level in area.LOCAL_LEVELS})
 
 
 def bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf, title, wiring=None):

@@ -19,8 +19,6 @@ from ladder_study.leaves import LeafError, check_spec, mux2_subckt, well_line
 
 LEVELS = 8
 CODES = 256
-LOCAL_LEVELS = 4
-ROW_UNITS = 16
 WIRING_OHM = 8.30  # extracted wiring per unit on top of the kit unit
 STAND_IN_SPEC = {"kind": "tg", "wn": 4, "wp": 8, "ln": 0.15, "lp": 0.15}
 
@@ -156,11 +154,11 @@ def pair_lines(level, index, count, a0, a1, y, wells=None):
 
 def local_row(level, index):
     """Row (local tree) that pair (level, index) of levels 0 to 3 belongs to."""
-    return (index << (level + 1)) // ROW_UNITS
+    return (index << (level + 1)) // area.ROW_UNITS
 
 
 def centre_node(row):
-    return tap_node(ROW_UNITS * row + ROW_UNITS // 2)
+    return tap_node(area.centre_tap(area.ROW_UNITS * row))
 
 
 def wells_node(choice, level, index):
@@ -181,7 +179,7 @@ def whole_tree(choice):
 # A local tree of row leaves has one p-well (to the deep n-well at vdd) and
 # one n-well (to the substrate), both on its centre tap, as drawn by the
 # area model.  Every inner tap carries the estimated wiring capacitance.
-def load_lines(choice, rows=range(CODES // ROW_UNITS), wiring=None):
+def load_lines(choice, rows=range(area.LOCAL_TREES), wiring=None):
     choice_levels = [{"spec": spec, "count": count} for spec, count in choice]
     lines = []
     found = area.local_wells(choice_levels)

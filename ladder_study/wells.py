@@ -9,8 +9,7 @@ from pathlib import Path
 from ladder_study import area, corners, treedeck
 
 CODES = 256
-ROW_UNITS = 16
-ROWS = CODES // ROW_UNITS
+ROWS = CODES // area.ROW_UNITS
 JUNCTIONS = ("pw2dn", "ps2nw")
 GEOMETRIES = ((100.0, 40.0), (100.0, 400.0))  # (area um^2, perimeter um) of the two probe diodes
 FREQUENCY = 1e6
@@ -25,7 +24,7 @@ class WellError(Exception):
 
 
 def centre_tap(row):
-    return ROW_UNITS * row + ROW_UNITS // 2
+    return area.centre_tap(area.ROW_UNITS * row)
 
 
 # DECK

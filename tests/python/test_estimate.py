@@ -428,12 +428,12 @@ def test_row_well_current_is_drawn_from_the_centre_tap(tmp_path):
 def test_well_load_by_hand(tmp_path):
     tables.write_wells(tmp_path, "ss", amps_um2=1e-12, farad_um2=1e-15)
     choice = tables.uniform(ROW)
-    load = estimate.tree_load(choice, "ss", tmp_path)
+    load = estimate.tree_load(choice, "ss", R_SS, tmp_path)
     wells_area = sum(x * y for x, y in (load_sizes(choice)))
     assert load["centre_amps"] == pytest.approx([1e-12 * wells_area] * 16, rel=1e-12, abs=0)
     assert load["well_farad"] == pytest.approx([1e-15 * wells_area] * 16, rel=1e-12, abs=0)
     assert load["tap_farad"] == pytest.approx(load["wire_farad"] + 16e-15 * wells_area / 255, rel=1e-12, abs=0)
-    shift = estimate.load_shift(load, R_SS)
+    shift = load["shift"]
     by_hand = 1e-12 * wells_area * sum(R_SS * min(100, tap) * (256 - max(100, tap)) / 256
                                        for tap in range(8, 256, 16))
     assert shift[100] == pytest.approx(by_hand, rel=1e-9, abs=0)
