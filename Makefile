@@ -1,9 +1,11 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LEAVES = leaf/res_unit.mag leaf/res_dummy.mag leaf/ring_seg.mag leaf/ring_corner.mag
-LIBRARY = lib/ladder/ladder.tcl lib/ladder/arguments.tcl lib/ladder/order.tcl lib/ladder/pkgIndex.tcl
-LAYOUTS = build/mag/ladder16.mag build/mag/ladder256.mag
-NETLISTS = leaf/leaf.spice netlist/seg16.spice netlist/ladder16.spice netlist/ladder256.spice
+LEAVES = leaf/res_unit.mag leaf/res_dummy.mag leaf/ring_seg.mag leaf/ring_corner.mag \
+	leaf/mux2_row.mag leaf/mux2_row_lp18.mag
+LIBRARY = lib/ladder/ladder.tcl lib/ladder/arguments.tcl lib/ladder/order.tcl lib/ladder/tree.tcl \
+	lib/ladder/pkgIndex.tcl
+LAYOUTS = build/mag/ladder16.mag build/mag/ladder256.mag build/mag/tree16.mag
+NETLISTS = leaf/leaf.spice netlist/seg16.spice netlist/ladder16.spice netlist/ladder256.spice netlist/tree16.spice
 
 # Python for the measurement package and pytest, pinned in requirements.txt
 VENV = build/venv
@@ -88,7 +90,7 @@ $(VENV)/bin/pytest: requirements.txt
 sizing:
 	tclsh sizing/sizing.tcl
 
-leaves: sizing/unit.tcl
+leaves: sizing/unit.tcl leaf/switch.tcl
 	cd leaf && $(MAGIC) paint.tcl </dev/null
 
 doc: sizing

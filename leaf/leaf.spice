@@ -14,3 +14,24 @@ XR VSS VSS VSS sky130_fd_pr__res_high_po_2p85 l=3.19
 
 .subckt ring_corner VSS
 .ends ring_corner
+
+* LOCAL TREE PAIRS
+* Gate 0 (A0 to Y) is on when S is low, gate 1 (A1 to Y) when S is high.
+* The two gates of each kind share the Y stripe, so each device's Y side
+* carries half of it. The nfets sit in the local tree's p-well on PW, the
+* pfets in its n-well on NW.
+.subckt mux2_row A0 A1 Y S S_B PW NW
+XN0 A0 S_B Y PW sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.145 ps=1.29
+XN1 A1 S Y PW sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.145 ps=1.29
+XP0 A0 S Y NW sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.29 ps=2.29
+XP1 A1 S_B Y NW sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.29 ps=2.29
+.ends mux2_row
+
+* The nfets keep L 0.15 on the pfets' stripe pitch, so their stripes are
+* wider by the difference in length.
+.subckt mux2_row_lp18 A0 A1 Y S S_B PW NW
+XN0 A0 S_B Y PW sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.305 pd=2.61 as=0.16 ps=1.32
+XN1 A1 S Y PW sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.305 pd=2.61 as=0.16 ps=1.32
+XP0 A0 S Y NW sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 pd=4.58 as=0.29 ps=2.29
+XP1 A1 S_B Y NW sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 pd=4.58 as=0.29 ps=2.29
+.ends mux2_row_lp18

@@ -123,4 +123,7 @@ label VSS c metal1
 port make 1
 finishCell ring_corner 0 0 $total $total
 
+# SWITCH LEAVES
+source [file join $leafDir switch.tcl]
+
 quit -noprompt

@@ -7,6 +7,7 @@ namespace eval ladder {
 
 source [file join [file dirname [info script]] arguments.tcl]
 source [file join [file dirname [info script]] order.tcl]
+source [file join [file dirname [info script]] tree.tcl]
 
 # SETUP
 

@@ -1,0 +1,183 @@
+# Sourced by leaf/paint.tcl, which sets the units and the leaf folder.
+
+# RULES (um)
+set stripe 0.29         ;# contacted diffusion stripe, licon.1 with licon.11 each side
+set tapWidth 0.29
+set diffToTap 0.27      ;# difftap.3
+set edge 0.135          ;# half of difftap.3 at each side of the leaf
+set pToNwell 0.18       ;# difftap.8
+set nToNwell 0.34       ;# difftap.9, the edge of the p-well hole
+set nwellToDnw 4.50     ;# nwell.7
+set dnwOverHole 1.03    ;# nwell.6
+set endcap 0.13         ;# poly.8
+set stagger 0.50        ;# second head of a strip, past the first one's pad and poly.2
+set busHeight 0.26      ;# metal 1 select row, wide enough for via1
+set busSpace 0.14       ;# m1.2
+
+# The heads are (licon to diffusion, pad beyond diffusion): licon.14 for the
+# nfet, licon.9 with psdm.5a for the pfet.
+set heads {nfet {0.19 0.11} pfet {0.235 0.155}}
+
+# DRAWING (um)
+# y = 0 is the bottom of the pfet diffusion. The nfets sit above, where the
+# local tree cuts their p-well hole in its deep n-well.
+set pWidth 2.0
+set nWidth 1.0
+set nBottom [expr {$pWidth + $pToNwell + $nwellToDnw + $dnwOverHole + $nToNwell}]
+set nTop [expr {$nBottom + $nWidth}]
+
+proc um {value} {
+    return [expr {round($value / [cif scale out])}]
+}
+
+proc paintUm {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc labelUm {name layer x0 y0 x1 y1 {index 0}} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    if {$index > 0} {
+        port make $index
+    }
+}
+
+# One diffusion strip: A0, gate 0, Y, gate 1, A1, each stripe with its
+# contacts and li. Returns nothing; the gates are drawn apart.
+proc diffusionStrip {diff contact x0 x1 y0 y1 centres} {
+    paintUm $diff $x0 $y0 $x1 $y1
+    foreach centre $centres {
+        paintUm $contact [expr {$centre - 0.085}] [expr {$y0 + 0.06}] [expr {$centre + 0.085}] [expr {$y1 - 0.06}]
+        paintUm locali [expr {$centre - 0.085}] [expr {$y0 - 0.02}] [expr {$centre + 0.085}] [expr {$y1 + 0.02}]
+        paintUm mcon [expr {$centre - 0.085}] [expr {$y0 + 0.06}] [expr {$centre + 0.085}] [expr {$y1 - 0.06}]
+    }
+}
+
+proc tapStrip {type contact x0 y0 y1} {
+    set x1 [expr {$x0 + $::tapWidth}]
+    set centre [expr {($x0 + $x1) / 2}]
+    paintUm $type $x0 $y0 $x1 $y1
+    paintUm $contact [expr {$centre - 0.085}] [expr {$y0 + 0.12}] [expr {$centre + 0.085}] [expr {$y1 - 0.12}]
+    paintUm locali [expr {$centre - 0.085}] [expr {$y0 + 0.04}] [expr {$centre + 0.085}] [expr {$y1 - 0.04}]
+    paintUm mcon [expr {$centre - 0.085}] [expr {$y0 + 0.12}] [expr {$centre + 0.085}] [expr {$y1 - 0.12}]
+    paintUm metal1 [expr {$centre - 0.13}] $y0 [expr {$centre + 0.13}] $y1
+}
+
+# A gate from its far end cap to a head at the given distance past the
+# diffusion (sign -1 below the strip, +1 above), with its li run to the
+# select row at busY. Returns the pad's metal 1 box.
+proc gate {centre length y0 y1 side offset busY} {
+    lassign $offset cut pad
+    set half [expr {$length / 2}]
+    if {$side > 0} {
+        set edge $y1
+        set capEnd [expr {$y0 - $::endcap}]
+    } else {
+        set edge $y0
+        set capEnd [expr {$y1 + $::endcap}]
+    }
+    set cutNear [expr {$edge + $side * $cut}]
+    set cutFar [expr {$cutNear + $side * 0.17}]
+    set padNear [expr {$edge + $side * $pad}]
+    set padFar [expr {$padNear + $side * 0.33}]
+
+    paintUm poly [expr {$centre - $half}] [expr {min($capEnd, $padFar)}] [expr {$centre + $half}] [expr {max($capEnd, $padFar)}]
+    paintUm poly [expr {$centre - $half - 0.06}] [expr {min($padNear, $padFar)}] [expr {$centre + $half + 0.06}] [expr {max($padNear, $padFar)}]
+    paintUm pc [expr {$centre - $half - 0.01}] [expr {min($cutNear, $cutFar)}] [expr {$centre + $half + 0.01}] [expr {max($cutNear, $cutFar)}]
+    paintUm locali [expr {$centre - $half - 0.09}] [expr {min($cutNear, $cutFar)}] [expr {$centre + $half + 0.09}] [expr {max($cutNear, $cutFar)}]
+
+    # li down or up to the select row, and a contact under its metal 1
+    set busLow [expr {$busY - $::busHeight / 2}]
+    set busHigh [expr {$busY + $::busHeight / 2}]
+    paintUm locali [expr {$centre - 0.085}] [expr {min($cutNear, $busY - 0.085)}] [expr {$centre + 0.085}] [expr {max($cutNear, $busY + 0.085)}]
+    paintUm mcon [expr {$centre - 0.085}] [expr {$busY - 0.085}] [expr {$centre + 0.085}] [expr {$busY + 0.085}]
+    set box [list [expr {$centre - 0.165}] $busLow [expr {$centre + 0.165}] $busHigh]
+    paintUm metal1 {*}$box
+    return $box
+}
+
+# PAIR LEAF
+# A transmission-gate pair in one column: the pfets (2 um) at the bottom in
+# their n-well, the nfets (1 um) above in the tree's p-well hole, each kind
+# as two gates on a shared Y stripe with its well tap to the left. Metal 1
+# runs A0, Y and A1 from the pfet stripes up to the nfet stripes, so that
+# the tree's metal 2 tracks can take each terminal anywhere along it. The
+# nfets keep L 0.15 on the pfets' stripe pitch.
+proc pairLeaf {name pLength} {
+    set nLength 0.15
+    set pitch [expr {2 * $::edge + $::tapWidth + $::diffToTap + 3 * $::stripe + 2 * $pLength}]
+    set tapX $::edge
+    set diffX [expr {$tapX + $::tapWidth + $::diffToTap}]
+    set diffEnd [expr {$pitch - $::edge}]
+    set gate0 [expr {$diffX + $::stripe + $pLength / 2}]
+    set gate1 [expr {$gate0 + $::stripe + $pLength}]
+    set stripes [list [expr {$diffX + $::stripe / 2}] [expr {$gate0 + $pLength / 2 + $::stripe / 2}] \
+        [expr {$diffEnd - $::stripe / 2}]]
+    set tapCentre [expr {$tapX + $::tapWidth / 2}]
+    set pWidth $::pWidth
+    set nBottom $::nBottom
+    set nTop $::nTop
+
+    # select rows, nearest first: south S then S_B, north S_B then S
+    set rowStep [expr {$::busHeight + $::busSpace}]
+    set pHeadFar [expr {[lindex [dict get $::heads pfet] 1] + 0.33 + $::stagger}]
+    set southS [expr {-$pHeadFar - 0.06 - $::busHeight / 2 - 0.17}]
+    set southSB [expr {$southS - $rowStep}]
+    set nHeadFar [expr {[lindex [dict get $::heads nfet] 1] + 0.33 + $::stagger}]
+    set northSB [expr {$nTop + $nHeadFar + 0.21 + $::busHeight / 2}]
+    set northS [expr {$northSB + $rowStep}]
+
+    cellname create $name
+    load $name
+    select clear
+
+    # PFETS
+    paintUm nwell -0.05 [expr {-$::pToNwell}] [expr {$pitch + 0.05}] [expr {$pWidth + $::pToNwell}]
+    diffusionStrip pdiff pdc $diffX $diffEnd 0 $pWidth $stripes
+    tapStrip nsd nsc $tapX 0 $pWidth
+    set pHead [dict get $::heads pfet]
+    set farHead [list [expr {[lindex $pHead 0] + $::stagger}] [expr {[lindex $pHead 1] + $::stagger}]]
+    set sPad [gate $gate0 $pLength 0 $pWidth -1 $pHead $southS]
+    set sbPad [gate $gate1 $pLength 0 $pWidth -1 $farHead $southSB]
+
+    # NFETS
+    diffusionStrip ndiff ndc $diffX $diffEnd $nBottom $nTop $stripes
+    tapStrip psd psc $tapX $nBottom $nTop
+    set nHead [dict get $::heads nfet]
+    set farHead [list [expr {[lindex $nHead 0] + $::stagger}] [expr {[lindex $nHead 1] + $::stagger}]]
+    set nsbPad [gate $gate0 $nLength $nBottom $nTop 1 $nHead $northSB]
+    set nsPad [gate $gate1 $nLength $nBottom $nTop 1 $farHead $northS]
+
+    # TERMINALS
+    foreach centre $stripes {
+        paintUm metal1 [expr {$centre - 0.13}] 0 [expr {$centre + 0.13}] $nTop
+    }
+    set middle [expr {($pWidth + $nBottom) / 2}]
+    foreach port {A0 Y A1} index {1 3 2} centre $stripes {
+        labelUm $port metal1 [expr {$centre - 0.13}] [expr {$middle - 0.13}] [expr {$centre + 0.13}] [expr {$middle + 0.13}] $index
+    }
+    labelUm S metal1 {*}$nsPad 4
+    labelUm S_B metal1 {*}$nsbPad 5
+    labelUm PW metal1 [expr {$tapCentre - 0.13}] $nBottom [expr {$tapCentre + 0.13}] $nTop 6
+    labelUm NW metal1 [expr {$tapCentre - 0.13}] 0 [expr {$tapCentre + 0.13}] $pWidth 7
+
+    # The tree reads its rows from these: the hole that the nfets need, the
+    # span of the terminals' metal 1, and the select rows (net and y range).
+    set low [expr {$southSB - $::busHeight / 2 - $::busSpace / 2}]
+    set high [expr {$northS + $::busHeight / 2 + $::busSpace / 2}]
+    property FIXED_BBOX "0 [um $low] [um $pitch] [um $high]"
+    property hole "[um [expr {$nBottom - $::nToNwell}]] [um [expr {$nTop + $::nToNwell}]] [um [expr {$::nToNwell - $::edge}]]"
+    property tracks "0 [um $nTop]"
+    property taps "[um $tapCentre] [um $pWidth] [um $nBottom]"
+    set rows {}
+    foreach {net padBox} [list S_B $nsbPad S $nsPad S $sPad S_B $sbPad] {
+        lappend rows $net [um [lindex $padBox 1]] [um [lindex $padBox 3]]
+    }
+    property rows $rows
+    property generated "painted by leaf/paint.tcl from leaf/switch.tcl; do not edit"
+    save [file join $::leafDir $name.mag]
+}
+
+pairLeaf mux2_row 0.15
+pairLeaf mux2_row_lp18 0.18
