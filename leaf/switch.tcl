@@ -133,7 +133,8 @@ proc pairLeaf {name pLength} {
     select clear
 
     # PFETS
-    paintUm nwell -0.05 [expr {-$::pToNwell}] [expr {$pitch + 0.05}] [expr {$pWidth + $::pToNwell}]
+    set nwell [list -0.05 [expr {-$::pToNwell}] [expr {$pitch + 0.05}] [expr {$pWidth + $::pToNwell}]]
+    paintUm nwell {*}$nwell
     diffusionStrip pdiff pdc $diffX $diffEnd 0 $pWidth $stripes
     tapStrip nsd nsc $tapX 0 $pWidth
     set pHead [dict get $::heads pfet]
@@ -170,6 +171,9 @@ proc pairLeaf {name pLength} {
     property hole "[um [expr {$nBottom - $::nToNwell}]] [um [expr {$nTop + $::nToNwell}]] [um [expr {$::nToNwell - $::edge}]]"
     property tracks "0 [um $nTop]"
     property taps "[um $tapCentre] [um $pWidth] [um $nBottom]"
+    # the n-well's right side is given past the pitch, so that leaves of
+    # different pitch share the property
+    property nwell "[um -0.05] [um [expr {-$::pToNwell}]] [um 0.05] [um [expr {$pWidth + $::pToNwell}]]"
     set rows {}
     foreach {net padBox} [list S_B $nsbPad S $nsPad S $sPad S_B $sbPad] {
         lappend rows $net [um [lindex $padBox 1]] [um [lindex $padBox 3]]

@@ -15,6 +15,10 @@ ladder::build tree16 [file join $root build mag] {
     set scale [cif scale out]
     puts [format "tree16: %.2f um x %.2f um, %d of %d metal 2 tracks" \
         [expr {($x1 - $x0) * $scale}] [expr {($y1 - $y0) * $scale}] [dict get $tree tracks] [dict get $tree available]]
+    foreach well {hole nwell} {
+        lassign [dict get $tree $well] wx0 wy0 wx1 wy1
+        puts [format "tree16: %s %.2f um x %.2f um" $well [expr {($wx1 - $wx0) * $scale}] [expr {($wy1 - $wy0) * $scale}]]
+    }
     ladder::pins [dict get $tree pins]
 }
 exit 0

@@ -122,6 +122,7 @@ proc ladder::tree {{given {}}} {
     set xEnd $x
     set x1 [expr {$xEnd + $side}]
     lassign [dict get [ladder::pairLeaf [lindex $levels 0 0]] bbox] bx0 by0 bx1 by1
+    lassign [dict get $shape nwell] nwellX0 nwellY0 nwellX1 nwellY1
     set dy [expr {$leafY - $by0}]
 
     # NETS
@@ -272,8 +273,10 @@ proc ladder::tree {{given {}}} {
     foreach name $order {
         dict set ordered $name [dict get $pins $name]
     }
+    set nwell [list [expr {$x0 + $side + $nwellX0}] [expr {$nwellY0 + $dy}] \
+                    [expr {$xEnd + $nwellX1}] [expr {$nwellY1 + $dy}]]
     return [dict create bbox $bbox pins $ordered tracks [llength $ends] available $available \
-                hole $hole deep $deep]
+                hole $hole deep $deep nwell $nwell]
 }
 
 # A tap bar with its contacts, li and metal 1; returns the metal 1 box.
@@ -309,7 +312,7 @@ proc ladder::pairLeaf {name} {
     set info [ladder::leaf $name]
     load $name -silent
     set rows [dict create]
-    foreach key {hole tracks taps rows} {
+    foreach key {hole tracks taps rows nwell} {
         set value [property $key]
         if {$value eq ""} {
             load $top -silent
