@@ -75,6 +75,13 @@ proc ladder::tree {{given {}}} {
     if {$prefix ne "" && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $prefix]} {
         error "ladder::tree: bad prefix '$prefix'"
     }
+    for {set level 0} {$level < $depth - 1} {incr level} {
+        for {set pair 0} {$pair < ($width >> ($level + 1))} {incr pair} {
+            if {"${prefix}n${level}_$pair" in $names} {
+                error "ladder::tree: '${prefix}n${level}_$pair' names a net inside the tree"
+            }
+        }
+    }
 
     # LEAVES
     # Every leaf of a tree must share the rows that the tree draws across them.
