@@ -62,12 +62,18 @@ def select_lines(from_code, to_code, vdd):
     return lines
 
 
-def pair_network(choice, from_code, to_code):
-    """Pair instances of the bench and the ties of their free inputs."""
+def pair_network(choice, from_code, to_code, local=None):
+    """Pair instances of the bench and the ties of their free inputs.
+
+    With local, the pairs of levels 0 to 3 are left to the local trees of
+    local_tree_lines, which hold every input of those levels.
+    """
     pairs = bench_pairs(to_code)
     present = set(pairs)
     lines, ties = [], []
     for level, index in pairs:
+        if local is not None and level in area.LOCAL_LEVELS:
+            continue
         count = choice[level][1]
         inputs = []
         for side, node in enumerate(treedeck.input_nodes(level, index)):
@@ -90,13 +96,33 @@ def pair_network(choice, from_code, to_code):
     return lines + ties
 
 
+# LOCAL TREES FROM A NETLIST
+# local names a netlist file and a 16:1 tree subcircuit in it, whose ports are
+# T0..T15 Y S0 S0_B S1 S1_B S2 S2_B S3 S3_B VDD VSS in that order (as in
+# netlist/tree16.spice).  Each row of the bench is then one instance of that
+# tree on the row's 16 taps, with Y on the row's level-3 output, in place of
+# the bench's pairs of levels 0 to 3.  The tree holds its own wells, so only
+# the wells' junctions and the wiring of load_lines are added to it.
+def local_tree_lines(local, rows):
+    netlist = str(local["netlist"])
+    if not Path(netlist).is_absolute() or any(character.isspace() for character in netlist):
+        raise DeckError(f"local tree netlist '{netlist}' must be an absolute path without spaces")
+    selects = " ".join(f"s{level} sb{level}" for level in area.LOCAL_LEVELS)
+    lines = [f".include {netlist}"]
+    for row in rows:
+        taps = " ".join(treedeck.tap_node(area.ROW_UNITS * row + tap) for tap in range(area.ROW_UNITS))
+        lines.append(f"xrow{row} {taps} {treedeck.output_node(area.LOCAL_LEVELS[-1], row)} {selects} vdd 0"
+                     f" {local['subckt']}")
+    return lines
+
+
 def bench_rows(choice, to_code):
     """Local trees that hold a pair of the bench."""
     return sorted({treedeck.local_row(level, index) for level, index in bench_pairs(to_code)
                    if level in area.LOCAL_LEVELS})
 
 
-def bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf, title, wiring=None):
+def bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf, title, wiring=None, local=None):
     treedeck.check_choice(choice)
     treedeck.check_code(from_code)
     treedeck.check_code(to_code)
@@ -107,7 +133,9 @@ def bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf, title, w
     lines += treedeck.supply_lines(vdd)
     lines += treedeck.string_lines(unit_ohm, vdd)
     lines += select_lines(from_code, to_code, vdd)
-    lines += pair_network(choice, from_code, to_code)
+    lines += pair_network(choice, from_code, to_code, local)
+    if local is not None:
+        lines += local_tree_lines(local, bench_rows(choice, to_code))
     lines += treedeck.load_lines(choice, bench_rows(choice, to_code), wiring)
     lines.append(f"cload out 0 {LOAD!r}")
     return lines
@@ -125,9 +153,9 @@ def transient_lines(hold=HOLD, nodes=()):
 
 
 def step_deck(choice, vdd, unit_ohm, header, from_code, to_code, leaf=treedeck.mux2_subckt, hold=HOLD,
-              wiring=None):
+              wiring=None, local=None):
     lines = bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf,
-                       f"Eight-pair path from code {from_code} to {to_code} into 1 pF", wiring)
+                       f"Eight-pair path from code {from_code} to {to_code} into 1 pF", wiring, local)
     lines += transient_lines(hold)
     return "\n".join(lines) + "\n"
 
@@ -202,9 +230,9 @@ def tree_step_deck(choice, vdd, unit_ohm, header, from_code, to_code, leaf=treed
     return "\n".join(lines) + "\n"
 
 
-def dc_deck(choice, vdd, unit_ohm, header, code, leaf=treedeck.mux2_subckt):
+def dc_deck(choice, vdd, unit_ohm, header, code, leaf=treedeck.mux2_subckt, local=None):
     lines = bench_body(choice, vdd, unit_ohm, header, code, code, leaf,
-                       f"Eight-pair path at code {code}, operating point")
+                       f"Eight-pair path at code {code}, operating point", local=local)
     lines += [".options klu", ".control", "set num_threads=1", "option reltol=1e-6", "op",
               "set numdgt=12", "let out_volts = v(out)", f"let tap_volts = v({treedeck.tap_node(code)})",
               "print out_volts", "print tap_volts", ".endc", ".end"]
@@ -252,26 +280,28 @@ def worst(results, key):
 
 # RUNS
 def run_step(choice, setup, from_code, to_code, folder, leaf=treedeck.mux2_subckt, whole=False, hold=HOLD,
-             forward=False):
+             forward=False, local=None):
     """The step's OUT file, and with forward set the worst forward bias per level of the whole tree."""
     folder = Path(folder) / f"{'tree_' if whole else ''}step_{from_code}_{to_code}"
     wiring = setup.get("wiring_farad")
+    if whole and local is not None:
+        raise DeckError("the whole tree takes no local tree netlist")
     if whole:
         nodes = tree_nodes() if forward else ()
         deck = tree_step_deck(choice, setup["vdd"], setup["unit_ohm"], setup["header"], from_code, to_code, leaf,
                               hold, wiring, nodes)
     else:
         deck = step_deck(choice, setup["vdd"], setup["unit_ohm"], setup["header"], from_code, to_code, leaf, hold,
-                         wiring)
+                         wiring, local)
     treedeck.run_ngspice(deck, folder, "step")
     if whole and forward:
         return folder / "step.txt", forward_bias(choice, read_nodes(folder / "nodes.txt", nodes))
     return folder / "step.txt", None
 
 
-def run_dc(choice, setup, code, folder, leaf=treedeck.mux2_subckt):
+def run_dc(choice, setup, code, folder, leaf=treedeck.mux2_subckt, local=None):
     folder = Path(folder) / f"dc_{code}"
-    deck = dc_deck(choice, setup["vdd"], setup["unit_ohm"], setup["header"], code, leaf)
+    deck = dc_deck(choice, setup["vdd"], setup["unit_ohm"], setup["header"], code, leaf, local)
     output = treedeck.run_ngspice(deck, folder, "dc")
     return dc_result(output, code, setup["vdd"], folder / "dc.log")
 
@@ -286,14 +316,17 @@ def run_tree_dc(choice, setup, codes, folder, leaf=treedeck.mux2_subckt):
 
 
 def run_corner(choice, setup, folder, steps=STEPS, dc_codes=DC_CODES, jobs=2, leaf=treedeck.mux2_subckt,
-               whole=False, hold=HOLD, forward=False):
+               whole=False, hold=HOLD, forward=False, local=None):
     """Step and dc results of one corner; every step's end code also gets an operating point.
 
     With whole set, every step is also run on the whole tree, and measured
-    against the whole tree's operating point at its end code.
+    against the whole tree's operating point at its end code.  With local,
+    the bench's rows are local trees from a netlist (local_tree_lines).
     """
     if jobs not in (1, 2):
         raise DeckError(f"at most 2 ngspice runs side by side, {jobs} asked for")
+    if whole and local is not None:
+        raise DeckError("the whole tree takes no local tree netlist")
     codes = list(dc_codes) + sorted({b for _, b in steps} - set(dc_codes))
     ends = sorted({b for _, b in steps})
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -301,8 +334,9 @@ def run_corner(choice, setup, folder, steps=STEPS, dc_codes=DC_CODES, jobs=2, le
             tree_waves = [pool.submit(run_step, choice, setup, a, b, folder, leaf, True, hold, forward)
                           for a, b in steps]
             tree_points = pool.submit(run_tree_dc, choice, setup, ends, folder, leaf)
-        waves = [pool.submit(run_step, choice, setup, a, b, folder, leaf, False, hold) for a, b in steps]
-        points = [pool.submit(run_dc, choice, setup, code, folder, leaf) for code in codes]
+        waves = [pool.submit(run_step, choice, setup, a, b, folder, leaf, False, hold, local=local)
+                 for a, b in steps]
+        points = [pool.submit(run_dc, choice, setup, code, folder, leaf, local) for code in codes]
         points = {code: future.result() for code, future in zip(codes, points)}
         waves = [future.result() for future in waves]
         if whole:

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798160137
+timestamp 1798161906
 << checkpaint >>
 rect -993 3352 1593 3432
 rect -1081 3074 1593 3352
@@ -154,25 +154,31 @@ rect 30 1610 82 1634
 rect 142 1798 194 1810
 rect 142 1622 151 1798
 rect 185 1622 194 1798
+rect 142 1610 194 1622
+rect 230 1798 282 1810
+rect 230 1622 239 1798
+rect 273 1622 282 1798
+rect 230 1610 282 1622
+rect 318 1798 370 1810
+rect 318 1622 327 1798
+rect 361 1622 370 1798
+rect 318 1610 370 1622
+rect 154 400 182 1610
+rect 242 400 270 1610
+rect 330 400 358 1610
 rect 30 376 82 400
 rect 30 24 39 376
 rect 73 24 82 376
 rect 30 0 82 24
-rect 142 388 194 1622
+rect 142 388 194 400
 rect 142 12 151 388
 rect 185 12 194 388
 rect 142 0 194 12
-rect 230 1798 282 1810
-rect 230 1622 239 1798
-rect 273 1622 282 1798
-rect 230 388 282 1622
+rect 230 388 282 400
 rect 230 12 239 388
 rect 273 12 282 388
 rect 230 0 282 12
-rect 318 1798 370 1810
-rect 318 1622 327 1798
-rect 361 1622 370 1798
-rect 318 388 370 1622
+rect 318 388 370 400
 rect 318 12 327 388
 rect 361 12 370 388
 rect 318 0 370 12
@@ -185,19 +191,19 @@ rect 267 -366 283 -332
 rect 317 -366 333 -332
 rect 267 -375 333 -366
 << labels >>
-rlabel metal1 142 979 194 1031 0 A0
+rlabel metal1 154 991 182 1019 0 A0
 port 1 nsew
-rlabel metal1 230 979 282 1031 0 Y
+rlabel metal1 242 991 270 1019 0 Y
 port 3 nsew
-rlabel metal1 318 979 370 1031 0 A1
+rlabel metal1 330 991 358 1019 0 A1
 port 2 nsew
 rlabel metal1 267 2120 333 2172 0 S
 port 4 nsew
 rlabel metal1 179 2040 245 2092 0 S_B
 port 5 nsew
-rlabel metal1 30 1610 82 1810 0 PW
+rlabel metal1 42 1610 70 1810 0 PW
 port 6 nsew
-rlabel metal1 30 0 82 400 0 NW
+rlabel metal1 42 0 70 400 0 NW
 port 7 nsew
 << properties >>
 string FIXED_BBOX 0 -389 400 2186

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798160137
+timestamp 1798161906
 << checkpaint >>
 rect -984 3352 1602 3432
 rect -1078 3074 1602 3352
@@ -156,25 +156,31 @@ rect 30 1610 82 1634
 rect 142 1798 194 1810
 rect 142 1622 151 1798
 rect 185 1622 194 1798
+rect 142 1610 194 1622
+rect 236 1798 288 1810
+rect 236 1622 245 1798
+rect 279 1622 288 1798
+rect 236 1610 288 1622
+rect 330 1798 382 1810
+rect 330 1622 339 1798
+rect 373 1622 382 1798
+rect 330 1610 382 1622
+rect 154 400 182 1610
+rect 248 400 276 1610
+rect 342 400 370 1610
 rect 30 376 82 400
 rect 30 24 39 376
 rect 73 24 82 376
 rect 30 0 82 24
-rect 142 388 194 1622
+rect 142 388 194 400
 rect 142 12 151 388
 rect 185 12 194 388
 rect 142 0 194 12
-rect 236 1798 288 1810
-rect 236 1622 245 1798
-rect 279 1622 288 1798
-rect 236 388 288 1622
+rect 236 388 288 400
 rect 236 12 245 388
 rect 279 12 288 388
 rect 236 0 288 12
-rect 330 1798 382 1810
-rect 330 1622 339 1798
-rect 373 1622 382 1798
-rect 330 388 382 1622
+rect 330 388 382 400
 rect 330 12 339 388
 rect 373 12 382 388
 rect 330 0 382 12
@@ -187,19 +193,19 @@ rect 276 -366 292 -332
 rect 326 -366 342 -332
 rect 276 -375 342 -366
 << labels >>
-rlabel metal1 142 979 194 1031 0 A0
+rlabel metal1 154 991 182 1019 0 A0
 port 1 nsew
-rlabel metal1 236 979 288 1031 0 Y
+rlabel metal1 248 991 276 1019 0 Y
 port 3 nsew
-rlabel metal1 330 979 382 1031 0 A1
+rlabel metal1 342 991 370 1019 0 A1
 port 2 nsew
 rlabel metal1 276 2120 342 2172 0 S
 port 4 nsew
 rlabel metal1 182 2040 248 2092 0 S_B
 port 5 nsew
-rlabel metal1 30 1610 82 1810 0 PW
+rlabel metal1 42 1610 70 1810 0 PW
 port 6 nsew
-rlabel metal1 30 0 82 400 0 NW
+rlabel metal1 42 0 70 400 0 NW
 port 7 nsew
 << properties >>
 string FIXED_BBOX 0 -389 412 2186

@@ -13,6 +13,8 @@ set endcap 0.13         ;# poly.8
 set stagger 0.50        ;# second head of a strip, past the first one's pad and poly.2
 set busHeight 0.26      ;# metal 1 select row, wide enough for via1
 set busSpace 0.14       ;# m1.2
+set contactLine 0.26    ;# metal 1 over a row of mcon, as wide as a via1 pad
+set gapLine 0.14        ;# m1.1, between the strips
 
 # The heads are (licon to diffusion, pad beyond diffusion): licon.14 for the
 # nfet, licon.9 with psdm.5a for the pfet.
@@ -61,7 +63,7 @@ proc tapStrip {type contact x0 y0 y1} {
     paintUm $contact [expr {$centre - 0.085}] [expr {$y0 + 0.12}] [expr {$centre + 0.085}] [expr {$y1 - 0.12}]
     paintUm locali [expr {$centre - 0.085}] [expr {$y0 + 0.04}] [expr {$centre + 0.085}] [expr {$y1 - 0.04}]
     paintUm mcon [expr {$centre - 0.085}] [expr {$y0 + 0.12}] [expr {$centre + 0.085}] [expr {$y1 - 0.12}]
-    paintUm metal1 [expr {$centre - 0.13}] $y0 [expr {$centre + 0.13}] $y1
+    paintUm metal1 [expr {$centre - $::contactLine / 2}] $y0 [expr {$centre + $::contactLine / 2}] $y1
 }
 
 # A gate from its far end cap to a head at the given distance past the
@@ -151,17 +153,21 @@ proc pairLeaf {name pLength} {
     set nsPad [gate $gate1 $nLength $nBottom $nTop 1 $farHead $northS]
 
     # TERMINALS
+    # Between the strips the lines are at least width, to keep their
+    # coupling low; the tree widens them under its vias.
     foreach centre $stripes {
-        paintUm metal1 [expr {$centre - 0.13}] 0 [expr {$centre + 0.13}] $nTop
+        paintUm metal1 [expr {$centre - $::contactLine / 2}] 0 [expr {$centre + $::contactLine / 2}] $pWidth
+        paintUm metal1 [expr {$centre - $::gapLine / 2}] 0 [expr {$centre + $::gapLine / 2}] $nTop
+        paintUm metal1 [expr {$centre - $::contactLine / 2}] $nBottom [expr {$centre + $::contactLine / 2}] $nTop
     }
     set middle [expr {($pWidth + $nBottom) / 2}]
     foreach port {A0 Y A1} index {1 3 2} centre $stripes {
-        labelUm $port metal1 [expr {$centre - 0.13}] [expr {$middle - 0.13}] [expr {$centre + 0.13}] [expr {$middle + 0.13}] $index
+        labelUm $port metal1 [expr {$centre - 0.07}] [expr {$middle - 0.07}] [expr {$centre + 0.07}] [expr {$middle + 0.07}] $index
     }
     labelUm S metal1 {*}$nsPad 4
     labelUm S_B metal1 {*}$nsbPad 5
-    labelUm PW metal1 [expr {$tapCentre - 0.13}] $nBottom [expr {$tapCentre + 0.13}] $nTop 6
-    labelUm NW metal1 [expr {$tapCentre - 0.13}] 0 [expr {$tapCentre + 0.13}] $pWidth 7
+    labelUm PW metal1 [expr {$tapCentre - 0.07}] $nBottom [expr {$tapCentre + 0.07}] $nTop 6
+    labelUm NW metal1 [expr {$tapCentre - 0.07}] 0 [expr {$tapCentre + 0.07}] $pWidth 7
 
     # The tree reads its rows from these: the hole that the nfets need, the
     # span of the terminals' metal 1, and the select rows (net and y range).

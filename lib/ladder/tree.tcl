@@ -194,22 +194,38 @@ proc ladder::tree {{given {}}} {
     }
 
     # DRAWING
+    set lineHalf [ladder::internal 0.07]
     foreach entry $placed {
         lassign $entry level pair copy leafName x
         ladder::place $leafName 0 $x $leafY ${prefix}l${level}_${pair}_$copy
         lassign [dict get [ladder::pairLeaf $leafName] taps] tapX pTop nBottom
         set tapX [expr {$x + $tapX - $bx0}]
-        ladder::paintBox metal1 [list [expr {$tapX - $trackWidth / 2}] [expr {$pTop + $dy}] \
-            [expr {$tapX + $trackWidth / 2}] [expr {$nBottom + $dy}]]
+        ladder::paintBox metal1 [list [expr {$tapX - $lineHalf}] [expr {$pTop + $dy}] \
+            [expr {$tapX + $lineHalf}] [expr {$nBottom + $dy}]]
     }
 
+    # The tracks are spread over the strips' height, to keep their coupling
+    # low, and each via gets a metal 1 pad on the narrow line below it.
     set pins [dict create]
     set half [expr {$trackWidth / 2}]
+    set used [llength $ends]
+    lassign [dict get $shape taps] tapX pTop nBottom
+    set stripLow [expr {$pTop + $dy}]
+    set stripHigh [expr {$nBottom + $dy}]
+    set m1Space [ladder::internal 0.14]
+    set spread [expr {$used > 1 ? max($trackPitch, ($ty1 - $ty0 - $trackWidth) / ($used - 1)) : $trackPitch}]
     dict for {net where} $assigned {
         lassign $where track low high
-        set yc [expr {$ty0 + $dy + $half + $track * $trackPitch}]
+        set yc [expr {$ty0 + $dy + $half + $track * $spread}]
         ladder::paintBox metal2 [list $low [expr {$yc - $half}] $high [expr {$yc + $half}]]
+        # A pad that ends short of a strip's wide line by less than m1.2
+        # would leave a notch, so it is run on to the line.
+        set padLow [expr {$yc - $half - $reach}]
+        set padHigh [expr {$yc + $half + $reach}]
+        if {$padLow > $stripLow && $padLow < $stripLow + $m1Space} {set padLow $stripLow}
+        if {$padHigh < $stripHigh && $padHigh > $stripHigh - $m1Space} {set padHigh $stripHigh}
         foreach xc [dict get $nets $net] {
+            ladder::paintBox metal1 [list [expr {$xc - $half}] $padLow [expr {$xc + $half}] $padHigh]
             ladder::paintBox via1 [list [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]]
         }
         if {$net in $inputs} {
