@@ -51,6 +51,9 @@ check-layout: build/gds/ladder16.gds build/gds/ladder256.gds
 # build/study/tables, and the whole-tree transients about 15 minutes a corner.
 # The rest writes the committed results in doc/study.
 STUDY_CORNERS = tt ss ff ss_cold ff_hot tt_cold ss_rlow ff_rhigh
+STUDY_WARM = tt ss ff ff_hot ss_rlow ff_rhigh
+# the estimate's slowest end codes of the chosen tree, beside the path bench's own steps
+STUDY_ENDS = --end 145 --end 141
 
 study: venv
 	$(WITH_VENV) python3 -m ladder_study.gates --kind tg --kind row --kind sorted --jobs 2
@@ -62,7 +65,11 @@ study: venv
 	$(WITH_VENV) python3 -m ladder_study.estimate doc/study/choice.json --string-modes 0 --name choice_stiff
 	$(WITH_VENV) python3 -m ladder_study.plots
 	$(WITH_VENV) python3 -m ladder_study.path --choice doc/study/choice.json --whole-tree \
-		--corner $(STUDY_CORNERS) $(STUDY_ENDS) --out-dir doc/study
+		--corner $(STUDY_WARM) $(STUDY_ENDS) --out-dir doc/study
+	$(WITH_VENV) python3 -m ladder_study.path --choice doc/study/choice.json --whole-tree \
+		--corner ss_cold $(STUDY_ENDS) --hold-ns 4000 --out-dir doc/study
+	$(WITH_VENV) python3 -m ladder_study.path --choice doc/study/choice.json --whole-tree \
+		--corner tt_cold $(STUDY_ENDS) --hold-ns 3000 --out-dir doc/study
 	$(WITH_VENV) python3 -m ladder_study.path --choice doc/study/choice.json --whole-tree --forward-bias \
 		--corner ss ff_hot --out-dir doc/study/forward
 	$(WITH_VENV) python3 -m ladder_study.treedeck --choice doc/study/choice.json --corner ff_hot \
@@ -73,6 +80,22 @@ study: venv
 		$(foreach corner,$(STUDY_CORNERS),--corner $(corner)) --csv doc/study/decoder.csv
 
 .PHONY: study
+
+# LOCAL TREE FIGURES
+# Not run by CI: about ten minutes on three cores.  The drawn tree, extracted
+# as signoff extracts it, against its schematic and the study's own tree, on
+# the path bench at the cold and the hot slow corner.
+TREE16_RUN = python3 -m ladder_study.local_tree --corner ss_cold --corner ss
+
+tree16-figures: build/mag/tree16.mag netlist/tree16.spice leaf/leaf.spice venv
+	signoff extract signoff/rstring8.toml tree16
+	mkdir -p doc/tree16
+	$(WITH_VENV) $(TREE16_RUN) --study --run-dir build/tree16/study --csv doc/tree16/study.csv
+	$(WITH_VENV) $(TREE16_RUN) --run-dir build/tree16/schematic --csv doc/tree16/schematic.csv
+	$(WITH_VENV) $(TREE16_RUN) --netlist build/extracted/tree16.spice --run-dir build/tree16/extracted \
+		--csv doc/tree16/extracted.csv
+
+.PHONY: tree16-figures
 
 # TESTS
 test: venv

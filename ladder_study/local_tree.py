@@ -339,6 +339,122 @@ def failed_checks(result):
             if abs(change) >= (HALVING_LIMIT if quantity.startswith("ron") else FREQUENCY_LIMIT)]
 
 
+# OWN CAPACITANCE
+# The quasi-static figures above hold what a node reaches.  A node's own
+# capacitance is taken with the tree copied to the top level, every port and
+# every inner node held by a source at the centre tap's voltage, the selects
+# too, so that no gate has a voltage across it and every device is off.  The
+# probed node alone is left free on 1 Gohm, with 1 A ac into it.  Every other
+# node is then an ac ground, and Im(1/V) / (2 pi f) is the capacitance that
+# the node carries to all of them, its junctions, gate overlaps and wiring.
+OWN_FREQUENCY = 1e6
+OWN_BIAS_OHM = 1e9
+OWN_NODES = ([f"n{level}_{index}" for level in range(LEVELS - 1) for index in range(area.ROW_UNITS >> (level + 1))]
+             + ["Y", "T13"])
+
+
+def tree_body(text, name=SUBCKT, where="netlist"):
+    """(statements outside the tree, ports, statements inside it) of a netlist's tree subcircuit."""
+    ports, _ = subckt_nodes(text, name, where)
+    outside, inside = [], []
+    depth = 0
+    within = False
+    for statement in _statements(text):
+        keyword = statement.split()[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+            if depth == 1 and statement.split()[1].lower() == name.lower():
+                within = True
+                continue
+        elif keyword == ".ends":
+            depth -= 1
+            if within and depth == 0:
+                within = False
+                continue
+        elif keyword == ".end":
+            continue
+        (inside if within else outside).append(statement)
+    return outside, ports, inside
+
+
+def rename_nodes(statement, rename):
+    """One element statement with each node word passed through rename."""
+    words = statement.split()
+    letter = words[0][0].lower()
+    if letter == "x":
+        plain = [index for index, word in enumerate(words) if index > 0 and "=" not in word]
+        positions = plain[:-1]
+    elif letter in ELEMENT_NODES:
+        positions = range(1, 1 + ELEMENT_NODES[letter])
+    else:
+        return statement
+    for position in positions:
+        words[position] = rename(words[position])
+    return " ".join(words)
+
+
+def own_deck(netlist, vdd, header, probe, nodes=SCHEMATIC_NODES, frequency=OWN_FREQUENCY, name=SUBCKT):
+    """Deck giving 'own', the capacitance of one node of the tree with every other node held."""
+    netlist = Path(netlist)
+    text = read_netlist(netlist)
+    outside, ports, inside = tree_body(text, name, netlist)
+    hold = area.centre_tap(FIRST_TAP) * vdd / treedeck.CODES
+    inner = {nodes[schematic].lower(): schematic for schematic in SCHEMATIC_NODES}
+    if probe not in OWN_NODES:
+        raise DeckError(f"own capacitance is taken at {', '.join(OWN_NODES)}, not {probe}")
+    port_nodes = {}
+    for port in ports:
+        if port.upper() == "VDD":
+            port_nodes[port.lower()] = "vdd"
+        elif port.upper() == "VSS":
+            port_nodes[port.lower()] = "0"
+        else:
+            port_nodes[port.lower()] = f"p_{port.lower()}"
+
+    def rename(word):
+        lower = word.lower()
+        return port_nodes.get(lower, f"i_{lower}")
+
+    lines = [f"Own capacitance of {probe} in {name} with every other node held at {hold:.6g} V"]
+    lines += header
+    for statement in outside:
+        words = statement.split()
+        if words[0].lower() == ".include" and len(words) == 2:
+            included = Path(words[1].strip("'\""))
+            statement = f".include {included if included.is_absolute() else (netlist.parent / included).resolve()}"
+        lines.append(statement)
+    lines += [rename_nodes(statement, rename) for statement in inside]
+    lines += treedeck.supply_lines(vdd)
+    lines.append(f"vhold hold 0 dc {hold!r}")
+    held = [f"p_{port.lower()}" for port in ports if port.upper() not in ("VDD", "VSS")]
+    held += [f"i_{netlist_name}" for netlist_name in inner]
+    probed = f"p_{probe.lower()}" if probe in ports else f"i_{nodes[probe].lower()}" if probe in nodes else None
+    if probed not in held:
+        raise DeckError(f"{netlist}: subcircuit {name} has no node for {probe}")
+    for index, node in enumerate(held):
+        if node == probed:
+            lines += [f"rbias {node} hold {OWN_BIAS_OHM!r}", f"iprobe 0 {node} dc 0 ac 1"]
+        else:
+            lines.append(f"vheld{index} {node} hold dc 0")
+    lines += [".options klu", ".control", "set num_threads=1", "set numdgt=12", OP_OPTIONS, "op",
+              f"ac dec 1 {frequency / 10!r} {frequency!r}",
+              f"let c = imag(1 / v({probed})) / (2 * pi * frequency)",
+              "let own = real(c[1])", "let own_tenth = real(c[0])", "print own own_tenth", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def own_capacitance(netlist, setup, probe, folder, nodes=SCHEMATIC_NODES):
+    """(own capacitance in F, its relative change at a tenth of the frequency) of one node."""
+    deck = own_deck(netlist, setup["vdd"], setup["header"], probe, nodes)
+    folder = Path(folder) / f"own_{probe}"
+    output = treedeck.run_ngspice(deck, folder, "own")
+    own = corners.read_printed(output, "own", folder / "own.log", DeckError)
+    tenth = corners.read_printed(output, "own_tenth", folder / "own.log", DeckError)
+    if not own > 0:
+        raise DeckError(f"{folder / 'own.log'}: {probe} reads {own:g} F, not a positive capacitance")
+    return own, tenth / own - 1
+
+
 # RUNS
 def measure(netlist, setup, code, folder, nodes=SCHEMATIC_NODES, test_amps=TEST_AMPS, frequency=FREQUENCY):
     """Check the netlist, run the corner's deck for one local code and read it."""
@@ -440,6 +556,7 @@ def main(arguments=None):
                         help="study choice for levels 4 to 7 and the bench's wells and wiring"
                              " (default doc/study/choice.json)")
     parser.add_argument("--no-steps", action="store_true", help="leave out the steps on the path bench")
+    parser.add_argument("--no-own", action="store_true", help="leave out each node's own capacitance")
     parser.add_argument("--csv", help="result file (default: none)")
     parser.add_argument("--run-dir", help="folder of the ngspice runs (default: a new temporary folder)")
     options = parser.parse_args(arguments)
@@ -489,6 +606,35 @@ def main(arguments=None):
                       " over the 1 % check", file=sys.stderr)
                 status = 1
 
+    # OWN CAPACITANCE
+    if not options.no_own:
+        start = time.monotonic()
+        jobs = [(name, probe) for name in setups for probe in OWN_NODES]
+        try:
+            with ThreadPoolExecutor(max_workers=MAX_RUNS) as pool:
+                futures = [pool.submit(own_capacitance, netlist, setups[name], probe, base / name, nodes)
+                           for name, probe in jobs]
+                owned = {job: future.result() for job, future in zip(jobs, futures)}
+        except DeckError as error:
+            print(f"ladder_study.local_tree: {error}", file=sys.stderr)
+            return 1
+        print(f"own capacitance: {len(jobs)} decks, {time.monotonic() - start:.0f} s")
+        for name in setups:
+            print(f"corner {name}: own capacitance (fF), every other node held at T{CENTRE}")
+            for level in range(LEVELS):
+                probes = [probe for probe in OWN_NODES
+                          if (probe.startswith(f"n{level}_") if level < LEVELS - 1 else probe == "Y")]
+                values = [owned[(name, probe)][0] * 1e15 for probe in probes]
+                print(f"  level {level} output: {min(values):6.2f} to {max(values):6.2f}")
+            print(f"  T13 in the tree: {owned[(name, 'T13')][0] * 1e15:6.2f}")
+            for probe in OWN_NODES:
+                own, change = owned[(name, probe)]
+                rows.append([name, "", f"own_{probe}", probe, treedeck.number(own, 7)])
+                if abs(change) >= FREQUENCY_LIMIT:
+                    print(f"ladder_study.local_tree: corner {name}: own capacitance of {probe} changes by"
+                          f" {change:+.2%} at f/10, over the 1 % check", file=sys.stderr)
+                    status = 1
+
     # STEPS
     step_seconds = {}
     if not options.no_steps:
@@ -519,6 +665,8 @@ def main(arguments=None):
                  f"cap_NODE: farad, Im(1/V) / (2 pi f) with 1 A ac into the node at {FREQUENCY:g} Hz, quasi-static,"
                  " so it holds what the node reaches through on-gates and the string;"
                  " cap_NODE_tenth: relative change at a tenth of the frequency",
+                 f"own_NODE: farad, the node's own capacitance at {OWN_FREQUENCY:g} Hz with every port, select and"
+                 f" other node held at T{CENTRE}'s voltage, every gate off",
                  f"ngspice {measure_seconds:.0f} s for ron and cap, up to {MAX_RUNS} runs at once"]
         if not options.no_steps:
             holds = ", ".join(f"{hold} ns at {name}" for name, hold in HOLD_NS.items())

@@ -106,6 +106,29 @@ def test_schematic_holds_every_node(root):
     assert set(local_tree.SCHEMATIC_NODES) <= nodes
 
 
+# THE STUDY'S TREE
+def test_study_tree_matches_the_drawn_netlist(root):
+    """Same ports, inner nodes and instances per level as netlist/tree16.spice."""
+    choice = treedeck.read_choice(root / "doc" / "study" / "choice.json")
+    text = local_tree.study_netlist(choice)
+    ports, nodes = local_tree.subckt_nodes(text)
+    assert ports == local_tree.PORTS
+    assert set(local_tree.SCHEMATIC_NODES) <= nodes
+    drawn = (root / "netlist" / "tree16.spice").read_text()
+    for level, count in enumerate([8, 4, 2, 3]):
+        assert len(re.findall(rf"^xl{level}_\S+ .* tree16_l{level}$", text, re.M)) == count
+        assert len(re.findall(rf"^Xl{level}_", drawn, re.M)) == count
+    # level 3 passes n2_0 and n2_1 to Y, its wells on T8
+    assert re.search(r"^xl3_0_2 n2_0 n2_1 Y S3 S3_B VDD VSS T8 T8 tree16_l3$", text, re.M)
+
+
+def test_study_tree_refuses_a_leaf_that_is_not_a_row_leaf(root):
+    choice = treedeck.read_choice(root / "doc" / "study" / "choice.json")
+    choice[2] = (dict(choice[4][0]), 1)
+    with pytest.raises(DeckError, match="level 2 of the choice is a sorted leaf"):
+        local_tree.study_netlist(choice)
+
+
 def test_node_the_netlist_lacks_fails(ideal):
     with pytest.raises(DeckError, match=r"has no node n0_0 \(for n0_0\)"):
         local_tree.check_netlist(ideal)
@@ -411,3 +434,33 @@ def test_cli_writes_rows(run_module, ideal, tmp_path):
     assert abs(values["cap_y_tenth"][1]) < 0.01
     assert {row[0] for row in rows[1:]} == {"ss"}
     assert len(rows) - 1 == 4 + 6 + 4 + 6
+
+
+# OWN CAPACITANCE
+def test_own_capacitance_of_the_ideal_tree(ideal, tmp_path):
+    """Every gate off: n1_3 carries exactly its 10 fF, and n0_6 next to it none, which is refused."""
+    need_ngspice()
+    own, change = local_tree.own_capacitance(ideal.resolve(), IDEAL_SETUP, "n1_3", tmp_path, IDEAL_NODES)
+    assert own == pytest.approx(10e-15, rel=1e-4)
+    assert abs(change) < 1e-4
+    with pytest.raises(DeckError, match="n0_6 reads 0 F, not a positive capacitance"):
+        local_tree.own_capacitance(ideal.resolve(), IDEAL_SETUP, "n0_6", tmp_path, IDEAL_NODES)
+
+
+def test_own_capacitance_of_a_node_outside_the_list_fails(ideal):
+    with pytest.raises(DeckError, match="not T8"):
+        local_tree.own_deck(ideal.resolve(), VDD, ["* no models"], "T8", IDEAL_NODES)
+
+
+def test_own_capacitance_of_a_node_the_netlist_lacks_fails(ideal, tmp_path):
+    need_ngspice()
+    with pytest.raises(DeckError):
+        local_tree.own_capacitance(ideal.resolve(), IDEAL_SETUP, "n1_3", tmp_path)
+
+
+def test_own_deck_holds_every_other_node(ideal):
+    deck = local_tree.own_deck(ideal.resolve(), VDD, ["* no models"], "n1_3", IDEAL_NODES)
+    held = re.findall(r"^vheld\d+ (\S+) hold dc 0$", deck, re.M)
+    assert len(held) == 16 + 8 + 14 + 1 - 1   # ports but the supplies, inner nodes, less the probe
+    assert "i_n1_3_m" not in held and "i_n0_6_m" in held and "p_t13" in held and "p_y" in held
+    assert re.search(r"^iprobe 0 i_n1_3_m dc 0 ac 1$", deck, re.M)
