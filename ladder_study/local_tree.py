@@ -436,7 +436,10 @@ def own_deck(netlist, vdd, header, probe, nodes=SCHEMATIC_NODES, frequency=OWN_F
             lines += [f"rbias {node} hold {OWN_BIAS_OHM!r}", f"iprobe 0 {node} dc 0 ac 1"]
         else:
             lines.append(f"vheld{index} {node} hold dc 0")
-    lines += [".options klu", ".control", "set num_threads=1", "set numdgt=12", OP_OPTIONS, "op",
+    # With every gate off, a piece of an extracted net that reaches the rest
+    # only through a device's terminal floats at dc, so every node gets a
+    # 1e15 ohm shunt; it carries no imaginary part.
+    lines += [".options klu rshunt=1e15", ".control", "set num_threads=1", "set numdgt=12", "op",
               f"ac dec 1 {frequency / 10!r} {frequency!r}",
               f"let c = imag(1 / v({probed})) / (2 * pi * frequency)",
               "let own = real(c[1])", "let own_tenth = real(c[0])", "print own own_tenth", ".endc", ".end"]
