@@ -443,6 +443,9 @@ def own_deck(netlist, vdd, header, probe, nodes=SCHEMATIC_NODES, frequency=OWN_F
               f"ac dec 1 {frequency / 10!r} {frequency!r}",
               f"let c = imag(1 / v({probed})) / (2 * pi * frequency)",
               "let own = real(c[1])", "let own_tenth = real(c[0])", "print own own_tenth", ".endc", ".end"]
+    # the probed node's own dc level, before the ac runs replace the vectors
+    lines.insert(lines.index("op") + 1, f"let own_offset = v({probed}) - v(hold)")
+    lines.insert(lines.index("op") + 2, "print own_offset")
     return "\n".join(lines) + "\n"
 
 
@@ -451,6 +454,12 @@ def own_capacitance(netlist, setup, probe, folder, nodes=SCHEMATIC_NODES):
     deck = own_deck(netlist, setup["vdd"], setup["header"], probe, nodes)
     folder = Path(folder) / f"own_{probe}"
     output = treedeck.run_ngspice(deck, folder, "own")
+    # Off devices hold the free node only by their leakage, so a solution
+    # away from the held level would give junctions at another bias.
+    offset = corners.read_printed(output, "own_offset", folder / "own.log", DeckError)
+    if abs(offset) > SETTLED_VOLTS:
+        raise DeckError(f"{folder / 'own.log'}: {probe} settles {offset * 1e3:+.3g} mV from the held level,"
+                        f" more than {SETTLED_VOLTS * 1e3:g} mV")
     own = corners.read_printed(output, "own", folder / "own.log", DeckError)
     tenth = corners.read_printed(output, "own_tenth", folder / "own.log", DeckError)
     if not own > 0:

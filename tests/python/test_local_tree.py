@@ -464,3 +464,11 @@ def test_own_deck_holds_every_other_node(ideal):
     assert len(held) == 16 + 8 + 14 + 1 - 1   # ports but the supplies, inner nodes, less the probe
     assert "i_n1_3_m" not in held and "i_n0_6_m" in held and "p_t13" in held and "p_y" in held
     assert re.search(r"^iprobe 0 i_n1_3_m dc 0 ac 1$", deck, re.M)
+
+
+def test_own_capacitance_of_a_node_pulled_away_fails(cases, tmp_path):
+    """1 nA on 1 Gohm puts n1_3 1 V from the held level, so its junctions would sit at another bias."""
+    need_ngspice()
+    with pytest.raises(DeckError, match=r"n1_3 settles \+1e\+03 mV from the held level"):
+        local_tree.own_capacitance((cases / "local_tree_leaky.spice").resolve(), IDEAL_SETUP, "n1_3", tmp_path,
+                                   IDEAL_NODES)
