@@ -13,6 +13,8 @@ The switch study's choice of a leaf, size and count for every tree level (doc/sw
 
 After the switch study the plan gained a tree with no body effect on any level (its Switch sizing section, "The body-free tree"), and that change was reviewed by a reviewer who had no part in it. It read the requirements, the plan, the first study and the kit's Magic rules, and ran path benches with tap resistance, a whole body-free tree of 255 pairs on a 256-unit string at ss, -40 C, 1.62 V, and the kit's well diodes at 125 C. It found BF1 to BF5, which the plan's review record lists and which are copied here with what covers them. It ran no Magic, DRC, LVS or extraction, no locked corner of the whole tree and no decoder edges.
 
+The drawn local tree (doc/tree16.rst) chose the first of BF1's two floorplans, whole pairs in a block with the trees in two columns beside the array, where the plan placed each local tree beside its own row. That change was reviewed by a reviewer who had no part in it. It read the requirements, the plan, its review record, the limits, doc/tree16.rst, doc/ladder256.rst, the leaves, ``ladder::tree``, the netlists and the study's area model. It ran Magic DRC on copies of ``tree16`` alone and stacked, sums of the extracted netlist's capacitors by net, ngspice on the kit's npn_05v5 and nfet_01v8 at 125 C, a small netgen LVS with the kit's setup, and hand checks of the Magic technology file and the well diode cards. It found TF1 to TF8. It found the gate polarity, the drawn diffusion areas, the well ties in every leaf, Magic's well capacitance, the stacking of trees at 15.74 um, the metal 4 tracks over a tree and the select loads sound. It ran no settling or dc bench, no signoff run, no KLayout deck, density, antenna or latch-up rule, and routed nothing.
+
 Each finding below has the failing case, its severity, the fix that was made to the plan and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part is listed in ``signoff/pending``.
 
 .. list-table::
@@ -203,7 +205,7 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - high
      - A local tree whose 15 pairs share one p-well and one n-well needs about 12 um across its wells, as the clean iso trial cell is. The row band is 7.87 um tall, and side-by-side wells put an n-well against a deep n-well at every abutment.
      - The floorplan is open between a tree block beside the array with its taps routed over the rows, and a tree split into an n half and a p half (the p-well holes in one merged deep n-well column, the tap-biased n-wells in a second column). It is chosen by area and by the tap wiring, which counts in settling.
-     - In part. ``ladder_study.area.local_wells`` draws the split tree, two strips of each half in the row pitch, and the study takes its wells and its band (44.5 um for the chosen tree) into the estimate and the whole tree (``test_local_wells_by_hand`` in tests/python/test_area.py). The drawn tree16 and rstring8 in drc, lvs and pex are not built yet (``unbuilt:cell:tree16``).
+     - In part. ``tree16`` is drawn as a block, each pair's nfets and pfets in one column, because the split tree would need all 31 of its nets across the gap between its halves in one 7.87 um band (doc/tree16.rst). It passes drc, lvs and pex in the signoff run, and its wells and its place in two columns on the right of the array are recorded there. rstring8 in drc, lvs and pex is not built yet (``unbuilt:cell:rstring8``).
    * - BF2
      - high
      - The whole body-free tree on a 256-unit string at ss, -40 C, 1.62 V, with 4/8 um local and 8/16 um global pairs, 160 fF of well per centre tap and 10 fF of wiring per tap, settles in 1,065 ns, over the 1,000 ns row. Wider switches made it slower.
@@ -218,9 +220,49 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - medium
      - rstring8 was built from 17 identical tree16 of one mux2, while the local and global trees have different leaves, body nets and sizes, so LVS could not match.
      - Two pair subcircuits (mux2_row, mux2_sorted), tree16 of mux2_row with its wells on the centre tap, a global tree of mux2_sorted, each matching its leaves.
-     - In part. ``ladder_study.leaves`` writes both pairs with their body nets and the study's decks tie a row pair's wells to its centre tap (``test_row_wells_are_ports``, ``test_sorted_bodies_on_its_inputs``, ``test_whole_tree_ties_row_wells``). The leaves, netlists and LVS are not built yet (``unbuilt:leaf:mux2_row``, ``unbuilt:leaf:mux2_sorted``).
+     - In part. ``mux2_row`` and ``mux2_row_lp18`` are in ``leaf/leaf.spice`` with their drawn devices, and ``netlist/tree16.spice`` of 17 such pairs with PW and NW on T8 matches the drawn ``tree16`` in the signoff run's lvs, 68 devices and 27 ports with device sizes. ``tree-extract-polarity`` and ``tree-extract-bodies`` in tests/magic/tree_test.tcl check the gates and bodies of an extracted small tree. ``mux2_sorted``, the global tree and rstring8 are not built yet (``unbuilt:leaf:mux2_sorted``, ``unbuilt:cell:global_tree``).
    * - BF5
      - low
      - "No junction is ever forward-biased" holds only in steady state. 1 ns after the step 0 to 255 at tt, 1.8 V a row-15 path node sits 0.64 V below its p-well. The vertical npn of n+, isolated p-well and deep n-well is not in the kit's models.
      - The claim is stated for steady state, and the study records the worst transient forward bias per level on the whole tree at 125 C.
      - ``python3 -m ladder_study.path --whole-tree --forward-bias`` at ss and ff_hot reads every junction of the whole tree against its well during each step (doc/study/path_ss.csv and path_ff_hot.csv, ``test_forward_bias_of_a_row_node_either_way`` and ``test_forward_bias_of_a_sorted_pair`` in tests/python/test_path.py). The worst is 0.64 V on level 3 and 0.63 V on level 5 at ff_hot in the step 0 to 255, and 0.30 V on level 0. The npn's injection is not modelled, and the transient on the extracted tree waits for it (``miss:study:forward_bias``).
+   * - TF1
+     - medium
+     - The two tree columns cannot abut. With no gap Magic DRC reports dnwell.3 (deep n-wells 0.80 um apart, 6.3 um needed) and li.3 at the joined VSS bars, at 2 um it reports nwell.7, and the pair is clean from 5.5 um. The array is then at least 196.7 um wide and a far tap about 102 um long.
+     - The columns are placed at least 5.5 um apart, and the gap holds the far taps' via stacks, the near tree's VDD drop and a substrate tap (TF2, TF6).
+     - The reviewer's Magic DRC of copies of tree16 at both spacings. doc/tree16.rst gives the corrected width and tap length. The placement's own DRC waits for rstring8 (``unbuilt:cell:rstring8``).
+   * - TF2
+     - low
+     - The near tree's Y leaves on the metal 2 track of the far tree's T1, because both trees are one unmirrored cell, and the far taps' via stacks and the near tree's VDD drop must share the 1.9 um left of its S0 line.
+     - Y of the near tree runs over the far tree on metal 4, and the via stacks and the VDD drop are placed in the gap of TF1 before it is sized.
+     - Not built yet. A two-band slice of rstring8 with its taps, Y and VDD routed must pass drc and lvs with each tap on the right input (``unbuilt:cell:rstring8``).
+   * - TF3
+     - low
+     - The stated reason for rejecting the split tree did not hold as written. The 16 tap crossings are the tap wires running on through the first half, and metal 1 is free in the 5.93 um gap. What limits the split is the routing inside its halves, which the area model's 44.5 um band leaves out. Against the floorplan's 80.4 um the block takes 81 % more width, not 44 %.
+     - The reason is the unmodelled routing inside the halves, and the comparison is made at floorplan width.
+     - doc/tree16.rst, Floorplan.
+   * - TF4
+     - low
+     - Adding the kit's well diodes to an extracted tree counts Magic's 16.7 fF of well area a second time. The kit's ps2nw area term (0.059 to 0.092 fF/um2) is below Magic's 0.12 fF/um2, so the n-well's area needs no diode at all.
+     - The benches give ps2nw its perimeter only and pw2dn its perimeter with about 33 um2 of area, which leaves an error of a few fF. Each row takes its own near or far tap wiring.
+     - doc/tree16.rst, Wells. The benches on the extracted rstring8 are not built yet (``unbuilt:run:crossings``).
+   * - TF5
+     - low
+     - BF5 stood on the premise that the vertical npn is not in the kit. The kit has it as ``sky130_fd_pr__npn_05v5``. At 125 C, Vbe 0.64 V and 1.62 V on the collector, its 1 x 1 um device carries 11 to 23 uA from VDD, where the models without it send the nfet's 61 uA junction current into T8.
+     - The statement is corrected in the study and in pending. The forward-bias run on the extracted tree places the kit's npn at each n+ node and its pnp at each p+ node in the T8 n-well.
+     - Not run yet (``miss:study:forward_bias``).
+   * - TF6
+     - low
+     - The T8 n-wells hang on string taps of 3.9 to 38 kohm, and the interleaved order puts rows 0 and 15 (n-wells at 56 mV and 1.74 V) side by side in one band. The only substrate tap is the VSS bar 2 um below each tree's pfets. No latch was shown.
+     - A substrate tap on VSS runs in the column gap, and rstring8 is checked with the kit's latch-up rules.
+     - Not built yet (``unbuilt:cell:rstring8``).
+   * - TF7
+     - low
+     - doc/tree16.rst quoted the extraction from before the metal 1 lines were narrowed and the tracks spread (215.5 fF and 711 resistors). The mended drawing extracts 202.4 fF and 706 resistors.
+     - The document quotes the run on the mended drawing with its commit.
+     - doc/tree16.rst, Sign-off.
+   * - TF8
+     - low
+     - The tap wiring took metal 2 over substrate throughout. Under the metal 3 straps in the channel and beside the near tree's tracks a near tap comes to about 5.3 fF and a far tap 8.7 fF, against 4.6 and 7.7 fF, and the tree's own input tracks add 3.0 to 6.5 fF in its extraction.
+     - The estimate takes the layer above or beside each stretch.
+     - doc/tree16.rst gives the corrected figures. The pex of rstring8 checks them (``unbuilt:study:extracted_tree``).

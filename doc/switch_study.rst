@@ -47,7 +47,7 @@ Wells and wiring
 
 A local tree's wells come from the area model's drawing of the tree (``ladder_study.area.local_wells``). We expect the tree to be split into an n half and a p half beside its row (BF1). The 16 rows' p-well holes sit in one deep n-well column at VDD, 0.84 um apart, and the rows' n-wells in a second column 4.5 um away, 1.27 um apart. Each half lays its pairs, two devices and a tap each, in strips along the row, as many as fit the 7.87 um row pitch (two for every leaf size). The wells' area and perimeter give their junctions.
 
-For the chosen tree the p-well hole is 14.92 by 5.81 um and the n-well 21.94 by 5.80 um, and the band beside each row is 44.5 um wide (349.8 um2 a local tree). With the kit's diodes at the centre taps' own reverse bias the two wells put 61 to 92 fF on each centre tap, the most at ss and the least at ff, and pass at most 26 pA into or out of a tap at 125 C (``local_wells`` in ``doc/study/choice.json``). The p-well's current into the tap and the n-well's out of it nearly cancel at mid-scale. The plan's 160 fF per centre tap was for 4/8 um pairs.
+For the chosen tree the p-well hole is 14.92 by 5.81 um and the n-well 21.94 by 5.80 um, and the band beside each row is 44.5 um wide (349.8 um2 a local tree). With the kit's diodes at the centre taps' own reverse bias the two wells put 61 to 92 fF on each centre tap, the most at ss and the least at ff, and pass at most 26 pA into or out of a tap at 125 C (``local_wells`` in ``doc/study/choice.json``). The p-well's current into the tap and the n-well's out of it nearly cancel at mid-scale. The plan's 160 fF per centre tap was for 4/8 um pairs. The drawn ``tree16`` is a block of whole pairs rather than the split tree (doc/tree16.rst), and its wells carry 3 to 13 % more than this model at each corner.
 
 The wells' junction currents go into the centre taps (the p-well's from VDD into the tap, the n-well's from the tap to VSS), and the estimate carries them to every code through the string's transfer resistance. Their capacitance loads the string.
 
@@ -423,7 +423,7 @@ Transient forward bias
      - 0.56
      - 0.42
 
-The worst case on levels 2 to 7 is the full-scale step 0 to 255, and on levels 0 and 1 the step 0 to 144. The charge that OUT's 1 pF pulls through the path drags its nodes away from their taps before the string can follow, as the plan foresaw (0.64 V on row 15 at tt). A forward bias of 0.6 V at 125 C opens the junction, and in a row pair the n+, the isolated p-well and the deep n-well form a vertical npn that the kit's models leave out. What it injects is unknown here. The drawn tree must keep each p-well's tap close to its devices, and the transient belongs on the extracted tree (BF5).
+The worst case on levels 2 to 7 is the full-scale step 0 to 255, and on levels 0 and 1 the step 0 to 144. The charge that OUT's 1 pF pulls through the path drags its nodes away from their taps before the string can follow, as the plan foresaw (0.64 V on row 15 at tt). A forward bias of 0.6 V at 125 C opens the junction, and in a row pair the n+, the isolated p-well and the deep n-well form a vertical npn. The kit models that npn only as its drawn device ``sky130_fd_pr__npn_05v5``, which the study's decks do not place. What it injects is unknown here. The drawn tree must keep each p-well's tap close to its devices, and the transient belongs on the extracted tree (BF5).
 
 Decoder bit
 -----------
@@ -473,4 +473,4 @@ What was not run
 * The whole-tree runs took the four standard steps and the two extra end codes, not every code. The estimate covers every code.
 * The string lever and the attempts were estimated and not run on the whole tree.
 * Transient forward bias was recorded at ss and ff_hot, not at ss_rlow, the third corner at 125 C.
-* The vertical npn of n+, isolated p-well and deep n-well is not in the kit's models, so no simulation here shows what a forward-biased p-well would inject.
+* The vertical npn of n+, isolated p-well and deep n-well is in the kit only as its drawn device ``sky130_fd_pr__npn_05v5``, and no deck here places it, so no simulation here shows what a forward-biased p-well would inject. The review of ``tree16`` put it at 11 to 23 uA per um2 of emitter at 125 C and 0.64 V (TF5 in doc/design_review.rst).
