@@ -42,7 +42,15 @@ set status [catch {
     exec python3 -m pytest -q -p no:cacheprovider tests/python </dev/null 2>@1
 } output]
 set counts [dict create passed 0 failed 0 error 0 errors 0 xfailed 0 xpassed 0 skipped 0]
-set summary [lindex [split [string trim $output] \n] end]
+# exec appends its own line when pytest exits non-zero, so the summary is the
+# last line that looks like one
+set summary ""
+foreach line [lreverse [split [string trim $output] \n]] {
+    if {[regexp {^=*\s*\d+ \w+.* in [0-9.]+s} $line]} {
+        set summary $line
+        break
+    }
+}
 if {![regexp {^=*\s*\d+ \w+.* in [0-9.]+s} $summary]} {
     puts $output
     puts "tests/python: no pytest summary, counted as one failure"

@@ -418,8 +418,9 @@ def test_schematic_rows_hold_the_tap(root, tmp_path):
 
 # COMMAND LINE
 def test_cli_writes_rows(run_module, ideal, tmp_path):
-    arguments = ["--netlist", ideal, "--corner", "ss", "--code", "13", "--no-steps", "--run-dir", tmp_path / "runs",
-                 "--csv", tmp_path / "local.csv"]
+    # The ideal tree holds no capacitance but on n1_3, so its own capacitances are left out.
+    arguments = ["--netlist", ideal, "--corner", "ss", "--code", "13", "--no-steps", "--no-own",
+                 "--run-dir", tmp_path / "runs", "--csv", tmp_path / "local.csv"]
     arguments += [word for schematic, name in IDEAL_NODES.items() for word in ("--node", f"{schematic}={name}")]
     result = run_module("local_tree", *arguments)
     assert result.returncode == 0, result.stderr
