@@ -473,3 +473,18 @@ def test_own_capacitance_of_a_node_pulled_away_fails(cases, tmp_path):
     with pytest.raises(DeckError, match=r"n1_3 settles \+1e\+03 mV from the held level"):
         local_tree.own_capacitance((cases / "local_tree_leaky.spice").resolve(), IDEAL_SETUP, "n1_3", tmp_path,
                                    IDEAL_NODES)
+
+
+@pytest.mark.parametrize("amps, fails", [(9e-12, False), (11e-12, True)])
+def test_own_capacitance_offset_just_inside_and_past_the_limit(cases, tmp_path, amps, fails):
+    """On 1 Gohm, 9 pA puts n1_3 9 mV off the held level and 11 pA 11 mV, either side of 10 mV."""
+    need_ngspice()
+    text = (cases / "local_tree_leaky.spice").read_text().replace("ileak VSS n1_3_m 1n", f"ileak VSS n1_3_m {amps!r}")
+    netlist = tmp_path / "leaky.spice"
+    netlist.write_text(text)
+    if fails:
+        with pytest.raises(DeckError, match=r"n1_3 settles \+11 mV from the held level"):
+            local_tree.own_capacitance(netlist, IDEAL_SETUP, "n1_3", tmp_path, IDEAL_NODES)
+    else:
+        own, _ = local_tree.own_capacitance(netlist, IDEAL_SETUP, "n1_3", tmp_path, IDEAL_NODES)
+        assert own == pytest.approx(10e-15, rel=1e-4)
