@@ -99,7 +99,6 @@ proc ladder::tree {{given {}}} {
     }
 
     # PLACEMENT
-    set um [ladder::internal 1.0]
     set trackWidth [ladder::internal 0.26]
     set trackPitch [ladder::internal 0.40]
     set trackSpace [expr {$trackPitch - $trackWidth}]
