@@ -13,6 +13,14 @@ proc near {value expected {tolerance 1e-4}} {
     return [expr {abs($value - $expected) < $tolerance ? "ok" : $value}]
 }
 
+# A scratch folder of the suite's own under TMPDIR, which tcltest also uses.
+proc scratchFolder {name} {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] $name-[pid]]
+    file mkdir $folder
+    tcltest::configure -tmpdir $folder
+    return $folder
+}
+
 proc readText {path} {
     set channel [open $path]
     set text [read $channel]

@@ -5,9 +5,7 @@ namespace import tcltest::*
 source [file join [file dirname [file dirname [file normalize [info script]]]] helpers.tcl]
 beginLadder strap_test
 
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] strap-test-[pid]]
-file mkdir $scratch
-configure -tmpdir $scratch
+set scratch [scratchFolder strap-test]
 
 proc internal {um} {
     return [expr {round($um / [cif scale out])}]

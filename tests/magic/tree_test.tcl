@@ -5,9 +5,7 @@ namespace import tcltest::*
 source [file join [file dirname [file dirname [file normalize [info script]]]] helpers.tcl]
 beginLadder tree_test
 
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] tree-test-[pid]]
-file mkdir $scratch
-configure -tmpdir $scratch
+set scratch [scratchFolder tree-test]
 
 set leafFolder [file join $root leaf]
 set small {depth 2 levels {{mux2_row 1} {mux2_row 1}} inputs {A B C D}}

@@ -4,9 +4,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [file dirname [file normalize [info script]]]] helpers.tcl]
 source [file join $root sizing sizing.tcl]
 
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gradient-test-[pid]]
-file mkdir $scratch
-configure -tmpdir $scratch
+set scratch [scratchFolder gradient-test]
 
 set gradient 0.01
 set unitCount 256
