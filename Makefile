@@ -1,11 +1,15 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LEAVES = leaf/res_unit.mag leaf/res_dummy.mag leaf/ring_seg.mag leaf/ring_corner.mag \
-	leaf/mux2_row.mag leaf/mux2_row_lp18.mag
+	leaf/mux2_row.mag leaf/mux2_row_lp18.mag leaf/mux2_sorted.mag leaf/mux2_sorted_lp25.mag \
+	leaf/mux2_sorted_half.mag
 LIBRARY = lib/ladder/ladder.tcl lib/ladder/arguments.tcl lib/ladder/order.tcl lib/ladder/tree.tcl \
 	lib/ladder/pkgIndex.tcl
-LAYOUTS = build/mag/ladder16.mag build/mag/ladder256.mag build/mag/tree16.mag
-NETLISTS = leaf/leaf.spice netlist/seg16.spice netlist/ladder16.spice netlist/ladder256.spice netlist/tree16.spice
+SORTED = mux2_sorted mux2_sorted_lp25 mux2_sorted_half
+LAYOUTS = build/mag/ladder16.mag build/mag/ladder256.mag build/mag/tree16.mag build/mag/global16.mag \
+	$(SORTED:%=build/mag/pair_%.mag)
+NETLISTS = leaf/leaf.spice netlist/seg16.spice netlist/ladder16.spice netlist/ladder256.spice netlist/tree16.spice \
+	netlist/global16.spice $(SORTED:%=netlist/pair_%.spice)
 
 # Python for the measurement package and pytest, pinned in requirements.txt
 VENV = build/venv
@@ -21,11 +25,19 @@ layout: $(LAYOUTS)
 build/mag/%.mag: designs/%/build.tcl $(LEAVES) $(LIBRARY)
 	$(MAGIC) $< </dev/null
 
-# The netlists are sources, hand-written but for ladder256.spice, which
-# netlist/ladder256.tcl types out and which is committed with it.
+# one sorted pair in its own deep n-well, for the gate tables of the drawn leaf
+build/mag/pair_%.mag: designs/pair/build.tcl $(LEAVES) $(LIBRARY)
+	PAIR_LEAF=$* $(MAGIC) $< </dev/null
+
+# The netlists are sources, hand-written but for ladder256.spice and
+# global16.spice, which the scripts beside them type out and which are
+# committed with them.
 netlist: $(NETLISTS)
 
 netlist/ladder256.spice: netlist/ladder256.tcl
+	tclsh $<
+
+netlist/global16.spice: netlist/global16.tcl
 	tclsh $<
 
 # SIGN-OFF

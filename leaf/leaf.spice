@@ -35,3 +35,49 @@ XN1 A1 S Y PW sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.305 pd=2.61 as=0.16 ps=1.3
 XP0 A0 S Y NW sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 pd=4.58 as=0.29 ps=2.29
 XP1 A1 S_B Y NW sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 pd=4.58 as=0.29 ps=2.29
 .ends mux2_row_lp18
+
+* GLOBAL TREE PAIRS
+* Gate 0 (A0 to Y) is on when S is low, gate 1 (A1 to Y) when S is high.
+* Every finger is 2 um and is written as a device of its own. The nfets sit
+* in the pair's own p-well hole on A0, the pfets in its own n-well on A1.
+* VDD holds the deep n-well around the hole and VSS the substrate tap
+* beside it; no device reaches either.
+.subckt mux2_sorted A0 A1 Y S S_B VDD VSS
+XN0_0 A0 S_B Y A0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 pd=2.29 as=0.58 ps=4.58
+XN0_1 A0 S_B Y A0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XN1_0 A1 S Y A0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XN1_1 A1 S Y A0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 pd=2.29 as=0.58 ps=4.58
+XP0_0 A0 S Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.29 pd=2.29 as=0.58 ps=4.58
+XP0_1 A0 S Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XP0_2 A0 S Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XP0_3 A0 S Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XP1_0 A1 S_B Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XP1_1 A1 S_B Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XP1_2 A1 S_B Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XP1_3 A1 S_B Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.29 pd=2.29 as=0.58 ps=4.58
+.ends mux2_sorted
+
+.subckt mux2_sorted_lp25 A0 A1 Y S S_B VDD VSS
+XN0_0 A0 S_B Y A0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 pd=2.29 as=0.58 ps=4.58
+XN0_1 A0 S_B Y A0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XN1_0 A1 S Y A0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XN1_1 A1 S Y A0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 pd=2.29 as=0.58 ps=4.58
+XP0_0 A0 S Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.29 pd=2.29 as=0.58 ps=4.58
+XP0_1 A0 S Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XP0_2 A0 S Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XP0_3 A0 S Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XP1_0 A1 S_B Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XP1_1 A1 S_B Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XP1_2 A1 S_B Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XP1_3 A1 S_B Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.29 pd=2.29 as=0.58 ps=4.58
+.ends mux2_sorted_lp25
+
+* half the width, one finger a gate in the nfets and two in the pfets
+.subckt mux2_sorted_half A0 A1 Y S S_B VDD VSS
+XN0_0 A0 S_B Y A0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.29 ps=2.29
+XN1_0 A1 S Y A0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.29 ps=2.29
+XP0_0 A0 S Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.29 pd=2.29 as=0.58 ps=4.58
+XP0_1 A0 S Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XP1_0 A1 S_B Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XP1_1 A1 S_B Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.29 pd=2.29 as=0.58 ps=4.58
+.ends mux2_sorted_half

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798161906
+timestamp 1798167041
 << checkpaint >>
 rect -993 3352 1593 3432
 rect -1081 3074 1593 3352
@@ -209,6 +209,7 @@ port 7 nsew
 string FIXED_BBOX 0 -389 400 2186
 string generated painted by leaf/paint.tcl from leaf/switch.tcl; do not edit
 string hole 1542 1878 41
+string kind row
 string nwell -10 -36 10 436
 string rows S_B 2040 2092 S 2120 2172 S -295 -243 S_B -375 -323
 string taps 56 400 1610

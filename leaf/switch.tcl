@@ -66,12 +66,15 @@ proc tapStrip {type contact x0 y0 y1} {
     paintUm metal1 [expr {$centre - $::contactLine / 2}] $y0 [expr {$centre + $::contactLine / 2}] $y1
 }
 
-# A gate from its far end cap to a head at the given distance past the
-# diffusion (sign -1 below the strip, +1 above), with its li run to the
-# select row at busY. Returns the pad's metal 1 box.
-proc gate {centre length y0 y1 side offset busY} {
+# The gates of one device from their far end caps to one strapped head at
+# the given distance past the diffusion (sign -1 below the strip, +1 above),
+# with li from the head to the select row at busY, run at x = run. Returns
+# the pad's metal 1 box.
+proc gate {centres length y0 y1 side offset busY run} {
     lassign $offset cut pad
     set half [expr {$length / 2}]
+    set first [tcl::mathfunc::min {*}$centres]
+    set last [tcl::mathfunc::max {*}$centres]
     if {$side > 0} {
         set edge $y1
         set capEnd [expr {$y0 - $::endcap}]
@@ -84,17 +87,19 @@ proc gate {centre length y0 y1 side offset busY} {
     set padNear [expr {$edge + $side * $pad}]
     set padFar [expr {$padNear + $side * 0.33}]
 
-    paintUm poly [expr {$centre - $half}] [expr {min($capEnd, $padFar)}] [expr {$centre + $half}] [expr {max($capEnd, $padFar)}]
-    paintUm poly [expr {$centre - $half - 0.06}] [expr {min($padNear, $padFar)}] [expr {$centre + $half + 0.06}] [expr {max($padNear, $padFar)}]
-    paintUm pc [expr {$centre - $half - 0.01}] [expr {min($cutNear, $cutFar)}] [expr {$centre + $half + 0.01}] [expr {max($cutNear, $cutFar)}]
-    paintUm locali [expr {$centre - $half - 0.09}] [expr {min($cutNear, $cutFar)}] [expr {$centre + $half + 0.09}] [expr {max($cutNear, $cutFar)}]
+    foreach centre $centres {
+        paintUm poly [expr {$centre - $half}] [expr {min($capEnd, $padFar)}] [expr {$centre + $half}] [expr {max($capEnd, $padFar)}]
+    }
+    paintUm poly [expr {$first - $half - 0.06}] [expr {min($padNear, $padFar)}] [expr {$last + $half + 0.06}] [expr {max($padNear, $padFar)}]
+    paintUm pc [expr {$first - $half - 0.01}] [expr {min($cutNear, $cutFar)}] [expr {$last + $half + 0.01}] [expr {max($cutNear, $cutFar)}]
+    paintUm locali [expr {$first - $half - 0.09}] [expr {min($cutNear, $cutFar)}] [expr {$last + $half + 0.09}] [expr {max($cutNear, $cutFar)}]
 
     # li down or up to the select row, and a contact under its metal 1
     set busLow [expr {$busY - $::busHeight / 2}]
     set busHigh [expr {$busY + $::busHeight / 2}]
-    paintUm locali [expr {$centre - 0.085}] [expr {min($cutNear, $busY - 0.085)}] [expr {$centre + 0.085}] [expr {max($cutNear, $busY + 0.085)}]
-    paintUm mcon [expr {$centre - 0.085}] [expr {$busY - 0.085}] [expr {$centre + 0.085}] [expr {$busY + 0.085}]
-    set box [list [expr {$centre - 0.165}] $busLow [expr {$centre + 0.165}] $busHigh]
+    paintUm locali [expr {$run - 0.085}] [expr {min($cutNear, $busY - 0.085)}] [expr {$run + 0.085}] [expr {max($cutNear, $busY + 0.085)}]
+    paintUm mcon [expr {$run - 0.085}] [expr {$busY - 0.085}] [expr {$run + 0.085}] [expr {$busY + 0.085}]
+    set box [list [expr {$run - 0.165}] $busLow [expr {$run + 0.165}] $busHigh]
     paintUm metal1 {*}$box
     return $box
 }
@@ -141,16 +146,16 @@ proc pairLeaf {name pLength} {
     tapStrip nsd nsc $tapX 0 $pWidth
     set pHead [dict get $::heads pfet]
     set farHead [list [expr {[lindex $pHead 0] + $::stagger}] [expr {[lindex $pHead 1] + $::stagger}]]
-    set sPad [gate $gate0 $pLength 0 $pWidth -1 $pHead $southS]
-    set sbPad [gate $gate1 $pLength 0 $pWidth -1 $farHead $southSB]
+    set sPad [gate $gate0 $pLength 0 $pWidth -1 $pHead $southS $gate0]
+    set sbPad [gate $gate1 $pLength 0 $pWidth -1 $farHead $southSB $gate1]
 
     # NFETS
     diffusionStrip ndiff ndc $diffX $diffEnd $nBottom $nTop $stripes
     tapStrip psd psc $tapX $nBottom $nTop
     set nHead [dict get $::heads nfet]
     set farHead [list [expr {[lindex $nHead 0] + $::stagger}] [expr {[lindex $nHead 1] + $::stagger}]]
-    set nsbPad [gate $gate0 $nLength $nBottom $nTop 1 $nHead $northSB]
-    set nsPad [gate $gate1 $nLength $nBottom $nTop 1 $farHead $northS]
+    set nsbPad [gate $gate0 $nLength $nBottom $nTop 1 $nHead $northSB $gate0]
+    set nsPad [gate $gate1 $nLength $nBottom $nTop 1 $farHead $northS $gate1]
 
     # TERMINALS
     # Between the strips the lines are at least width, to keep their
@@ -185,9 +190,214 @@ proc pairLeaf {name pLength} {
         lappend rows $net [um [lindex $padBox 1]] [um [lindex $padBox 3]]
     }
     property rows $rows
+    property kind row
+    property generated "painted by leaf/paint.tcl from leaf/switch.tcl; do not edit"
+    save [file join $::leafDir $name.mag]
+}
+
+# SORTED PAIR LEAF
+# The global tree's pair in the same column as the row pair, with 2 um
+# fingers, its pfets in their own n-well on A1 and its nfets in their own
+# p-well hole on A0, which the tree cuts in its deep n-well. Each kind is one
+# strip with Y in the middle and the gates' fingers either side of it
+# (Y A0 Y A0 Y A1 Y A1 Y for four fingers a gate, A0 Y A1 for one). A comb on
+# the heads' side joins the Y stripes, and bars on the other side join the
+# A0 and the A1 stripes to their well taps. The nets run up the gap on
+# lines at the nfet stripes nearest the middle.
+set finger 2.0
+set nwellSpace 1.27     ;# nwell.2a, half of it each side of the leaf
+set combSpace 0.14      ;# m1.2
+set combHeight 0.26
+set vssTapX 0.20        ;# substrate tap in the gap, left of the n-well
+
+proc stripeNet {index fingers} {
+    if {$index == $fingers || abs($index - $fingers) % 2 == 0} {
+        return Y
+    }
+    return [expr {$index < $fingers ? "A0" : "A1"}]
+}
+
+# Centres of a strip's stripes by net, and its gates' centres by device.
+proc stripPlan {centre fingers pitch} {
+    set plan [dict create A0 {} Y {} A1 {} gate0 {} gate1 {}]
+    for {set index 0} {$index <= 2 * $fingers} {incr index} {
+        dict lappend plan [stripeNet $index $fingers] [expr {$centre + ($index - $fingers) * $pitch}]
+    }
+    for {set index 0} {$index < 2 * $fingers} {incr index} {
+        set device [expr {$index < $fingers ? "gate0" : "gate1"}]
+        dict lappend plan $device [expr {$centre + ($index - $fingers + 0.5) * $pitch}]
+    }
+    return $plan
+}
+
+proc bar {x0 x1 y0 y1} {
+    paintUm metal1 [expr {$x0 - $::contactLine / 2}] $y0 [expr {$x1 + $::contactLine / 2}] $y1
+}
+
+proc sortedLeaf {name nFingers pFingers pLength} {
+    set nLength 0.15
+    set pPitch [expr {$::stripe + $pLength}]
+    set nPitch [expr {$::stripe + $nLength}]
+    set pTop $::finger
+    set nBottom [expr {$pTop + $::pToNwell + $::nwellToDnw + $::dnwOverHole + $::nToNwell}]
+    set nTop [expr {$nBottom + $::finger}]
+    set reach [expr {$::combSpace + $::combHeight}]
+    set pBar [expr {$pTop + $reach}]
+    set nBar [expr {$nBottom - $reach}]
+
+    # x from the left: n-well, pfet strip, its A1 tap, n-well, half spacing
+    set nwellX0 [expr {$::nwellSpace / 2}]
+    set pDiffX0 [expr {$nwellX0 + $::pToNwell}]
+    set centre [expr {$pDiffX0 + $::stripe / 2 + $pFingers * $pPitch}]
+    set pDiffX1 [expr {$centre + $pFingers * $pPitch + $::stripe / 2}]
+    set nTapX [expr {$pDiffX1 + $::diffToTap}]
+    set nwellX1 [expr {$nTapX + $::tapWidth + $::pToNwell}]
+    set pitch [expr {$nwellX1 + $::nwellSpace / 2}]
+    set nDiffX0 [expr {$centre - $nFingers * $nPitch - $::stripe / 2}]
+    set nDiffX1 [expr {$centre + $nFingers * $nPitch + $::stripe / 2}]
+    set pTapX [expr {$nDiffX0 - $::diffToTap - $::tapWidth}]
+    set hole [list [expr {$pTapX - $::nToNwell}] [expr {$nBottom - $::nToNwell}] \
+                   [expr {$nDiffX1 + $::nToNwell}] [expr {$nTop + $::nToNwell}]]
+    set vddTapX [expr {[lindex $hole 2] + $::pToNwell}]
+    set vssLow [expr {$pTop + $::pToNwell + $::nToNwell}]
+    set vssHigh [expr {[lindex $hole 1] - $::dnwOverHole - 0.40 - $::nToNwell}]
+    set pPlan [stripPlan $centre $pFingers $pPitch]
+    set nPlan [stripPlan $centre $nFingers $nPitch]
+    set lines [dict create A0 [expr {$centre - $nPitch}] Y $centre A1 [expr {$centre + $nPitch}]]
+
+    # select rows, nearest first: south S then S_B, north S_B then S
+    set rowStep [expr {$::busHeight + $::busSpace}]
+    set pHeadFar [expr {[lindex [dict get $::heads pfet] 1] + 0.33 + $::stagger}]
+    set southS [expr {-$pHeadFar - 0.06 - $::busHeight / 2 - 0.17}]
+    set southSB [expr {$southS - $rowStep}]
+    set nHeadFar [expr {[lindex [dict get $::heads nfet] 1] + 0.33 + $::stagger}]
+    set northSB [expr {$nTop + $nHeadFar + 0.21 + $::busHeight / 2}]
+    set northS [expr {$northSB + $rowStep}]
+
+    cellname create $name
+    load $name
+    select clear
+
+    # PFETS
+    set nwell [list $nwellX0 [expr {-$::pToNwell}] $nwellX1 [expr {$pTop + $::pToNwell}]]
+    paintUm nwell {*}$nwell
+    diffusionStrip pdiff pdc $pDiffX0 $pDiffX1 0 $pTop [concat {*}[dict values [dict remove $pPlan gate0 gate1]]]
+    tapStrip nsd nsc $nTapX 0 $pTop
+    set pHead [dict get $::heads pfet]
+    set farHead [list [expr {[lindex $pHead 0] + $::stagger}] [expr {[lindex $pHead 1] + $::stagger}]]
+    set gate0 [dict get $pPlan gate0]
+    set gate1 [dict get $pPlan gate1]
+    set sPad [gate $gate0 $pLength 0 $pTop -1 $pHead $southS [lindex $gate0 0]]
+    set sbPad [gate $gate1 $pLength 0 $pTop -1 $farHead $southSB [lindex $gate1 end]]
+
+    # NFETS
+    diffusionStrip ndiff ndc $nDiffX0 $nDiffX1 $nBottom $nTop [concat {*}[dict values [dict remove $nPlan gate0 gate1]]]
+    tapStrip psd psc $pTapX $nBottom $nTop
+    set nHead [dict get $::heads nfet]
+    set farHead [list [expr {[lindex $nHead 0] + $::stagger}] [expr {[lindex $nHead 1] + $::stagger}]]
+    set gate0 [dict get $nPlan gate0]
+    set gate1 [dict get $nPlan gate1]
+    set nsbPad [gate $gate0 $nLength $nBottom $nTop 1 $nHead $northSB [lindex $gate0 0]]
+    set nsPad [gate $gate1 $nLength $nBottom $nTop 1 $farHead $northS [lindex $gate1 end]]
+
+    # STRIPES
+    # Every stripe carries metal 1 over its contacts. A0 and A1 stripes and
+    # the middle Y stripe reach the bars on the gap side, the other Y stripes
+    # the comb on the heads' side.
+    foreach {plan low high bars comb} [list $pPlan 0 $pTop $pBar [expr {-$reach}] \
+                                            $nPlan $nBottom $nTop $nBar [expr {$nTop + $reach}]] {
+        foreach net {A0 Y A1} {
+            foreach x [dict get $plan $net] {
+                set y0 $low
+                set y1 $high
+                if {$net ne "Y" || $x == $centre} {
+                    set y0 [expr {min($y0, $bars)}]
+                    set y1 [expr {max($y1, $bars)}]
+                }
+                if {$net eq "Y" && [llength [dict get $plan Y]] > 1} {
+                    set y0 [expr {min($y0, $comb)}]
+                    set y1 [expr {max($y1, $comb)}]
+                }
+                paintUm metal1 [expr {$x - $::contactLine / 2}] $y0 [expr {$x + $::contactLine / 2}] $y1
+            }
+        }
+        set ys [dict get $plan Y]
+        if {[llength $ys] > 1} {
+            set combLow [expr {$comb < $low ? $comb : $comb - $::combHeight}]
+            bar [lindex $ys 0] [lindex $ys end] $combLow [expr {$combLow + $::combHeight}]
+        }
+    }
+
+    # BARS
+    # The A1 bar over the pfets takes in the n-well tap, the A0 bar under
+    # the nfets the p-well tap.
+    set nTapCentre [expr {$nTapX + $::tapWidth / 2}]
+    set pTapCentre [expr {$pTapX + $::tapWidth / 2}]
+    paintUm metal1 [expr {$nTapCentre - $::contactLine / 2}] $pTop [expr {$nTapCentre + $::contactLine / 2}] $pBar
+    paintUm metal1 [expr {$pTapCentre - $::contactLine / 2}] $nBar [expr {$pTapCentre + $::contactLine / 2}] $nBottom
+    set pLow [expr {$pBar - $::combHeight}]
+    set nHigh [expr {$nBar + $::combHeight}]
+    set a0 [dict get $pPlan A0]
+    bar [tcl::mathfunc::min {*}$a0] [tcl::mathfunc::max {*}$a0] $pLow $pBar
+    set a1 [dict get $pPlan A1]
+    bar [tcl::mathfunc::min {*}$a1] $nTapCentre $pLow $pBar
+    set a0 [dict get $nPlan A0]
+    bar $pTapCentre [tcl::mathfunc::max {*}$a0] $nBar $nHigh
+    set a1 [dict get $nPlan A1]
+    bar [tcl::mathfunc::min {*}$a1] [tcl::mathfunc::max {*}$a1] $nBar $nHigh
+
+    # GAP
+    # Lines from bar to bar, the deep n-well's tap beside the hole, and a
+    # substrate tap on VSS between the n-well and the deep n-well.
+    dict for {net x} $lines {
+        paintUm metal1 [expr {$x - $::gapLine / 2}] $pTop [expr {$x + $::gapLine / 2}] $nBottom
+    }
+    tapStrip nsd nsc $vddTapX $nBottom $nTop
+    tapStrip psd psc $::vssTapX $vssLow $vssHigh
+    set vssCentre [expr {$::vssTapX + $::tapWidth / 2}]
+    paintUm metal1 [expr {$vssCentre - $::contactLine / 2}] 0 [expr {$vssCentre + $::contactLine / 2}] $nTop
+
+    # PORTS
+    set middle [expr {($pTop + $nBottom) / 2}]
+    foreach port {A0 A1 Y} index {1 2 3} {
+        set x [dict get $lines $port]
+        labelUm $port metal1 [expr {$x - 0.07}] [expr {$middle - 0.07}] [expr {$x + 0.07}] [expr {$middle + 0.07}] $index
+    }
+    labelUm S metal1 {*}$nsPad 4
+    labelUm S_B metal1 {*}$nsbPad 5
+    set vddCentre [expr {$vddTapX + $::tapWidth / 2}]
+    labelUm VDD metal1 [expr {$vddCentre - 0.07}] $nBottom [expr {$vddCentre + 0.07}] $nTop 6
+    labelUm VSS metal1 [expr {$vssCentre - 0.07}] [expr {$middle - 0.07}] [expr {$vssCentre + 0.07}] [expr {$middle + 0.07}] 7
+
+    # The tree reads these: the hole it cuts, the span of the tracks, the
+    # bars that a track's pad may run on to, the select rows and the n-well.
+    set low [expr {$southSB - $::busHeight / 2 - $::busSpace / 2}]
+    set high [expr {$northS + $::busHeight / 2 + $::busSpace / 2}]
+    property FIXED_BBOX "0 [um $low] [um $pitch] [um $high]"
+    property kind sorted
+    set holeBox {}
+    foreach value $hole {
+        lappend holeBox [um $value]
+    }
+    property hole $holeBox
+    property tracks "0 [um $nTop]"
+    property taps "[um $vssCentre] [um $pBar] [um $nBar]"
+    set wellBox {}
+    foreach value $nwell {
+        lappend wellBox [um $value]
+    }
+    property nwell $wellBox
+    set rows {}
+    foreach {net padBox} [list S_B $nsbPad S $nsPad S $sPad S_B $sbPad] {
+        lappend rows $net [um [lindex $padBox 1]] [um [lindex $padBox 3]]
+    }
+    property rows $rows
     property generated "painted by leaf/paint.tcl from leaf/switch.tcl; do not edit"
     save [file join $::leafDir $name.mag]
 }
 
 pairLeaf mux2_row 0.15
 pairLeaf mux2_row_lp18 0.18
+sortedLeaf mux2_sorted 2 4 0.18
+sortedLeaf mux2_sorted_lp25 2 4 0.25
+sortedLeaf mux2_sorted_half 1 2 0.18

@@ -6,9 +6,11 @@ namespace eval ladder {}
 # the pfets up to the nfets, and each net gets one metal 2 track across its
 # terminals, from the left edge for an input and to the right edge for the
 # output. Each level's select rows are metal 1 across its leaves, joined by
-# a metal 3 line for each select net. The nfets share one p-well hole in a
-# deep n-well with its VDD ring, and every leaf's well taps go to the centre
-# input.
+# a metal 3 line for each select net. The nfets sit in a deep n-well with its
+# VDD ring. Row leaves share one p-well hole there, and every leaf's well
+# taps go to the centre input. Sorted leaves bring their own n-wells and
+# taps, each hole is cut where its leaf asks, and VSS takes a track to the
+# leaves' substrate taps.
 
 proc ladder::tree {{given {}}} {
     set defaults {
@@ -84,12 +86,18 @@ proc ladder::tree {{given {}}} {
     }
 
     # LEAVES
-    # Every leaf of a tree must share the rows that the tree draws across them.
+    # Every leaf of a tree must share the rows that the tree draws across them,
+    # and sorted leaves the height of their holes.
     set shape {}
     foreach level $levels {
         set leafName [lindex $level 0]
         set info [ladder::pairLeaf $leafName]
         set rows [dict remove $info bbox labels pitch]
+        if {[dict get $rows kind] eq "sorted"} {
+            lassign [dict get $rows hole] -> holeY0 -> holeY1
+            dict set rows hole [list $holeY0 $holeY1]
+            set rows [dict remove $rows nwell]
+        }
         if {$shape eq ""} {
             set shape $rows
             set first $leafName
@@ -99,13 +107,21 @@ proc ladder::tree {{given {}}} {
     }
 
     # PLACEMENT
+    # A sorted tree keeps room in the west for the deep n-well's VDD tap,
+    # clear of the first leaf's VSS line.
+    set sorted [expr {[dict get $shape kind] eq "sorted"}]
     set trackWidth [ladder::internal 0.26]
     set trackPitch [ladder::internal 0.40]
     set trackSpace [expr {$trackPitch - $trackWidth}]
-    set holeMargin [lindex [dict get $shape hole] 2]
     set dnwOverHole [ladder::internal 1.03]
     set ringOverDnw [ladder::internal 0.40]
-    set side [expr {$holeMargin + $dnwOverHole + $ringOverDnw}]
+    if {$sorted} {
+        set firstHole [lindex [dict get [ladder::pairLeaf [lindex $levels 0 0]] hole] 0]
+        set side [expr {max([ladder::internal 1.00], $ringOverDnw + $dnwOverHole - $firstHole)}]
+    } else {
+        set holeMargin [lindex [dict get $shape hole] 2]
+        set side [expr {$holeMargin + $dnwOverHole + $ringOverDnw}]
+    }
     set tapHeight [ladder::internal 0.29]
     set tapGap [ladder::internal 0.30]
     lassign $origin x0 y0
@@ -126,15 +142,19 @@ proc ladder::tree {{given {}}} {
         lappend segments [list $start $x]
     }
     set xEnd $x
-    set x1 [expr {$xEnd + $side}]
+    set x1 [expr {$xEnd + ($sorted ? 0 : $side)}]
     lassign [dict get [ladder::pairLeaf [lindex $levels 0 0]] bbox] bx0 by0 bx1 by1
-    lassign [dict get $shape nwell] nwellX0 nwellY0 nwellX1 nwellY1
+    if {!$sorted} {
+        lassign [dict get $shape nwell] nwellX0 nwellY0 nwellX1 nwellY1
+    }
     set dy [expr {$leafY - $by0}]
 
     # NETS
     # A pair's inputs are the outputs of the two pairs below it, or two tree
     # inputs on level 0.
     set nets [dict create]
+    set bodyPort [expr {$sorted ? "VSS" : "PW"}]
+    set bodyNet [expr {$sorted ? $vss : $centre}]
     set netName [list apply {{prefix depth output level pair} {
         if {$level == $depth - 1} {return $output}
         return ${prefix}n${level}_$pair
@@ -149,7 +169,7 @@ proc ladder::tree {{given {}}} {
             set in0 [{*}$netName [expr {$level - 1}] [expr {2 * $pair}]]
             set in1 [{*}$netName [expr {$level - 1}] [expr {2 * $pair + 1}]]
         }
-        foreach port {A0 A1 Y PW} net [list $in0 $in1 [{*}$netName $level $pair] $centre] {
+        foreach port [list A0 A1 Y $bodyPort] net [list $in0 $in1 [{*}$netName $level $pair] $bodyNet] {
             lassign [dict get $labels $port] lx0 ly0 lx1 ly1
             dict lappend nets $net [expr {$x + ($lx0 + $lx1) / 2 - $bx0}]
         }
@@ -163,7 +183,7 @@ proc ladder::tree {{given {}}} {
     dict for {net xs} $nets {
         set low [expr {[tcl::mathfunc::min {*}$xs] - $overhang}]
         set high [expr {[tcl::mathfunc::max {*}$xs] + $overhang}]
-        if {$net in $inputs} {set low $x0}
+        if {$net in $inputs || ($sorted && $net eq $vss)} {set low $x0}
         if {$net eq $output} {set high $x1}
         lappend spans [list $net $low $high]
     }
@@ -197,6 +217,7 @@ proc ladder::tree {{given {}}} {
     foreach entry $placed {
         lassign $entry level pair copy leafName x
         ladder::place $leafName 0 $x $leafY ${prefix}l${level}_${pair}_$copy
+        if {$sorted} continue
         lassign [dict get [ladder::pairLeaf $leafName] taps] tapX pTop nBottom
         set tapX [expr {$x + $tapX - $bx0}]
         ladder::paintBox metal1 [list [expr {$tapX - $lineHalf}] [expr {$pTop + $dy}] \
@@ -227,7 +248,7 @@ proc ladder::tree {{given {}}} {
             ladder::paintBox metal1 [list [expr {$xc - $half}] $padLow [expr {$xc + $half}] $padHigh]
             ladder::paintBox via1 [list [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]]
         }
-        if {$net in $inputs} {
+        if {$net in $inputs || ($sorted && $net eq $vss)} {
             dict set pins $net [list metal2 $low [expr {$yc - $half}] [expr {$low + $trackWidth}] [expr {$yc + $half}]]
         } elseif {$net eq $output} {
             dict set pins $net [list metal2 [expr {$high - $trackWidth}] [expr {$yc - $half}] $high [expr {$yc + $half}]]
@@ -270,24 +291,43 @@ proc ladder::tree {{given {}}} {
     }
 
     # WELLS
+    # One hole for a row tree; a sorted tree cuts each leaf's own.
     lassign [dict get $shape hole] hy0 hy1
-    set hole [list [expr {$x0 + $side - $holeMargin}] [expr {$hy0 + $dy}] \
-                   [expr {$xEnd + $holeMargin}] [expr {$hy1 + $dy}]]
-    set deep [ladder::shrink $hole [expr {-$dnwOverHole}]]
+    if {$sorted} {
+        set holes {}
+        foreach entry $placed {
+            set x [lindex $entry 4]
+            lassign [dict get [ladder::pairLeaf [lindex $entry 3]] hole] hx0 -> hx1
+            lappend holes [list [expr {$x + $hx0 - $bx0}] [expr {$hy0 + $dy}] [expr {$x + $hx1 - $bx0}] [expr {$hy1 + $dy}]]
+        }
+        set hole [list [lindex $holes 0 0] [expr {$hy0 + $dy}] [lindex $holes end 2] [expr {$hy1 + $dy}]]
+        set deep [ladder::shrink $hole [expr {-$dnwOverHole}]]
+        lset deep 0 [expr {$x0 + $ringOverDnw}]
+    } else {
+        set hole [list [expr {$x0 + $side - $holeMargin}] [expr {$hy0 + $dy}] \
+                       [expr {$xEnd + $holeMargin}] [expr {$hy1 + $dy}]]
+        set holes [list $hole]
+        set deep [ladder::shrink $hole [expr {-$dnwOverHole}]]
+    }
     set ring [ladder::shrink $deep [expr {-$ringOverDnw}]]
     ladder::paintBox dnwell $deep
     ladder::paintBox nwell $ring
-    box values {*}$hole
-    erase nwell
+    foreach cut $holes {
+        box values {*}$cut
+        erase nwell
+    }
 
-    # VDD tap in the west side of the ring, VSS tap along the bottom
+    # VDD tap in the west side of the ring; a row tree's VSS tap along the bottom
     set tapWidth [ladder::internal 0.29]
     set tapX [expr {[lindex $deep 0] + [ladder::internal 0.2]}]
     set vddBox [ladder::tapBar nsd nsc [list $tapX [lindex $hole 1] [expr {$tapX + $tapWidth}] [lindex $hole 3]]]
-    set vssBox [ladder::tapBar psd psc [list $x0 $y0 $x1 [expr {$y0 + $tapHeight}]]]
     dict set pins $vdd [list metal1 {*}$vddBox]
-    dict set pins $vss [list metal1 {*}$vssBox]
+    if {!$sorted} {
+        set vssBox [ladder::tapBar psd psc [list $x0 $y0 $x1 [expr {$y0 + $tapHeight}]]]
+        dict set pins $vss [list metal1 {*}$vssBox]
+    }
     select clear
+    set x1 [expr {max($x1, [lindex $ring 2])}]
 
     set bbox [list $x0 $y0 $x1 [expr {max($top, [lindex $ring 3])}]]
     set order [concat $inputs [list $output] {*}$selects [list $vdd $vss]]
@@ -295,10 +335,20 @@ proc ladder::tree {{given {}}} {
     foreach name $order {
         dict set ordered $name [dict get $pins $name]
     }
-    set nwell [list [expr {$x0 + $side + $nwellX0}] [expr {$nwellY0 + $dy}] \
-                    [expr {$xEnd + $nwellX1}] [expr {$nwellY1 + $dy}]]
+    if {$sorted} {
+        set nwell {}
+        foreach entry $placed {
+            set x [lindex $entry 4]
+            lassign [dict get [ladder::pairLeaf [lindex $entry 3]] nwell] wx0 wy0 wx1 wy1
+            lappend nwell [list [expr {$x + $wx0 - $bx0}] [expr {$wy0 + $dy}] [expr {$x + $wx1 - $bx0}] [expr {$wy1 + $dy}]]
+        }
+    } else {
+        set nwell [list [expr {$x0 + $side + $nwellX0}] [expr {$nwellY0 + $dy}] \
+                        [expr {$xEnd + $nwellX1}] [expr {$nwellY1 + $dy}]]
+        set holes $hole
+    }
     return [dict create bbox $bbox pins $ordered tracks [llength $ends] available $available \
-                hole $hole deep $deep nwell $nwell]
+                hole $holes deep $deep nwell $nwell]
 }
 
 # A tap bar with its contacts, li and metal 1; returns the metal 1 box.
@@ -334,7 +384,7 @@ proc ladder::pairLeaf {name} {
     set info [ladder::leaf $name]
     load $name -silent
     set rows [dict create]
-    foreach key {hole tracks taps rows nwell} {
+    foreach key {hole tracks taps rows nwell kind} {
         set value [property $key]
         if {$value eq ""} {
             load $top -silent
@@ -343,7 +393,11 @@ proc ladder::pairLeaf {name} {
         dict set rows $key $value
     }
     load $top -silent
-    foreach port {A0 A1 Y PW} {
+    set body [dict get $rows kind]
+    if {$body ni {row sorted}} {
+        error "ladder::tree: leaf '$name' is of kind '$body', not row or sorted"
+    }
+    foreach port [list A0 A1 Y [expr {$body eq "row" ? "PW" : "VSS"}]] {
         if {![dict exists $info labels $port]} {
             error "ladder::tree: leaf '$name' has no port $port"
         }
