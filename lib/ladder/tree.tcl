@@ -125,7 +125,8 @@ proc ladder::tree {{given {}}} {
     set tapHeight [ladder::internal 0.29]
     set tapGap [ladder::internal 0.30]
     lassign $origin x0 y0
-    set leafY [expr {$y0 + $tapHeight + $tapGap}]
+    # a sorted tree has no VSS bar below its leaves
+    set leafY [expr {$y0 + ($sorted ? 0 : $tapHeight + $tapGap)}]
 
     set x [expr {$x0 + $side}]
     set placed {}

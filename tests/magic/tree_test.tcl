@@ -283,16 +283,16 @@ test tree-origin-shift {a tree drawn at another origin is the same tree moved} -
 # The depth-2 tree is saved with its pins and extracted flat by
 # checks/extract_flat.tcl. Each device is kept as its type, gate, the two
 # nets it switches and its body.
-proc extractedDevices {} {
+proc extractedDevices {{cell tree_extract} {parameters {depth 2 levels {{mux2_row 1} {mux2_row 2}} inputs {A B C D} centre C}}} {
     global scratch root
     set folder [file join $scratch extract]
-    ladder::begin tree_extract
-    set tree [ladder::tree {depth 2 levels {{mux2_row 1} {mux2_row 2}} inputs {A B C D} centre C}]
+    ladder::begin $cell
+    set tree [ladder::tree $parameters]
     ladder::pins [dict get $tree pins]
     file mkdir $folder
     ladder::write $folder
 
-    set ::env(EXTRACT_CELL) tree_extract
+    set ::env(EXTRACT_CELL) $cell
     set ::env(EXTRACT_FOLDER) $folder
     set ::env(EXTRACT_LEAVES) [file join $root leaf]
     lassign [runMagic $folder [file join $root checks extract_flat.tcl]] code output
@@ -303,7 +303,7 @@ proc extractedDevices {} {
 
     set devices {}
     set pattern {^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__([np]fet)_01v8 }
-    foreach line [split [readText [file join $folder flat_tree_extract.spice]] \n] {
+    foreach line [split [readText [file join $folder flat_$cell.spice]] \n] {
         if {[regexp $pattern $line -> drain gate source body type]} {
             lappend devices [list $type $gate [lsort [list $drain $source]] $body]
         }
@@ -351,6 +351,112 @@ test tree-extract-polarity {the switches of A take S0_B on the nfet and S0 on th
         }
     }
     lsort $gates
+} -result {{A nfet S0_B} {A pfet S0} {B nfet S0} {B pfet S0_B}}
+
+# SORTED TREES
+test tree-sorted-mixed {row and sorted leaves in one tree are refused by name} -body {
+    refusal [dict merge $small {levels {{mux2_row 1} {mux2_sorted 1}}}]
+} -match glob -result "*leaf 'mux2_sorted' differs from leaf 'mux2_row' in its rows*"
+
+test tree-leaf-kind {a pair leaf of an unknown kind is refused by name} -setup {
+    set folder [file join $scratch kinds]
+    file mkdir $folder
+    set text [readText [file join $leafFolder mux2_sorted.mag]]
+    regsub -line {^string kind sorted$} $text {string kind bulk} text
+    writeText [file join $folder mux2_sorted_bulk.mag] $text
+    ladder::setLeafPath [list $leafFolder $folder]
+} -body {
+    refusal [dict merge $small {levels {{mux2_sorted 1} {mux2_sorted_bulk 1}}}]
+} -cleanup {
+    ladder::setLeafPath [list $leafFolder]
+} -match glob -result "*leaf 'mux2_sorted_bulk' is of kind 'bulk', not row or sorted*"
+
+# The global tree as designs/global16/build.tcl draws it.
+ladder::begin tree_global
+set global [ladder::tree [list depth 4 inputs [names Y 16] output OUT \
+    selects {{S4 S4_B} {S5 S5_B} {S6 S6_B} {S7 S7_B}} \
+    levels {{mux2_sorted 1} {mux2_sorted 1} {mux2_sorted_lp25 1} {mux2_sorted_half 1}}]]
+
+test global16-pins {the pins are the inputs, the output, the selects and the supplies in order} -body {
+    dict keys [dict get $global pins]
+} -result {Y0 Y1 Y2 Y3 Y4 Y5 Y6 Y7 Y8 Y9 Y10 Y11 Y12 Y13 Y14 Y15 OUT S4 S4_B S5 S5_B S6 S6_B S7 S7_B VDD VSS}
+
+test global16-instances {twelve mux2_sorted, two mux2_sorted_lp25 and one mux2_sorted_half are placed} -body {
+    set counts [dict create]
+    foreach instance [cellname list childinst tree_global] {
+        dict incr counts [instance list celldef $instance]
+    }
+    lsort -stride 2 $counts
+} -result {mux2_sorted 12 mux2_sorted_half 1 mux2_sorted_lp25 2}
+
+# 1.00 um in the west for the VDD tap, then the pitches 6.24, 6.80 and 4.36 um
+test global16-width {the width is the west margin and the leaf pitches} -body {
+    lassign [dict get $global bbox] x0 y0 x1 y1
+    near [expr {($x1 - $x0) * [cif scale out]}] [expr {1.00 + 12 * 6.24 + 2 * 6.80 + 4.36}]
+} -result ok
+
+test global16-holes {every pair has its own hole inside one deep n-well} -body {
+    set holes [dict get $global hole]
+    lassign [dict get $global deep] dx0 dy0 dx1 dy1
+    set margin [ladder::internal 1.03]
+    set outside 0
+    set overlapping 0
+    set previous {}
+    foreach hole $holes {
+        lassign $hole hx0 hy0 hx1 hy1
+        if {$hx0 - $dx0 < $margin || $dx1 - $hx1 < $margin || $hy0 - $dy0 < $margin || $dy1 - $hy1 < $margin} {
+            incr outside
+        }
+        if {$previous ne "" && $hx0 - [lindex $previous 2] < [ladder::internal 0.84]} {
+            incr overlapping
+        }
+        set previous $hole
+    }
+    list [llength $holes] [llength [dict get $global nwell]] $outside $overlapping
+} -result {15 15 0 0}
+
+test global16-tracks {the nets and VSS fit in the tracks available} -body {
+    list [dict get $global tracks] [dict get $global available]
+} -result {18 25}
+
+test global16-bbox {the returned box is the box of what was drawn} -body {
+    expr {[cellBox tree_global] eq [dict get $global bbox]}
+} -result 1
+
+test tree-sorted-narrow-first {a tree that starts with the narrow pair keeps its hole 1.03 um inside the deep n-well} -body {
+    ladder::begin tree_narrow
+    set tree [ladder::tree {depth 1 levels {{mux2_sorted_half 1}} inputs {A0 A1} selects {{S S_B}}}]
+    set hole [lindex [dict get $tree hole] 0]
+    near [expr {([lindex $hole 0] - [lindex [dict get $tree deep] 0]) * [cif scale out]}] 1.03
+} -result ok
+
+# A sorted pair's nfets take the body of its A0 and its pfets that of A1,
+# on every level.
+set sortedDevices [extractedDevices tree_sorted_extract {depth 2 levels {{mux2_sorted_half 1} {mux2_sorted_half 1}} inputs {A B C D}}]
+
+test tree-sorted-bodies {each pair's nfets sit on its A0 and its pfets on its A1} -body {
+    set bodies {}
+    foreach device $sortedDevices {
+        lassign $device type gate nets body
+        dict lappend bodies [list $type $body] $nets
+    }
+    set found {}
+    dict for {key netList} $bodies {
+        lappend found [list {*}$key {*}[lsort -unique [concat {*}$netList]]]
+    }
+    list [llength $sortedDevices] [lsort $found]
+} -result {18 {{nfet A A B n0_0} {nfet C C D n0_1} {nfet n0_0 Y n0_0 n0_1} {pfet B A B n0_0} {pfet D C D n0_1} {pfet n0_1 Y n0_0 n0_1}}}
+
+test tree-sorted-polarity {the switches of A take S0_B on the nfet and S0 on the pfet, those of B the reverse} -body {
+    set gates {}
+    foreach device $sortedDevices {
+        foreach input {A B} {
+            if {$input in [lindex $device 2]} {
+                lappend gates [list $input [lindex $device 0] [lindex $device 1]]
+            }
+        }
+    }
+    lsort -unique $gates
 } -result {{A nfet S0_B} {A pfet S0} {B nfet S0} {B pfet S0_B}}
 
 file delete -force $scratch
