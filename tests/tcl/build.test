@@ -120,6 +120,13 @@ test netlist-ladder256-rewritten {the committed ladder256 netlist equals a fresh
     expr {[readText [file join $copy netlist ladder256.spice]] eq [readText [file join $root netlist ladder256.spice]]}
 } -result 1
 
+test netlist-global16-rewritten {the committed global16 netlist equals a fresh run of its script} -body {
+    set copy [sourceCopy global]
+    file delete [file join $copy netlist global16.spice]
+    exec tclsh [file join $copy netlist global16.tcl]
+    expr {[readText [file join $copy netlist global16.spice]] eq [readText [file join $root netlist global16.spice]]}
+} -result 1
+
 # LEAVES
 test leaves-repainted {the committed leaves equal a fresh run of leaf/paint.tcl} -body {
     set copy [sourceCopy repaint]
