@@ -220,7 +220,7 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - medium
      - rstring8 was built from 17 identical tree16 of one mux2, while the local and global trees have different leaves, body nets and sizes, so LVS could not match.
      - Two pair subcircuits (mux2_row, mux2_sorted), tree16 of mux2_row with its wells on the centre tap, a global tree of mux2_sorted, each matching its leaves.
-     - In part. ``mux2_row`` and ``mux2_row_lp18`` are in ``leaf/leaf.spice`` with their drawn devices, and ``netlist/tree16.spice`` of 17 such pairs with PW and NW on T8 matches the drawn ``tree16`` in the signoff run's lvs, 68 devices and 27 ports with device sizes. ``tree-extract-polarity`` and ``tree-extract-bodies`` in tests/magic/tree_test.tcl check the gates and bodies of an extracted small tree. ``mux2_sorted``, the global tree and rstring8 are not built yet (``unbuilt:leaf:mux2_sorted``, ``unbuilt:cell:global_tree``).
+     - In part. ``mux2_row`` and ``mux2_row_lp18`` are in ``leaf/leaf.spice`` with their drawn devices, and ``netlist/tree16.spice`` of 17 such pairs with PW and NW on T8 matches the drawn ``tree16`` in the signoff run's lvs, 68 devices and 27 ports with device sizes. ``tree-extract-polarity`` and ``tree-extract-bodies`` in tests/magic/tree_test.tcl check the gates and bodies of an extracted small tree. ``mux2_sorted``, ``mux2_sorted_lp25`` and ``mux2_sorted_half`` are there too, and ``netlist/global16.spice`` of 15 such pairs, each with its nfets on A0 and its pfets on A1, matches the drawn ``global16`` in lvs, 174 devices and 27 ports (doc/global16.rst). ``tree-sorted-bodies`` and ``tree-sorted-polarity`` check an extracted small sorted tree, and the fault ``sorted_pwell_open`` must fail lvs of ``global16``. rstring8 is not built yet (``unbuilt:cell:rstring8``).
    * - BF5
      - low
      - "No junction is ever forward-biased" holds only in steady state. 1 ns after the step 0 to 255 at tt, 1.8 V a row-15 path node sits 0.64 V below its p-well. The vertical npn of n+, isolated p-well and deep n-well is not in the kit's models.

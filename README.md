@@ -1,8 +1,8 @@
 # maze-ladder
 
-maze-ladder is a Magic Tcl library that tiles SKY130 leaf cells into linear resistor DACs. The leaves are a unit `sky130_fd_pr__res_high_po` resistor, its dummy, a ptap guard-ring segment and corner, and two transmission-gate pairs for the local switch trees (`mux2_row` and `mux2_row_lp18`). `leaf/paint.tcl` paints all of them in Magic: the unit and the dummy are the kit's own resistor generator output at the size in `sizing/unit.tcl`, with our metal 1 jumpers or tie bar added, and the ring pieces are painted box by box. It sources `leaf/switch.tcl`, which paints the pairs box by box. The library places them into rows of units with end dummies, dummy rows and a closed guard ring, and labels the taps on metal in the top cell, so that the extracted layout keeps the INL of the schematic.
+maze-ladder is a Magic Tcl library that tiles SKY130 leaf cells into linear resistor DACs. The leaves are a unit `sky130_fd_pr__res_high_po` resistor, its dummy, a ptap guard-ring segment and corner, two transmission-gate pairs for the local switch trees (`mux2_row` and `mux2_row_lp18`), and three for the global tree (`mux2_sorted`, `mux2_sorted_lp25` and `mux2_sorted_half`). `leaf/paint.tcl` paints all of them in Magic: the unit and the dummy are the kit's own resistor generator output at the size in `sizing/unit.tcl`, with our metal 1 jumpers or tie bar added, and the ring pieces are painted box by box. It sources `leaf/switch.tcl`, which paints the pairs box by box. The library places them into rows of units with end dummies, dummy rows and a closed guard ring, and labels the taps on metal in the top cell, so that the extracted layout keeps the INL of the schematic.
 
-The reference design is `rstring8`, an 8-bit resistor-string DAC on 1.8 V devices. Three of its blocks are built and pass DRC, LVS and R-C extraction in sign-off: `ladder16`, one row of 16 units with its dummies and ring, `ladder256`, the whole string of 16 rows in interleaved order with its straps (doc/ladder256.rst), and `tree16`, one local 16:1 switch tree (doc/tree16.rst). Two benches run on the extracted `ladder256` for now, because `rstring8` is not built yet: `bench/supply.sp` gives the string current and `bench/mc.sp` the tap voltages of each mismatch sample, which `ladder_eval.mc` turns into INL and DNL. They move to `rstring8` when it exists. The switch study (doc/switch_study.rst) has chosen a body-free tree, with each local tree's wells on its row's centre tap and each global pair's wells on its own inputs. On the whole tree it settles every corner inside 1 us but ss at -40 C and 1.62 V, where it takes 1.65 us. The global tree, the decoder and the dc and tran benches are not built yet. `signoff/pending` lists every part and row that is still open.
+The reference design is `rstring8`, an 8-bit resistor-string DAC on 1.8 V devices. Four of its blocks are built and pass DRC, LVS and R-C extraction in sign-off: `ladder16`, one row of 16 units with its dummies and ring, `ladder256`, the whole string of 16 rows in interleaved order with its straps (doc/ladder256.rst), `tree16`, one local 16:1 switch tree (doc/tree16.rst), and `global16`, the global 16:1 tree (doc/global16.rst). Sign-off also checks each global pair alone in its own deep n-well (`pair_mux2_sorted`, `pair_mux2_sorted_lp25` and `pair_mux2_sorted_half`). Two benches run on the extracted `ladder256` for now, because `rstring8` is not built yet: `bench/supply.sp` gives the string current and `bench/mc.sp` the tap voltages of each mismatch sample, which `ladder_eval.mc` turns into INL and DNL. They move to `rstring8` when it exists. The switch study (doc/switch_study.rst) has chosen a body-free tree, with each local tree's wells on its row's centre tap and each global pair's wells on its own inputs. On the whole tree it settles every corner inside 1 us but ss at -40 C and 1.62 V, where it takes 1.65 us. The whole `rstring8` and its dc and tran benches are not built yet. `signoff/pending` lists every part and row that is still open.
 
 ## Set-up
 
@@ -31,8 +31,8 @@ The flow runs on a machine with the SKY130 PDK under `$PDK_ROOT` (sky130A) and t
 | `make study` | reruns the switch study (doc/switch_study.rst): gate and well tables into `build/study/tables`, then the chooser and its attempts, estimates, plots, path bench, whole tree, whole-tree dc and the decoder bit's bench into `doc/study`; not run by CI, several hours (the gate tables alone take about 40 minutes on eight cores) |
 | `make tree16-figures` | extracts `tree16` with `signoff extract` and measures it, its schematic and the study's own tree on a row of the string with `ladder_study.local_tree` (on-resistance, each node's own capacitance, the path bench's steps) into `doc/tree16`; not run by CI, about ten minutes on three cores |
 | `make check-layout` | writes the GDS of both cells from Magic and runs `checks/layout_check.py` on each |
-| `make layout` | builds `build/mag/ladder16.mag`, `build/mag/ladder256.mag` and `build/mag/tree16.mag` with `designs/CELL/build.tcl` |
-| `make netlist` | retypes `netlist/ladder256.spice` with `netlist/ladder256.tcl` when the script changes |
+| `make layout` | builds `ladder16`, `ladder256`, `tree16` and `global16` into `build/mag` with `designs/CELL/build.tcl`, and the three one-pair cells with `designs/pair/build.tcl` |
+| `make netlist` | retypes `netlist/ladder256.spice` and `netlist/global16.spice` with the scripts beside them when a script changes |
 | `make sizing` | reruns `sizing/sizing.tcl`, which writes `doc/sizing.rst` and `sizing/unit.tcl` |
 | `tclsh sizing/lever.tcl` | prints sizing's figures (value at each corner, sigma_e, string current, predicted inl_mc) for the present unit, a unit of 418 ohm at tt and the shortest unit within the string current limit; an estimate for the switch study, which redraws nothing |
 | `make leaves` | repaints the leaves in `leaf/` from `sizing/unit.tcl` and `leaf/switch.tcl` |
@@ -41,7 +41,7 @@ LVS drops shorted dummies, so it cannot see a dummy that floats. `checks/ties.tc
 
 R-C extraction cannot see a missing dummy or guard-ring segment either. `checks/layout_check.py` runs under `$PYTHON_EXE` on the GDS that Magic writes from a built cell (`make check-layout`). It finds each unit by its tap label and requires a resistor body of the unit's outline one pitch away on all four sides, as many bodies as the units plus two dummies a row and two dummy rows, and one closed ptap ring around them all. It names the place of every miss and exits non-zero. The faults `no_dummy` and `no_ring_segment` in `signoff/rstring8.toml` must make it fail.
 
-`leaf/leaf.spice`, `netlist/seg16.spice`, `netlist/ladder16.spice` and `netlist/tree16.spice` are hand-written. `netlist/ladder256.spice` is typed out by `netlist/ladder256.tcl` and committed with it, and a test holds it to a rerun. The leaves, `sizing/unit.tcl` and `doc/sizing.rst` are generated and committed, and the tests hold each committed copy to a fresh run of its generator.
+`leaf/leaf.spice`, `netlist/seg16.spice`, `netlist/ladder16.spice`, `netlist/tree16.spice` and the three `netlist/pair_*.spice` are hand-written. `netlist/ladder256.spice` and `netlist/global16.spice` are typed out by `netlist/ladder256.tcl` and `netlist/global16.tcl` and committed with them, and tests hold them to a rerun. The leaves, `sizing/unit.tcl` and `doc/sizing.rst` are generated and committed, and the tests hold each committed copy to a fresh run of its generator.
 
 `make test` and `make signoff` put `build/venv/bin` first on the path, so the pytest suite and the benches' post scripts (`python3 -m ladder_eval.mc`) use the pinned numpy. Nothing else is installed, and nothing is read from HOME.
 
@@ -75,4 +75,4 @@ Run it under `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/
 | `ladder::tapPins` | the tap ports of a range of units, on each unit's jumper A |
 | `ladder::build` | runs a build script and writes its cell, or removes the cell and exits non-zero when the script fails |
 | `ladder::write` | saves the top cell, through a staging folder so that a failed build leaves no layout |
-| `ladder::tree` | places pair leaves as a binary tree (a leaf and a count of parallel copies for each level, and the inputs), runs one metal 2 track for each net, the select rows and their metal 3 lines, draws the shared p-well hole in its deep n-well with a VDD ring, ties every leaf's wells to the centre input and adds a VSS substrate tap |
+| `ladder::tree` | places pair leaves as a binary tree (a leaf and a count of parallel copies for each level, and the inputs), runs one metal 2 track for each net, the select rows and their metal 3 lines, and draws the deep n-well with a VDD ring. For row leaves it cuts one shared p-well hole, ties every leaf's wells to the centre input and adds a VSS substrate tap; for sorted leaves it cuts each leaf's own hole and runs VSS to every leaf's substrate tap |
