@@ -48,7 +48,7 @@ Each kind of device is one diffusion strip with Y at both ends and in the middle
 
 Two more taps sit in every leaf. An n-tap on VDD stands in the n-well web right of the hole, which ties the deep n-well beside every pair. A substrate tap on VSS stands in the 4.5 um between the pfets' n-well and the deep n-well, at the leaf's left edge, with a metal 1 line over the whole height of the tracks. Both are leaf ports, so the leaf's ports are A0, A1, Y, S, S_B, VDD and VSS.
 
-The n-wells of neighbouring leaves stand 1.27 um apart (nwell.2a), half of it in each leaf, and the holes at least 1.95 um apart, over the 0.84 um that the n-well web needs.
+The n-wells of neighbouring leaves stand 1.27 um apart (nwell.2a), half of it in each leaf, and the holes at least 1.95 um apart, over the 0.84 um that the n-well web needs. A deep n-well for each pair instead would set the pitch to the hole, 1.03 um of deep n-well each side of it and the 6.3 um between deep n-wells (dnwell.3), 11.65 um for ``mux2_sorted`` against its 6.24 um, so the holes share one deep n-well, as the iso trial cells of ``bench/study/iso_trial.tcl`` did.
 
 The tree
 --------
