@@ -109,6 +109,29 @@ tree16-figures: build/mag/tree16.mag netlist/tree16.spice leaf/leaf.spice venv
 
 .PHONY: tree16-figures
 
+# SORTED PAIRS, EXTRACTED
+# Not run by CI: about three minutes on three cores.  The study's gate tables
+# of the three global tree leaves against the same tables of their extracted
+# one-pair cells, at the cold slow and the hot fast corner.
+PAIR_CORNERS = --corner ss_cold --corner ff_hot
+PAIR_RUN = python3 -m ladder_study.gates $(PAIR_CORNERS) --jobs 2
+PAIR_SPEC_mux2_sorted = sorted,4,8,0.15,0.18
+PAIR_SPEC_mux2_sorted_lp25 = sorted,4,8,0.15,0.25
+PAIR_SPEC_mux2_sorted_half = sorted,2,4,0.15,0.18
+
+pair-gates: $(SORTED:%=build/mag/pair_%.mag) venv
+	signoff extract signoff/rstring8.toml $(SORTED:%=pair_%)
+	rm -rf build/gates
+	$(WITH_VENV) python3 -m ladder_study.gates $(PAIR_CORNERS) --jobs 3 $(foreach leaf,$(SORTED),--spec $(PAIR_SPEC_$(leaf))) \
+		--tables build/gates/study --summary build/gates/study.csv --keep build/gates/runs/study
+	$(foreach leaf,$(SORTED),$(WITH_VENV) $(PAIR_RUN) --netlist build/extracted/pair_$(leaf).spice \
+		--spec $(PAIR_SPEC_$(leaf)) --tables build/gates/extracted --summary build/gates/extracted.csv \
+		--keep build/gates/runs/extracted &&) true
+	$(WITH_VENV) python3 -m ladder_study.pairs --csv doc/study/sorted_extracted.csv
+	$(WITH_VENV) python3 -m ladder_study.pairs --check
+
+.PHONY: pair-gates
+
 # TESTS
 test: venv
 	$(WITH_VENV) tclsh tests/run.tcl

@@ -12,12 +12,14 @@ from pathlib import Path
 
 import numpy as np
 
-from ladder_study import area, corners, leaves
+from ladder_study import area, corners, drawn, leaves
 from ladder_eval.taps import PlacedError, field_number, read_bytes
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "study" / "tables"  # not committed, tens of MB
 SUMMARY = ROOT / "doc" / "study" / "gates.csv"
+EXTRACTED_TABLES = ROOT / "build" / "study" / "extracted"   # tables of the drawn pairs, kept apart
+EXTRACTED_SUMMARY = ROOT / "build" / "study" / "gates_extracted.csv"
 CODES = 256
 LEVELS = 8
 ISO_LEVELS = 5          # iso leaves are allowed on levels 0 to 4 only
@@ -141,13 +143,14 @@ def cap_names(vdd):
 # i(ammeter) is the current out of that source into the leaf.  One .dc sweep
 # of the code index (0 to 256) drives every leaf, each input through a
 # B-source in volts, and the upper input of a level is clamped so that it
-# never passes VDD.
-def deck(spec, corner):
+# never passes VDD.  An extracted leaf (leaf, the text of its .subckt leaf)
+# takes the place of the model leaf and changes nothing else.
+def deck(spec, corner, leaf=None):
     vdd = corner["vdd"]
     lsb = corners.lsb(corner)
     lines = [f"Gate table of {leaves.spec_name(spec)} at {corner['name']}"]
     lines += corners.header(corner)
-    lines += [f".option gmin={GMIN:g}", leaves.mux2_subckt(spec, "leaf").rstrip("\n")]
+    lines += [f".option gmin={GMIN:g}", (leaf or leaves.mux2_subckt(spec, "leaf")).rstrip("\n")]
     lines += [f"vdd vdd 0 {vdd!r}", "vsw sw 0 0", "rsw sw 0 1meg"]
 
     def drive(node, terminal, name):
@@ -421,10 +424,11 @@ def build_table(spec, corner, unit, folder):
     return table
 
 
-def simulate(spec, corner, keep=None):
-    """Run the gate deck of one spec and corner and return its table."""
+def simulate(spec, corner, keep=None, netlist=None):
+    """Run the gate deck of one spec and corner and return its table, of the extracted netlist if given."""
     unit = corners.unit_ohm(corner)
-    text = deck(spec, corner)
+    leaf, extracted = drawn.leaf_subckt(netlist, spec, corner) if netlist is not None else (None, None)
+    text = deck(spec, corner, leaf)
     with tempfile.TemporaryDirectory(prefix=f"gates.{leaves.spec_name(spec)}.{corner['name']}.") as folder:
         folder = Path(folder)
         (folder / "gates.sp").write_text(text)
@@ -444,7 +448,10 @@ def simulate(spec, corner, keep=None):
             raise GateError(folder / "gates.log", 1, f"ngspice exited with {result.returncode}: "
                             f"{(log + result.stderr).strip()[-300:]}")
         check_log(log + result.stderr, folder / "gates.log")
-        return build_table(spec, corner, unit, folder)
+        table = build_table(spec, corner, unit, folder)
+    if extracted is not None:
+        table["extracted"] = extracted
+    return table
 
 
 def write_table(table, folder=TABLES):
@@ -487,23 +494,43 @@ def write_summary(folder=TABLES, path=SUMMARY):
     fields += [f"off_{level}_amps" for level in range(LEVELS)]
     fields += ["cap_a_on_farad", "cap_a_off_farad", "cap_y_farad"]
     with open(path, "w", newline="") as stream:
-        stream.write("# python3 -m ladder_study.gates (summary of the tables in build/study/tables)\n")
+        stream.write(f"# python3 -m ladder_study.gates (summary of the tables in {shown(folder)})\n")
         writer = csv.DictWriter(stream, fieldnames=fields, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
     return len(rows)
 
 
+def shown(path):
+    """A path as a summary names it, relative to the project if it lies inside."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 # COMMAND LINE
+def outputs(options):
+    """(tables, summary) of a run. An extracted leaf's never lie on the study's."""
+    if options.netlist is None:
+        return Path(options.tables or TABLES), Path(options.summary or SUMMARY)
+    tables = Path(options.tables or EXTRACTED_TABLES)
+    summary = Path(options.summary or EXTRACTED_SUMMARY)
+    if tables.resolve() == TABLES.resolve() or summary.resolve() == SUMMARY.resolve():
+        raise ValueError(f"an extracted leaf's tables and summary must not go to {shown(TABLES)} or {shown(SUMMARY)}")
+    return tables, summary
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m ladder_study.gates")
     parser.add_argument("--corner", action="append", help="study corner (default all)")
     parser.add_argument("--spec", action="append", help="KIND,WN,WP,LN,LP (default the candidate grid)")
     parser.add_argument("--kind", action="append", help="only this kind of the candidate grid")
     parser.add_argument("--jobs", type=int, default=2, help=f"decks side by side (1 to {JOBS_MAX})")
-    parser.add_argument("--tables", default=str(TABLES))
-    parser.add_argument("--summary", default=str(SUMMARY))
+    parser.add_argument("--tables", help=f"table folder (default {shown(TABLES)}, "
+                        f"{shown(EXTRACTED_TABLES)} with --netlist)")
+    parser.add_argument("--summary", help=f"summary file (default {shown(SUMMARY)}, "
+                        f"{shown(EXTRACTED_SUMMARY)} with --netlist)")
     parser.add_argument("--keep", help="copy each run folder under this folder")
+    parser.add_argument("--netlist", help="extracted pair to run in place of the model leaf of the one --spec")
     options = parser.parse_args(arguments)
 
     if not 1 <= options.jobs <= JOBS_MAX:
@@ -515,7 +542,12 @@ def main(arguments=None):
         if options.kind:
             specs = [spec for spec in specs if spec["kind"] in options.kind]
         corners.pdk_root()
-    except (ValueError, corners.CornerError, leaves.LeafError) as error:
+        tables, summary = outputs(options)
+        if options.netlist is not None:
+            if len(options.spec or []) != 1 or options.kind:
+                raise ValueError("--netlist takes exactly one --spec, the spec that the netlist stands for")
+            drawn.check_netlist(options.netlist, drawn.read_netlist(options.netlist), specs[0])
+    except (ValueError, corners.CornerError, leaves.LeafError, drawn.DrawnError) as error:
         print(f"gates: {error}", file=sys.stderr)
         return 2
 
@@ -526,8 +558,8 @@ def main(arguments=None):
     def one(run):
         spec, corner = run
         began = time.monotonic()
-        table = simulate(spec, corner, options.keep)
-        return write_table(table, options.tables), table, time.monotonic() - began
+        table = simulate(spec, corner, options.keep, options.netlist)
+        return write_table(table, tables), table, time.monotonic() - began
 
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         futures = [pool.submit(one, run) for run in runs]
@@ -535,7 +567,8 @@ def main(arguments=None):
             label = f"{leaves.spec_name(spec)} {corner['name']}"
             try:
                 path, table, seconds = future.result()
-            except (GateError, corners.CornerError, leaves.LeafError, subprocess.TimeoutExpired) as error:
+            except (GateError, drawn.DrawnError, corners.CornerError, leaves.LeafError,
+                    subprocess.TimeoutExpired) as error:
                 failed += 1
                 print(f"gates: {label}: {error}", file=sys.stderr)
                 continue
@@ -543,12 +576,12 @@ def main(arguments=None):
                   f"{table['peak_ron']['volts']:.4f} V ({seconds:.1f} s) -> {path}", flush=True)
 
     try:
-        count = write_summary(options.tables, options.summary)
+        count = write_summary(tables, summary)
     except GateError as error:
         print(f"gates: {error}", file=sys.stderr)
         return 1
     print(f"gates: {len(runs) - failed} of {len(runs)} runs in {time.monotonic() - start:.0f} s, "
-          f"{count} rows in {options.summary}")
+          f"{count} rows in {summary}")
     return 1 if failed else 0
 
 

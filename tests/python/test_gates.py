@@ -260,7 +260,7 @@ def test_bad_arguments(run_module, arguments, words, tmp_path):
 
 def test_run_that_printed_an_error(monkeypatch):
     monkeypatch.setattr(corners, "unit_ohm", lambda corner: 600.0)
-    monkeypatch.setattr(gates, "deck", lambda spec, corner: "Broken deck\nvsw sw 0 0\nrsw sw 0 1k\n"
+    monkeypatch.setattr(gates, "deck", lambda spec, corner, leaf=None: "Broken deck\nvsw sw 0 0\nrsw sw 0 1k\n"
                         ".control\ndc vsw 0 4 1\nlet i_a0 = i(vm_missing)\nwrdata ron.txt v(sw)\n.endc\n.end\n")
     with pytest.raises(gates.GateError, match="ngspice reported 'Error"):
         gates.simulate(TG, SS_COLD)
@@ -268,7 +268,7 @@ def test_run_that_printed_an_error(monkeypatch):
 
 def test_run_that_stopped(monkeypatch):
     monkeypatch.setattr(corners, "unit_ohm", lambda corner: 600.0)
-    monkeypatch.setattr(gates, "deck", lambda spec, corner: "Broken deck\nx1 a 0 missing\n.end\n")
+    monkeypatch.setattr(gates, "deck", lambda spec, corner, leaf=None: "Broken deck\nx1 a 0 missing\n.end\n")
     with pytest.raises(gates.GateError, match="ngspice exited with 1"):
         gates.simulate(TG, SS_COLD)
 
