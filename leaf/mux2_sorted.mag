@@ -1,16 +1,15 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798167041
+timestamp 1798172252
 << checkpaint >>
 rect -593 3552 1993 3632
 rect -857 3350 1993 3552
 rect -894 3270 2030 3350
-rect -1217 2448 2195 3270
-rect -1220 1740 2195 2448
-rect -1220 1696 2342 1740
-rect -1220 -756 2381 1696
-rect -1217 -1260 2381 -756
+rect -1217 2448 2470 3270
+rect -1220 350 2470 2448
+rect -1220 -756 2467 350
+rect -1217 -1260 2467 -756
 rect -1133 -1296 2381 -1260
 rect -1094 -1340 2230 -1296
 rect -1057 -1341 2193 -1340
@@ -117,10 +116,10 @@ rect 40 528 52 1164
 rect 86 528 98 1164
 rect 40 504 98 528
 << nsubdiff >>
-rect 877 1986 935 2010
-rect 877 1634 889 1986
-rect 923 1634 935 1986
-rect 877 1610 935 1634
+rect 1152 1986 1210 2010
+rect 1152 1634 1164 1986
+rect 1198 1634 1210 1986
+rect 1152 1610 1210 1634
 rect 1027 376 1085 400
 rect 1027 24 1039 376
 rect 1073 24 1085 376
@@ -129,7 +128,7 @@ rect 1027 0 1085 24
 rect 263 1634 297 1986
 rect 52 528 86 1164
 << nsubdiffcont >>
-rect 889 1634 923 1986
+rect 1164 1634 1198 1986
 rect 1039 24 1073 376
 << poly >>
 rect 585 2182 727 2198
@@ -196,8 +195,8 @@ rect 639 1998 673 2014
 rect 639 1606 673 1622
 rect 727 1998 761 2014
 rect 727 1606 761 1622
-rect 889 1986 923 2002
-rect 889 1618 923 1634
+rect 1164 1986 1198 2002
+rect 1164 1618 1198 1634
 rect 52 1164 86 1180
 rect 52 512 86 528
 rect 175 388 209 404
@@ -230,22 +229,22 @@ rect 880 -332 914 -181
 rect 683 2329 717 2363
 rect 419 2249 453 2283
 rect 263 1634 297 1986
-rect 375 1622 409 1998
+rect 375 1918 409 1998
 rect 463 1622 497 1998
 rect 551 1622 585 1998
 rect 639 1622 673 1998
-rect 727 1622 761 1998
-rect 889 1634 923 1986
+rect 727 1918 761 1998
+rect 1164 1634 1198 1986
 rect 52 528 86 1164
-rect 175 12 209 388
+rect 175 12 209 92
 rect 269 12 303 388
-rect 363 12 397 388
+rect 363 12 397 92
 rect 457 12 491 388
 rect 551 12 585 388
 rect 645 12 679 388
-rect 739 12 773 388
+rect 739 12 773 92
 rect 833 12 867 388
-rect 927 12 961 388
+rect 927 12 961 92
 rect 1039 24 1073 376
 rect 222 -286 256 -252
 rect 880 -366 914 -332
@@ -263,12 +262,12 @@ rect 43 1164 95 2010
 rect 254 1986 306 2010
 rect 254 1634 263 1986
 rect 297 1634 306 1986
-rect 254 1582 306 1634
 rect 366 1998 418 2038
-rect 366 1622 375 1998
-rect 409 1622 418 1998
-rect 366 1610 418 1622
+rect 366 1918 375 1998
+rect 409 1918 418 1998
+rect 366 1906 418 1918
 rect 454 1998 506 2010
+rect 254 1582 306 1634
 rect 454 1622 463 1998
 rect 497 1622 506 1998
 rect 454 1582 506 1622
@@ -280,15 +279,14 @@ rect 542 1530 594 1622
 rect 630 1998 682 2010
 rect 630 1622 639 1998
 rect 673 1622 682 1998
-rect 630 1530 682 1622
 rect 718 1998 770 2038
-rect 718 1622 727 1998
-rect 761 1622 770 1998
-rect 718 1610 770 1622
-rect 880 1986 932 2010
-rect 880 1634 889 1986
-rect 923 1634 932 1986
-rect 880 1610 932 1634
+rect 718 1918 727 1998
+rect 761 1918 770 1998
+rect 718 1906 770 1918
+rect 1155 1986 1207 2010
+rect 630 1530 682 1622
+rect 1155 1634 1164 1986
+rect 1198 1634 1207 1986
 rect 43 528 52 1164
 rect 86 528 95 1164
 rect 43 0 95 528
@@ -296,19 +294,19 @@ rect 466 480 494 1530
 rect 554 480 582 1530
 rect 642 480 670 1530
 rect 260 428 500 480
-rect 166 388 218 400
-rect 166 12 175 388
-rect 209 12 218 388
-rect 166 -28 218 12
 rect 260 388 312 428
+rect 166 92 218 104
+rect 166 12 175 92
+rect 209 12 218 92
+rect 166 -28 218 12
 rect 260 12 269 388
 rect 303 12 312 388
-rect 260 0 312 12
-rect 354 388 406 400
-rect 354 12 363 388
-rect 397 12 406 388
-rect 354 -28 406 12
 rect 448 388 500 428
+rect 260 0 312 12
+rect 354 92 406 104
+rect 354 12 363 92
+rect 397 12 406 92
+rect 354 -28 406 12
 rect 448 12 457 388
 rect 491 12 500 388
 rect 448 0 500 12
@@ -320,23 +318,24 @@ rect 636 428 1082 480
 rect 636 388 688 428
 rect 636 12 645 388
 rect 679 12 688 388
-rect 636 0 688 12
-rect 730 388 782 400
-rect 730 12 739 388
-rect 773 12 782 388
-rect 730 -28 782 12
 rect 824 388 876 428
+rect 636 0 688 12
+rect 730 92 782 104
+rect 730 12 739 92
+rect 773 12 782 92
+rect 730 -28 782 12
 rect 824 12 833 388
 rect 867 12 876 388
-rect 824 0 876 12
-rect 918 388 970 400
-rect 918 12 927 388
-rect 961 12 970 388
-rect 918 -28 970 12
 rect 1030 376 1082 428
+rect 824 0 876 12
+rect 918 92 970 104
+rect 918 12 927 92
+rect 961 12 970 92
+rect 918 -28 970 12
 rect 1030 24 1039 376
 rect 1073 24 1082 376
 rect 1030 0 1082 24
+rect 1155 0 1207 1634
 rect 166 -80 970 -28
 rect 206 -252 272 -243
 rect 206 -286 222 -252
@@ -357,7 +356,7 @@ rlabel metal1 667 2320 733 2372 0 S
 port 4 nsew
 rlabel metal1 403 2240 469 2292 0 S_B
 port 5 nsew
-rlabel metal1 892 1610 920 2010 0 VDD
+rlabel metal1 1167 991 1195 1019 0 VDD
 port 6 nsew
 rlabel metal1 55 991 83 1019 0 VSS
 port 7 nsew

@@ -1,16 +1,15 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798167041
+timestamp 1798172252
 << checkpaint >>
 rect -869 3552 1717 3632
 rect -957 3274 1717 3552
 rect -985 3270 1745 3274
-rect -1217 2448 1919 3270
-rect -1220 1740 1919 2448
-rect -1220 1696 1966 1740
-rect -1220 -756 2005 1696
-rect -1217 -1260 2005 -756
+rect -1217 2448 2094 3270
+rect -1220 350 2094 2448
+rect -1220 -756 2091 350
+rect -1217 -1260 2091 -756
 rect -1133 -1296 2005 -1260
 rect -1094 -1340 1854 -1296
 rect -1057 -1341 1817 -1340
@@ -81,10 +80,10 @@ rect 40 528 52 1164
 rect 86 528 98 1164
 rect 40 504 98 528
 << nsubdiff >>
-rect 601 1986 659 2010
-rect 601 1634 613 1986
-rect 647 1634 659 1986
-rect 601 1610 659 1634
+rect 776 1986 834 2010
+rect 776 1634 788 1986
+rect 822 1634 834 1986
+rect 776 1610 834 1634
 rect 651 376 709 400
 rect 651 24 663 376
 rect 697 24 709 376
@@ -93,7 +92,7 @@ rect 651 0 709 24
 rect 163 1634 197 1986
 rect 52 528 86 1164
 << nsubdiffcont >>
-rect 613 1634 647 1986
+rect 788 1634 822 1986
 rect 663 24 697 376
 << poly >>
 rect 397 2182 451 2198
@@ -144,8 +143,8 @@ rect 363 1998 397 2014
 rect 363 1606 397 1622
 rect 451 1998 485 2014
 rect 451 1606 485 1622
-rect 613 1986 647 2002
-rect 613 1618 647 1634
+rect 788 1986 822 2002
+rect 788 1618 822 1634
 rect 52 1164 86 1180
 rect 52 512 86 528
 rect 175 388 209 404
@@ -173,13 +172,13 @@ rect 163 1634 197 1986
 rect 275 1622 309 1998
 rect 363 1622 397 1998
 rect 451 1622 485 1998
-rect 613 1634 647 1986
+rect 788 1634 822 1986
 rect 52 528 86 1164
-rect 175 12 209 388
+rect 175 12 209 92
 rect 269 12 303 388
 rect 363 12 397 388
 rect 457 12 491 388
-rect 551 12 585 388
+rect 551 12 585 92
 rect 663 24 697 376
 rect 222 -286 256 -252
 rect 504 -366 538 -332
@@ -210,21 +209,20 @@ rect 442 1998 494 2010
 rect 442 1622 451 1998
 rect 485 1622 494 1998
 rect 442 1530 494 1622
-rect 604 1986 656 2010
-rect 604 1634 613 1986
-rect 647 1634 656 1986
-rect 604 1610 656 1634
+rect 779 1986 831 2010
+rect 779 1634 788 1986
+rect 822 1634 831 1986
 rect 43 528 52 1164
 rect 86 528 95 1164
 rect 43 0 95 528
 rect 278 480 306 1530
 rect 366 480 394 1530
 rect 454 480 482 1530
-rect 166 388 218 400
-rect 166 12 175 388
-rect 209 12 218 388
-rect 166 -28 218 12
 rect 260 388 312 480
+rect 166 92 218 104
+rect 166 12 175 92
+rect 209 12 218 92
+rect 166 -28 218 12
 rect 260 12 269 388
 rect 303 12 312 388
 rect 260 0 312 12
@@ -236,15 +234,16 @@ rect 448 428 706 480
 rect 448 388 500 428
 rect 448 12 457 388
 rect 491 12 500 388
-rect 448 0 500 12
-rect 542 388 594 400
-rect 542 12 551 388
-rect 585 12 594 388
-rect 542 -28 594 12
 rect 654 376 706 428
+rect 448 0 500 12
+rect 542 92 594 104
+rect 542 12 551 92
+rect 585 12 594 92
+rect 542 -28 594 12
 rect 654 24 663 376
 rect 697 24 706 376
 rect 654 0 706 24
+rect 779 0 831 1634
 rect 166 -80 594 -28
 rect 206 -252 272 -243
 rect 206 -286 222 -252
@@ -265,7 +264,7 @@ rlabel metal1 391 2320 457 2372 0 S
 port 4 nsew
 rlabel metal1 303 2240 369 2292 0 S_B
 port 5 nsew
-rlabel metal1 616 1610 644 2010 0 VDD
+rlabel metal1 791 991 819 1019 0 VDD
 port 6 nsew
 rlabel metal1 55 991 83 1019 0 VSS
 port 7 nsew

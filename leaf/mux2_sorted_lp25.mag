@@ -1,16 +1,15 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798167041
+timestamp 1798172252
 << checkpaint >>
 rect -537 3552 2049 3632
 rect -801 3350 2049 3552
 rect -838 3270 2086 3350
-rect -1217 2448 2251 3270
-rect -1220 1740 2251 2448
-rect -1220 1696 2454 1740
-rect -1220 -756 2493 1696
-rect -1217 -1260 2493 -756
+rect -1217 2448 2582 3270
+rect -1220 350 2582 2448
+rect -1220 -756 2579 350
+rect -1217 -1260 2579 -756
 rect -1133 -1296 2493 -1260
 rect -1094 -1340 2342 -1296
 rect -1057 -1341 2305 -1340
@@ -119,10 +118,10 @@ rect 40 528 52 1164
 rect 86 528 98 1164
 rect 40 504 98 528
 << nsubdiff >>
-rect 933 1986 991 2010
-rect 933 1634 945 1986
-rect 979 1634 991 1986
-rect 933 1610 991 1634
+rect 1264 1986 1322 2010
+rect 1264 1634 1276 1986
+rect 1310 1634 1322 1986
+rect 1264 1610 1322 1634
 rect 1139 376 1197 400
 rect 1139 24 1151 376
 rect 1185 24 1197 376
@@ -131,7 +130,7 @@ rect 1139 0 1197 24
 rect 319 1634 353 1986
 rect 52 528 86 1164
 << nsubdiffcont >>
-rect 945 1634 979 1986
+rect 1276 1634 1310 1986
 rect 1151 24 1185 376
 << poly >>
 rect 641 2182 783 2198
@@ -198,8 +197,8 @@ rect 695 1998 729 2014
 rect 695 1606 729 1622
 rect 783 1998 817 2014
 rect 783 1606 817 1622
-rect 945 1986 979 2002
-rect 945 1618 979 1634
+rect 1276 1986 1310 2002
+rect 1276 1618 1310 1634
 rect 52 1164 86 1180
 rect 52 512 86 528
 rect 175 388 209 404
@@ -232,22 +231,22 @@ rect 985 -332 1019 -181
 rect 739 2329 773 2363
 rect 475 2249 509 2283
 rect 319 1634 353 1986
-rect 431 1622 465 1998
+rect 431 1918 465 1998
 rect 519 1622 553 1998
 rect 607 1622 641 1998
 rect 695 1622 729 1998
-rect 783 1622 817 1998
-rect 945 1634 979 1986
+rect 783 1918 817 1998
+rect 1276 1634 1310 1986
 rect 52 528 86 1164
-rect 175 12 209 388
+rect 175 12 209 92
 rect 283 12 317 388
-rect 391 12 425 388
+rect 391 12 425 92
 rect 499 12 533 388
 rect 607 12 641 388
 rect 715 12 749 388
-rect 823 12 857 388
+rect 823 12 857 92
 rect 931 12 965 388
-rect 1039 12 1073 388
+rect 1039 12 1073 92
 rect 1151 24 1185 376
 rect 229 -286 263 -252
 rect 985 -366 1019 -332
@@ -265,12 +264,12 @@ rect 43 1164 95 2010
 rect 310 1986 362 2010
 rect 310 1634 319 1986
 rect 353 1634 362 1986
-rect 310 1582 362 1634
 rect 422 1998 474 2038
-rect 422 1622 431 1998
-rect 465 1622 474 1998
-rect 422 1610 474 1622
+rect 422 1918 431 1998
+rect 465 1918 474 1998
+rect 422 1906 474 1918
 rect 510 1998 562 2010
+rect 310 1582 362 1634
 rect 510 1622 519 1998
 rect 553 1622 562 1998
 rect 510 1582 562 1622
@@ -282,15 +281,14 @@ rect 598 1530 650 1622
 rect 686 1998 738 2010
 rect 686 1622 695 1998
 rect 729 1622 738 1998
-rect 686 1530 738 1622
 rect 774 1998 826 2038
-rect 774 1622 783 1998
-rect 817 1622 826 1998
-rect 774 1610 826 1622
-rect 936 1986 988 2010
-rect 936 1634 945 1986
-rect 979 1634 988 1986
-rect 936 1610 988 1634
+rect 774 1918 783 1998
+rect 817 1918 826 1998
+rect 774 1906 826 1918
+rect 1267 1986 1319 2010
+rect 686 1530 738 1622
+rect 1267 1634 1276 1986
+rect 1310 1634 1319 1986
 rect 43 528 52 1164
 rect 86 528 95 1164
 rect 43 0 95 528
@@ -298,20 +296,20 @@ rect 522 480 550 1530
 rect 610 480 638 1530
 rect 698 480 726 1530
 rect 274 428 550 480
-rect 166 388 218 400
-rect 166 12 175 388
-rect 209 12 218 388
-rect 166 -28 218 12
 rect 274 388 326 428
-rect 490 400 550 428
+rect 166 92 218 104
+rect 166 12 175 92
+rect 209 12 218 92
+rect 166 -28 218 12
 rect 274 12 283 388
 rect 317 12 326 388
-rect 274 0 326 12
-rect 382 388 434 400
-rect 382 12 391 388
-rect 425 12 434 388
-rect 382 -28 434 12
+rect 490 400 550 428
 rect 490 388 542 400
+rect 274 0 326 12
+rect 382 92 434 104
+rect 382 12 391 92
+rect 425 12 434 92
+rect 382 -28 434 12
 rect 490 12 499 388
 rect 533 12 542 388
 rect 490 0 542 12
@@ -324,23 +322,24 @@ rect 598 -28 650 12
 rect 706 388 758 400
 rect 706 12 715 388
 rect 749 12 758 388
-rect 706 0 758 12
-rect 814 388 866 400
-rect 814 12 823 388
-rect 857 12 866 388
-rect 814 -28 866 12
 rect 922 388 974 428
+rect 706 0 758 12
+rect 814 92 866 104
+rect 814 12 823 92
+rect 857 12 866 92
+rect 814 -28 866 12
 rect 922 12 931 388
 rect 965 12 974 388
-rect 922 0 974 12
-rect 1030 388 1082 400
-rect 1030 12 1039 388
-rect 1073 12 1082 388
-rect 1030 -28 1082 12
 rect 1142 376 1194 428
+rect 922 0 974 12
+rect 1030 92 1082 104
+rect 1030 12 1039 92
+rect 1073 12 1082 92
+rect 1030 -28 1082 12
 rect 1142 24 1151 376
 rect 1185 24 1194 376
 rect 1142 0 1194 24
+rect 1267 0 1319 1634
 rect 166 -80 1082 -28
 rect 213 -252 279 -243
 rect 213 -286 229 -252
@@ -361,7 +360,7 @@ rlabel metal1 723 2320 789 2372 0 S
 port 4 nsew
 rlabel metal1 459 2240 525 2292 0 S_B
 port 5 nsew
-rlabel metal1 948 1610 976 2010 0 VDD
+rlabel metal1 1279 991 1307 1019 0 VDD
 port 6 nsew
 rlabel metal1 55 991 83 1019 0 VSS
 port 7 nsew

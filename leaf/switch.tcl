@@ -46,13 +46,24 @@ proc labelUm {name layer x0 y0 x1 y1 {index 0}} {
 }
 
 # One diffusion strip: A0, gate 0, Y, gate 1, A1, each stripe with its
-# contacts and li. Returns nothing; the gates are drawn apart.
-proc diffusionStrip {diff contact x0 x1 y0 y1 centres} {
+# contacts and li. A stripe listed in short keeps its mcon in the last
+# 0.40 um at the end given by side (-1 bottom, +1 top). Returns nothing; the
+# gates are drawn apart.
+proc diffusionStrip {diff contact x0 x1 y0 y1 centres {short {}} {side 0}} {
     paintUm $diff $x0 $y0 $x1 $y1
     foreach centre $centres {
         paintUm $contact [expr {$centre - 0.085}] [expr {$y0 + 0.06}] [expr {$centre + 0.085}] [expr {$y1 - 0.06}]
         paintUm locali [expr {$centre - 0.085}] [expr {$y0 - 0.02}] [expr {$centre + 0.085}] [expr {$y1 + 0.02}]
-        paintUm mcon [expr {$centre - 0.085}] [expr {$y0 + 0.06}] [expr {$centre + 0.085}] [expr {$y1 - 0.06}]
+        set low [expr {$y0 + 0.06}]
+        set high [expr {$y1 - 0.06}]
+        if {$centre in $short} {
+            if {$side < 0} {
+                set high [expr {$low + $::shortContact}]
+            } else {
+                set low [expr {$high - $::shortContact}]
+            }
+        }
+        paintUm mcon [expr {$centre - 0.085}] $low [expr {$centre + 0.085}] $high
     }
 }
 
@@ -209,6 +220,8 @@ set nwellSpace 1.27     ;# nwell.2a, half of it each side of the leaf
 set combSpace 0.14      ;# m1.2
 set combHeight 0.26
 set vssTapX 0.20        ;# substrate tap in the gap, left of the n-well
+set vddTapGap 0.155     ;# deep n-well tap right of the pfets' n-well, its line 0.30 from the leaf edge
+set shortContact 0.40   ;# mcon of an outer Y stripe, at its comb end
 
 proc stripeNet {index fingers} {
     if {$index == $fingers || abs($index - $fingers) % 2 == 0} {
@@ -228,6 +241,15 @@ proc stripPlan {centre fingers pitch} {
         dict lappend plan $device [expr {$centre + ($index - $fingers + 0.5) * $pitch}]
     }
     return $plan
+}
+
+# Y stripes other than the middle one, where a comb joins them.
+proc outerStripes {plan centre} {
+    set ys [dict get $plan Y]
+    if {[llength $ys] < 2} {
+        return {}
+    }
+    return [lsearch -all -inline -not -exact $ys $centre]
 }
 
 proc bar {x0 x1 y0 y1} {
@@ -258,7 +280,7 @@ proc sortedLeaf {name nFingers pFingers pLength} {
     set pTapX [expr {$nDiffX0 - $::diffToTap - $::tapWidth}]
     set hole [list [expr {$pTapX - $::nToNwell}] [expr {$nBottom - $::nToNwell}] \
                    [expr {$nDiffX1 + $::nToNwell}] [expr {$nTop + $::nToNwell}]]
-    set vddTapX [expr {[lindex $hole 2] + $::pToNwell}]
+    set vddTapX [expr {$nwellX1 + $::vddTapGap}]
     set vssLow [expr {$pTop + $::pToNwell + $::nToNwell}]
     set vssHigh [expr {[lindex $hole 1] - $::dnwOverHole - 0.40 - $::nToNwell}]
     set pPlan [stripPlan $centre $pFingers $pPitch]
@@ -281,7 +303,8 @@ proc sortedLeaf {name nFingers pFingers pLength} {
     # PFETS
     set nwell [list $nwellX0 [expr {-$::pToNwell}] $nwellX1 [expr {$pTop + $::pToNwell}]]
     paintUm nwell {*}$nwell
-    diffusionStrip pdiff pdc $pDiffX0 $pDiffX1 0 $pTop [concat {*}[dict values [dict remove $pPlan gate0 gate1]]]
+    diffusionStrip pdiff pdc $pDiffX0 $pDiffX1 0 $pTop [concat {*}[dict values [dict remove $pPlan gate0 gate1]]] \
+        [outerStripes $pPlan $centre] -1
     tapStrip nsd nsc $nTapX 0 $pTop
     set pHead [dict get $::heads pfet]
     set farHead [list [expr {[lindex $pHead 0] + $::stagger}] [expr {[lindex $pHead 1] + $::stagger}]]
@@ -291,7 +314,8 @@ proc sortedLeaf {name nFingers pFingers pLength} {
     set sbPad [gate $gate1 $pLength 0 $pTop -1 $farHead $southSB [lindex $gate1 end]]
 
     # NFETS
-    diffusionStrip ndiff ndc $nDiffX0 $nDiffX1 $nBottom $nTop [concat {*}[dict values [dict remove $nPlan gate0 gate1]]]
+    diffusionStrip ndiff ndc $nDiffX0 $nDiffX1 $nBottom $nTop [concat {*}[dict values [dict remove $nPlan gate0 gate1]]] \
+        [outerStripes $nPlan $centre] 1
     tapStrip psd psc $pTapX $nBottom $nTop
     set nHead [dict get $::heads nfet]
     set farHead [list [expr {[lindex $nHead 0] + $::stagger}] [expr {[lindex $nHead 1] + $::stagger}]]
@@ -302,14 +326,24 @@ proc sortedLeaf {name nFingers pFingers pLength} {
 
     # STRIPES
     # Every stripe carries metal 1 over its contacts. A0 and A1 stripes and
-    # the middle Y stripe reach the bars on the gap side, the other Y stripes
-    # the comb on the heads' side.
+    # the middle Y stripe reach the bars on the gap side. The other Y stripes
+    # join the comb on the heads' side from a short contact at that end, and
+    # li carries them along the fingers, which keeps their metal 1 away from
+    # the inputs' stripes.
     foreach {plan low high bars comb} [list $pPlan 0 $pTop $pBar [expr {-$reach}] \
                                             $nPlan $nBottom $nTop $nBar [expr {$nTop + $reach}]] {
+        set outer [outerStripes $plan $centre]
         foreach net {A0 Y A1} {
             foreach x [dict get $plan $net] {
                 set y0 $low
                 set y1 $high
+                if {$x in $outer} {
+                    if {$comb < $low} {
+                        set y1 [expr {$low + 0.06 + $::shortContact + 0.06}]
+                    } else {
+                        set y0 [expr {$high - 0.06 - $::shortContact - 0.06}]
+                    }
+                }
                 if {$net ne "Y" || $x == $centre} {
                     set y0 [expr {min($y0, $bars)}]
                     set y1 [expr {max($y1, $bars)}]
@@ -347,12 +381,15 @@ proc sortedLeaf {name nFingers pFingers pLength} {
     bar [tcl::mathfunc::min {*}$a1] [tcl::mathfunc::max {*}$a1] $nBar $nHigh
 
     # GAP
-    # Lines from bar to bar, the deep n-well's tap beside the hole, and a
-    # substrate tap on VSS between the n-well and the deep n-well.
+    # Lines from bar to bar, the deep n-well's tap at the leaf's right edge
+    # with a line for the VDD track, and a substrate tap on VSS between the
+    # n-well and the deep n-well.
     dict for {net x} $lines {
         paintUm metal1 [expr {$x - $::gapLine / 2}] $pTop [expr {$x + $::gapLine / 2}] $nBottom
     }
     tapStrip nsd nsc $vddTapX $nBottom $nTop
+    set vddCentre [expr {$vddTapX + $::tapWidth / 2}]
+    paintUm metal1 [expr {$vddCentre - $::contactLine / 2}] 0 [expr {$vddCentre + $::contactLine / 2}] $nTop
     tapStrip psd psc $::vssTapX $vssLow $vssHigh
     set vssCentre [expr {$::vssTapX + $::tapWidth / 2}]
     paintUm metal1 [expr {$vssCentre - $::contactLine / 2}] 0 [expr {$vssCentre + $::contactLine / 2}] $nTop
@@ -365,8 +402,7 @@ proc sortedLeaf {name nFingers pFingers pLength} {
     }
     labelUm S metal1 {*}$nsPad 4
     labelUm S_B metal1 {*}$nsbPad 5
-    set vddCentre [expr {$vddTapX + $::tapWidth / 2}]
-    labelUm VDD metal1 [expr {$vddCentre - 0.07}] $nBottom [expr {$vddCentre + 0.07}] $nTop 6
+    labelUm VDD metal1 [expr {$vddCentre - 0.07}] [expr {$middle - 0.07}] [expr {$vddCentre + 0.07}] [expr {$middle + 0.07}] 6
     labelUm VSS metal1 [expr {$vssCentre - 0.07}] [expr {$middle - 0.07}] [expr {$vssCentre + 0.07}] [expr {$middle + 0.07}] 7
 
     # The tree reads these: the hole it cuts, the span of the tracks, the

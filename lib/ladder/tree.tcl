@@ -154,8 +154,8 @@ proc ladder::tree {{given {}}} {
     # A pair's inputs are the outputs of the two pairs below it, or two tree
     # inputs on level 0.
     set nets [dict create]
-    set bodyPort [expr {$sorted ? "VSS" : "PW"}]
-    set bodyNet [expr {$sorted ? $vss : $centre}]
+    set bodyPorts [expr {$sorted ? {VSS VDD} : {PW}}]
+    set bodyNets [expr {$sorted ? [list $vss $vdd] : [list $centre]}]
     set netName [list apply {{prefix depth output level pair} {
         if {$level == $depth - 1} {return $output}
         return ${prefix}n${level}_$pair
@@ -170,10 +170,16 @@ proc ladder::tree {{given {}}} {
             set in0 [{*}$netName [expr {$level - 1}] [expr {2 * $pair}]]
             set in1 [{*}$netName [expr {$level - 1}] [expr {2 * $pair + 1}]]
         }
-        foreach port [list A0 A1 Y $bodyPort] net [list $in0 $in1 [{*}$netName $level $pair] $bodyNet] {
+        foreach port [list A0 A1 Y {*}$bodyPorts] net [list $in0 $in1 [{*}$netName $level $pair] {*}$bodyNets] {
             lassign [dict get $labels $port] lx0 ly0 lx1 ly1
             dict lappend nets $net [expr {$x + ($lx0 + $lx1) / 2 - $bx0}]
         }
+    }
+
+    # The ring's VDD tap of a sorted tree joins the VDD track.
+    if {$sorted} {
+        set ringTap [expr {$x0 + $ringOverDnw + [ladder::internal 0.2] + [ladder::internal 0.145]}]
+        dict lappend nets $vdd $ringTap
     }
 
     # TRACKS
@@ -184,7 +190,7 @@ proc ladder::tree {{given {}}} {
     dict for {net xs} $nets {
         set low [expr {[tcl::mathfunc::min {*}$xs] - $overhang}]
         set high [expr {[tcl::mathfunc::max {*}$xs] + $overhang}]
-        if {$net in $inputs || ($sorted && $net eq $vss)} {set low $x0}
+        if {$net in $inputs || ($sorted && $net in [list $vss $vdd])} {set low $x0}
         if {$net eq $output} {set high $x1}
         lappend spans [list $net $low $high]
     }
@@ -249,7 +255,7 @@ proc ladder::tree {{given {}}} {
             ladder::paintBox metal1 [list [expr {$xc - $half}] $padLow [expr {$xc + $half}] $padHigh]
             ladder::paintBox via1 [list [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]]
         }
-        if {$net in $inputs || ($sorted && $net eq $vss)} {
+        if {$net in $inputs || ($sorted && $net in [list $vss $vdd])} {
             dict set pins $net [list metal2 $low [expr {$yc - $half}] [expr {$low + $trackWidth}] [expr {$yc + $half}]]
         } elseif {$net eq $output} {
             dict set pins $net [list metal2 [expr {$high - $trackWidth}] [expr {$yc - $half}] $high [expr {$yc + $half}]]
@@ -304,6 +310,7 @@ proc ladder::tree {{given {}}} {
         set hole [list [lindex $holes 0 0] [expr {$hy0 + $dy}] [lindex $holes end 2] [expr {$hy1 + $dy}]]
         set deep [ladder::shrink $hole [expr {-$dnwOverHole}]]
         lset deep 0 [expr {$x0 + $ringOverDnw}]
+        lset deep 2 [expr {max([lindex $deep 2], $xEnd - $ringOverDnw)}]
     } else {
         set hole [list [expr {$x0 + $side - $holeMargin}] [expr {$hy0 + $dy}] \
                        [expr {$xEnd + $holeMargin}] [expr {$hy1 + $dy}]]
@@ -318,12 +325,18 @@ proc ladder::tree {{given {}}} {
         erase nwell
     }
 
-    # VDD tap in the west side of the ring; a row tree's VSS tap along the bottom
+    # VDD tap in the west side of the ring; a row tree's VSS tap along the
+    # bottom. A sorted tree's VDD track has its pin at the west edge.
     set tapWidth [ladder::internal 0.29]
     set tapX [expr {[lindex $deep 0] + [ladder::internal 0.2]}]
     set vddBox [ladder::tapBar nsd nsc [list $tapX [lindex $hole 1] [expr {$tapX + $tapWidth}] [lindex $hole 3]]]
-    dict set pins $vdd [list metal1 {*}$vddBox]
-    if {!$sorted} {
+    if {$sorted} {
+        lassign [dict get $shape tracks] trackLow trackHigh
+        set half [ladder::internal 0.13]
+        ladder::paintBox metal1 [list [expr {$ringTap - $half}] [expr {$trackLow + $dy}] \
+            [expr {$ringTap + $half}] [expr {$trackHigh + $dy}]]
+    } else {
+        dict set pins $vdd [list metal1 {*}$vddBox]
         set vssBox [ladder::tapBar psd psc [list $x0 $y0 $x1 [expr {$y0 + $tapHeight}]]]
         dict set pins $vss [list metal1 {*}$vssBox]
     }

@@ -415,9 +415,15 @@ test global16-holes {every pair has its own hole inside one deep n-well} -body {
     list [llength $holes] [llength [dict get $global nwell]] $outside $overlapping
 } -result {15 15 0 0}
 
-test global16-tracks {the nets and VSS fit in the tracks available} -body {
+test global16-tracks {the nets, VSS and VDD fit in the tracks available} -body {
     list [dict get $global tracks] [dict get $global available]
-} -result {18 25}
+} -result {19 25}
+
+# The deep n-well's only metal tie was once the ring's tap in the west, so
+# the far pairs hung on 24 kohm of well (GR1 in doc/design_review.rst).
+test global16-vdd-track {VDD and VSS are metal 2 pins at the west edge} -body {
+    lmap name {VDD VSS} {lrange [dict get $global pins $name] 0 1}
+} -result [list [list metal2 0] [list metal2 0]]
 
 test global16-bbox {the returned box is the box of what was drawn} -body {
     expr {[cellBox tree_global] eq [dict get $global bbox]}
