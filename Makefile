@@ -132,6 +132,20 @@ pair-gates: $(SORTED:%=build/mag/pair_%.mag) venv
 
 .PHONY: pair-gates
 
+# DECODER BIT FIGURES
+# Not run by CI: about eight minutes on three cores.  The drawn dec_bit, as
+# signoff extracts it, on level 0's select load of 16 extracted tree16, at
+# the study's corners but for the resistor ones, beside the study's own
+# decoder bench.
+DEC_BIT_CORNERS = tt ss ff ss_cold ff_hot tt_cold
+
+dec-bit-figures: build/mag/tree16.mag leaf/dec_bit.mag leaf/leaf.spice venv
+	signoff extract signoff/rstring8.toml dec_bit tree16
+	$(WITH_VENV) python3 -m ladder_study.dec_bit_bench $(foreach corner,$(DEC_BIT_CORNERS),--corner $(corner)) \
+		--study --run-dir build/dec_bit/final --csv doc/study/dec_bit.csv
+
+.PHONY: dec-bit-figures
+
 # TESTS
 test: venv
 	$(WITH_VENV) tclsh tests/run.tcl
@@ -148,7 +162,7 @@ $(VENV)/bin/pytest: requirements.txt
 sizing:
 	tclsh sizing/sizing.tcl
 
-leaves: sizing/unit.tcl leaf/switch.tcl
+leaves: sizing/unit.tcl leaf/switch.tcl leaf/decoder.tcl
 	cd leaf && $(MAGIC) paint.tcl </dev/null
 
 doc: sizing

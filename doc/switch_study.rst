@@ -466,6 +466,8 @@ D drives an input inverter. Q comes from its output through an always-on pass ga
 
 ss_rlow and ff_rhigh repeat ss and ff, because the resistor corner does not enter this bench. The skew at ss_cold is 0.98 ns of the 1 ns that the cell is sized for, and a 1/4 um output stage would lower it, so the skew bound deserves a second look when the decoder is drawn and its edges run on the extracted tree. The settling figures here all take 1 ns select edges, and the decoder adds up to about 8 ns to them.
 
+The drawn cell on the extracted load of level 0 (doc/dec_bit.rst) misses both limits at this pick, with 11.53 ns and 2.30 ns at ss_cold, so the leaf is drawn with 2/6 um output stages, which read at most 4.26 ns and 0.39 ns.
+
 What was not run
 ----------------
 

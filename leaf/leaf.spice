@@ -81,3 +81,30 @@ XP0_1 A0 S Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.29 pd=2.29 as=0.29 ps=2.
 XP1_0 A1 S_B Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.29 pd=2.29 as=0.29 ps=2.29
 XP1_1 A1 S_B Y A1 sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.29 pd=2.29 as=0.58 ps=4.58
 .ends mux2_sorted_half
+
+* DECODER BIT
+* Q follows D. Both outputs are three stages from D: Q through an
+* always-on pass gate and an inverter, Q_B through two inverters. The input
+* and matching inverters share their rail stripe, and the fingers of an
+* output stage share their stripes, so a shared stripe is split between the
+* devices on it as Magic extracts it.
+.subckt dec_bit D Q Q_B VDD VSS
+XNIN db D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.145 ps=1.29
+XPIN db D VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.29 ps=2.29
+XNMID b db VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.145 ps=1.29
+XPMID b db VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.29 ps=2.29
+XNPASS a VDD db VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
+XPPASS a VSS db VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.58 ps=4.58
+* Q stage, 2/6 um in fingers of 1 and 2 um
+XNQ0 Q a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 pd=1.29 as=0.29 ps=2.58
+XNQ1 Q a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 pd=1.29 as=0.29 ps=2.58
+XPQ0 Q a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.29 ps=2.29
+XPQ1 Q a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XPQ2 Q a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 pd=2.29 as=0.58 ps=4.58
+* Q_B stage, the same
+XNQB0 Q_B b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 pd=1.29 as=0.29 ps=2.58
+XNQB1 Q_B b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 pd=1.29 as=0.29 ps=2.58
+XPQB0 Q_B b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 pd=2.29 as=0.29 ps=2.29
+XPQB1 Q_B b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 pd=2.29 as=0.58 ps=4.58
+XPQB2 Q_B b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.29 ps=2.29
+.ends dec_bit

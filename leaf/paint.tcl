@@ -126,4 +126,7 @@ finishCell ring_corner 0 0 $total $total
 # SWITCH LEAVES
 source [file join $leafDir switch.tcl]
 
+# DECODER BIT
+source [file join $leafDir decoder.tcl]
+
 quit -noprompt

@@ -1,8 +1,8 @@
 # maze-ladder
 
-maze-ladder is a Magic Tcl library that tiles SKY130 leaf cells into linear resistor DACs. The leaves are a unit `sky130_fd_pr__res_high_po` resistor, its dummy, a ptap guard-ring segment and corner, two transmission-gate pairs for the local switch trees (`mux2_row` and `mux2_row_lp18`), and three for the global tree (`mux2_sorted`, `mux2_sorted_lp25` and `mux2_sorted_half`). `leaf/paint.tcl` paints all of them in Magic: the unit and the dummy are the kit's own resistor generator output at the size in `sizing/unit.tcl`, with our metal 1 jumpers or tie bar added, and the ring pieces are painted box by box. It sources `leaf/switch.tcl`, which paints the pairs box by box. The library places them into rows of units with end dummies, dummy rows and a closed guard ring, and labels the taps on metal in the top cell, so that the extracted layout keeps the INL of the schematic.
+maze-ladder is a Magic Tcl library that tiles SKY130 leaf cells into linear resistor DACs. The leaves are a unit `sky130_fd_pr__res_high_po` resistor, its dummy, a ptap guard-ring segment and corner, two transmission-gate pairs for the local switch trees (`mux2_row` and `mux2_row_lp18`), three for the global tree (`mux2_sorted`, `mux2_sorted_lp25` and `mux2_sorted_half`) and the decoder bit `dec_bit`. `leaf/paint.tcl` paints all of them in Magic: the unit and the dummy are the kit's own resistor generator output at the size in `sizing/unit.tcl`, with our metal 1 jumpers or tie bar added, and the ring pieces are painted box by box. It sources `leaf/switch.tcl`, which paints the pairs box by box, and `leaf/decoder.tcl`, which paints the decoder bit the same way. The library places them into rows of units with end dummies, dummy rows and a closed guard ring, and labels the taps on metal in the top cell, so that the extracted layout keeps the INL of the schematic.
 
-The reference design is `rstring8`, an 8-bit resistor-string DAC on 1.8 V devices. Four of its blocks are built and pass DRC, LVS and R-C extraction in sign-off: `ladder16`, one row of 16 units with its dummies and ring, `ladder256`, the whole string of 16 rows in interleaved order with its straps (doc/ladder256.rst), `tree16`, one local 16:1 switch tree (doc/tree16.rst), and `global16`, the global 16:1 tree (doc/global16.rst). Sign-off also checks each global pair alone in its own deep n-well (`pair_mux2_sorted`, `pair_mux2_sorted_lp25` and `pair_mux2_sorted_half`). Two benches run on the extracted `ladder256` for now, because `rstring8` is not built yet: `bench/supply.sp` gives the string current and `bench/mc.sp` the tap voltages of each mismatch sample, which `ladder_eval.mc` turns into INL and DNL. They move to `rstring8` when it exists. The switch study (doc/switch_study.rst) has chosen a body-free tree, with each local tree's wells on its row's centre tap and each global pair's wells on its own inputs. On the whole tree it settles every corner inside 1 us but ss at -40 C and 1.62 V, where it takes 1.65 us. The whole `rstring8` and its dc and tran benches are not built yet. `signoff/pending` lists every part and row that is still open.
+The reference design is `rstring8`, an 8-bit resistor-string DAC on 1.8 V devices. Four of its blocks are built and pass DRC, LVS and R-C extraction in sign-off: `ladder16`, one row of 16 units with its dummies and ring, `ladder256`, the whole string of 16 rows in interleaved order with its straps (doc/ladder256.rst), `tree16`, one local 16:1 switch tree (doc/tree16.rst), and `global16`, the global 16:1 tree (doc/global16.rst). Sign-off also checks each global pair alone in its own deep n-well (`pair_mux2_sorted`, `pair_mux2_sorted_lp25` and `pair_mux2_sorted_half`), and the decoder bit `dec_bit` as a leaf, whose bench drives level 0's selects of 16 extracted `tree16` (doc/dec_bit.rst). Two benches run on the extracted `ladder256` for now, because `rstring8` is not built yet: `bench/supply.sp` gives the string current and `bench/mc.sp` the tap voltages of each mismatch sample, which `ladder_eval.mc` turns into INL and DNL. They move to `rstring8` when it exists. The switch study (doc/switch_study.rst) has chosen a body-free tree, with each local tree's wells on its row's centre tap and each global pair's wells on its own inputs. On the whole tree it settles every corner inside 1 us but ss at -40 C and 1.62 V, where it takes 1.65 us. The decoder column, the whole `rstring8` and its dc and tran benches are not built yet. `signoff/pending` lists every part and row that is still open.
 
 ## Set-up
 
@@ -30,12 +30,13 @@ The flow runs on a machine with the SKY130 PDK under `$PDK_ROOT` (sky130A) and t
 | `make venv` | makes `build/venv` and installs the numpy, pytest and matplotlib versions pinned in `requirements.txt` from PyPI |
 | `make study` | reruns the switch study (doc/switch_study.rst): gate and well tables into `build/study/tables`, then the chooser and its attempts, estimates, plots, path bench, whole tree, whole-tree dc and the decoder bit's bench into `doc/study`; not run by CI, several hours (the gate tables alone take about 40 minutes on eight cores) |
 | `make tree16-figures` | extracts `tree16` with `signoff extract` and measures it, its schematic and the study's own tree on a row of the string with `ladder_study.local_tree` (on-resistance, each node's own capacitance, the path bench's steps) into `doc/tree16`; not run by CI, about ten minutes on three cores |
+| `make dec-bit-figures` | extracts `dec_bit` and `tree16` with `signoff extract` and runs `ladder_study.dec_bit_bench`, the decoder bit on level 0's load of 16 extracted trees with the select wiring estimated, beside the study's own decoder bench, into `doc/study/dec_bit.csv`; not run by CI, about eight minutes on three cores |
 | `make check-layout` | writes the GDS of both cells from Magic and runs `checks/layout_check.py` on each |
 | `make layout` | builds `ladder16`, `ladder256`, `tree16` and `global16` into `build/mag` with `designs/CELL/build.tcl`, and the three one-pair cells with `designs/pair/build.tcl` |
 | `make netlist` | retypes `netlist/ladder256.spice` and `netlist/global16.spice` with the scripts beside them when a script changes |
 | `make sizing` | reruns `sizing/sizing.tcl`, which writes `doc/sizing.rst` and `sizing/unit.tcl` |
 | `tclsh sizing/lever.tcl` | prints sizing's figures (value at each corner, sigma_e, string current, predicted inl_mc) for the present unit, a unit of 418 ohm at tt and the shortest unit within the string current limit; an estimate for the switch study, which redraws nothing |
-| `make leaves` | repaints the leaves in `leaf/` from `sizing/unit.tcl` and `leaf/switch.tcl` |
+| `make leaves` | repaints the leaves in `leaf/` from `sizing/unit.tcl`, `leaf/switch.tcl` and `leaf/decoder.tcl` |
 
 LVS drops shorted dummies, so it cannot see a dummy that floats. `checks/ties.tcl` reads Magic's flat extraction of a built layout (made by `checks/extract_flat.tcl`) and requires every dummy to have both heads on VSS and the units to form one string from VREFL to VREFH. The tests run it on `ladder16` and `ladder256`.
 
