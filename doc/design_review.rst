@@ -15,6 +15,8 @@ After the switch study the plan gained a tree with no body effect on any level (
 
 The drawn local tree (doc/tree16.rst) chose the first of BF1's two floorplans, whole pairs in a block with the trees in two columns beside the array, where the plan placed each local tree beside its own row. That change was reviewed by a reviewer who had no part in it. It read the requirements, the plan, its review record, the limits, doc/tree16.rst, doc/ladder256.rst, the leaves, ``ladder::tree``, the netlists and the study's area model. It ran Magic DRC on copies of ``tree16`` alone and stacked, sums of the extracted netlist's capacitors by net, ngspice on the kit's npn_05v5 and nfet_01v8 at 125 C, a small netgen LVS with the kit's setup, and hand checks of the Magic technology file and the well diode cards. It found TF1 to TF8. It found the gate polarity, the drawn diffusion areas, the well ties in every leaf, Magic's well capacitance, the stacking of trees at 15.74 um, the metal 4 tracks over a tree and the select loads sound. It ran no settling or dc bench, no signoff run, no KLayout deck, density, antenna or latch-up rule, and routed nothing.
 
+The drawn global tree (doc/global16.rst) adds to the plan's sorted pair a deep n-well tap and a substrate tap in every leaf, one p-well hole per pair in a deep n-well that the whole tree shares, and a VSS track. That drawing was reviewed by a reviewer who had no part in it. It read the requirements, the plan, doc/global16.rst and the drawing's sources, but not this record, and rebuilt the leaves and the cells in a copy. It ran Magic's full DRC and flat and hierarchical extraction, a shortest-path sum over the extracted VDD resistors, the layers' extents from the GDS, three variants of ``mux2_sorted`` extracted for the capacitance of Y, and a lumped ngspice deck at tt of a 0 to 255 step through level 4 with the kit's ``sky130_fd_pr__npn_05v5``. It found GR1 to GR6. It did not run the kit's KLayout deck, LVS, any corner but tt or any bench on the extracted ``global16``, and it did not look up the latch-up rules.
+
 Each finding below has the failing case, its severity, the fix that was made to the plan and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part is listed in ``signoff/pending``.
 
 .. list-table::
@@ -266,3 +268,33 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - The tap wiring took metal 2 over substrate throughout. Under the metal 3 straps in the channel and beside the near tree's tracks a near tap comes to about 5.3 fF and a far tap 8.7 fF, against 4.6 and 7.7 fF, and the tree's own input tracks add 3.0 to 6.5 fF in its extraction.
      - The estimate takes the layer above or beside each stretch.
      - doc/tree16.rst gives the corrected figures. The pex of rstring8 checks them (``unbuilt:study:extracted_tree``).
+   * - GR1
+     - medium
+     - Every pair's deep n-well tap had a metal 1 stub and nothing else, and the only metal on VDD was the ring's tap at the west end. In the extraction VDD was five nodes joined by well resistance, the farthest 24.1 kohm from the pin, so an npn's collector current (GR4) would pull the deep n-well down beside the pair that injects it.
+     - VDD takes a metal 2 track across the tree with a via on every pair's deep n-well tap, which moved to the leaf's right edge with a line over the tracks' height, and the ring's tap joins the same track. VDD is a metal 2 pin at the west edge.
+     - ``global16-vdd-track`` in tests/magic/tree_test.tcl, and the lvs of ``global16``. A shortest-path sum over the extracted VDD resistors of ``global16`` at commit 5173998, run once and not committed, puts the farthest VDD node 566 ohm from the pin.
+   * - GR2
+     - medium
+     - No keep-out was recorded around the cell. The deep n-well ends 0.40, 0.51 and 0.505 um inside the west, north and east edges and the ring's n-well at the west edge, so another deep n-well must stay 5.8 to 5.9 um outside the outline (dnwell.3) and an n-well outside a deep n-well about 4.0 to 4.1 um (nwell.7). With that margin the footprint is about 105.6 x 19.8 um (2,090 um2), against the 1302 um2 compared with the study.
+     - doc/global16.rst gives the keep-out, and the footprint is compared with it. rstring8 keeps it around the cell or joins the local trees' deep n-wells, which are on VDD too, to this one.
+     - Not built yet (``unbuilt:cell:rstring8``, ``unbuilt:study:tree_footprint``).
+   * - GR3
+     - medium
+     - A sorted leaf alone has its nfets in the substrate, so a hierarchical extraction of a cell that holds it shorts A0 to VSS inside the leaf (Magic warns "Ports VSS and A0 are electrically shorted" for ``pair_mux2_sorted``), and its p-well hole only exists once the tree's deep n-well is flattened onto it.
+     - The trees are extracted flat, as signoff's lvs and pex do, and doc/global16.rst says that the leaf is no device alone. A hierarchical LVS of rstring8 would have to give the leaf a deep n-well of its own first.
+     - signoff's lvs extracts the flattened layout (``signoff help drawn``), and ``tree-sorted-bodies`` extracts flat. No hierarchical extraction is used anywhere.
+   * - GR4
+     - medium
+     - In the step 0 to 255 the input on A1 of level 4's pair 7 is dragged towards the old OUT while its p-well on A0 goes to its new tap. The reviewer's lumped deck at tt put the n+ to p-well junction 0.70 to 0.73 V forward, over 0.5 V for about 34 ns, with about 1 uA in the kit's npn. The pnp of p+, n-well on A1 and substrate conducts in the step 255 to 0. No bench holds either device.
+     - The forward-bias run places the kit's npn and pnp at each sorted pair's drawn emitter areas, with the extracted well resistance, at ff_hot and ss_cold in both full-scale steps, and records the peak bias, its length, the charge from VDD and the disturbance of the taps.
+     - Not run yet (``miss:study:forward_bias``).
+   * - GR5
+     - low
+     - doc/global16.rst put part of the extra capacitance of Y on the three metal 1 lines in the gap. Moving the lines apart changed nothing, and narrower metal on the stripes little. The coupling runs finger to finger along the strips, and dropping the metal 1 and mcon of the Y stripes but the middle one took 1.63 fF off Y in ``mux2_sorted``.
+     - The Y stripes other than the middle one keep their mcon and metal 1 only in the last 0.40 um at the comb, and li carries them along the fingers. The document's cause is corrected.
+     - ``make pair-gates`` at commit fce289c (doc/global16.rst, Gate tables of the drawn pairs). Y still reads 26 to 45 % over the study's model (``miss:global16:y_capacitance``).
+   * - GR6
+     - low
+     - The inputs, VSS and now VDD are metal 2 pins stacked at about 0.55 um pitch at the west edge, and the S4 metal 3 line starts 1.3 um in, so no metal 3 can land on them.
+     - rstring8 brings the inputs in on metal 2 from a channel west of the tree, inside the keep-out of GR2.
+     - Not built yet (``unbuilt:cell:rstring8``).

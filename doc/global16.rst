@@ -44,16 +44,18 @@ Sorted pairs
      - 2.97 x 2.68, 3.65 x 2.36 um
      - 7
 
-Each kind of device is one diffusion strip with Y at both ends and in the middle, and the two gates' fingers either side of the middle (Y A0 Y A0 Y A1 Y A1 Y for four fingers a gate, A0 Y A1 for one). The study's model drew each device apart, with its inputs on the outer stripes, so the drawn wells are narrower than the model's by one diffusion spacing and a stripe or two. A metal 1 comb on the heads' side joins the Y stripes. On the other side, bars join the A0 stripes and the A1 stripes, the A1 bar takes in the n-well tap right of the pfets, and the A0 bar under the nfets the p-well tap left of them. A0, Y and A1 then run up the gap on metal 1 lines at the nfet stripes nearest the middle, where the tree's metal 2 tracks take them.
+Each kind of device is one diffusion strip with Y at both ends and in the middle, and the two gates' fingers either side of the middle (Y A0 Y A0 Y A1 Y A1 Y for four fingers a gate, A0 Y A1 for one). The study's model drew each device apart, with its inputs on the outer stripes, so the drawn wells are narrower than the model's by one diffusion spacing and a stripe or two. A metal 1 comb on the heads' side joins the Y stripes. Every Y stripe but the middle one has its mcon and metal 1 only in the 0.40 um next to the comb, and its li carries it along the fingers, which keeps its metal away from the inputs' stripes. On the other side, bars join the A0 stripes and the A1 stripes, the A1 bar takes in the n-well tap right of the pfets, and the A0 bar under the nfets the p-well tap left of them. A0, Y and A1 then run up the gap on metal 1 lines at the nfet stripes nearest the middle, where the tree's metal 2 tracks take them.
 
-Two more taps sit in every leaf. An n-tap on VDD stands in the n-well web right of the hole, which ties the deep n-well beside every pair. A substrate tap on VSS stands in the 4.5 um between the pfets' n-well and the deep n-well, at the leaf's left edge, with a metal 1 line over the whole height of the tracks. Both are leaf ports, so the leaf's ports are A0, A1, Y, S, S_B, VDD and VSS.
+Two more taps sit in every leaf. An n-tap on VDD stands in the n-well web at the leaf's right edge, and a substrate tap on VSS in the 4.5 um between the pfets' n-well and the deep n-well at its left edge. Each has a metal 1 line over the whole height of the tracks, where the tree's VDD and VSS tracks take it. Both are leaf ports, so the leaf's ports are A0, A1, Y, S, S_B, VDD and VSS.
+
+A sorted leaf is no device alone. Its nfets stand in the substrate until the tree's deep n-well is drawn around the hole, so the leaf alone fails DRC and a hierarchical extraction shorts A0 to VSS inside it. The trees are therefore extracted flat, as signoff's lvs and pex do (GR3).
 
 The n-wells of neighbouring leaves stand 1.27 um apart (nwell.2a), half of it in each leaf, and the holes at least 1.95 um apart, over the 0.84 um that the n-well web needs. A deep n-well for each pair instead would set the pitch to the hole, 1.03 um of deep n-well each side of it and the 6.3 um between deep n-wells (dnwell.3), 11.65 um for ``mux2_sorted`` against its 6.24 um, so the holes share one deep n-well, as the iso trial cells of ``bench/study/iso_trial.tcl`` did.
 
 The tree
 --------
 
-``ladder::tree`` places sorted leaves as it places row leaves, with these differences. It cuts each leaf's own hole out of the n-well over the shared deep n-well, rather than one hole for the tree, and leaves the pfets' n-wells to the leaves. VSS takes a metal 2 track across the tree to every leaf's substrate tap and is a pin at the left edge, like the inputs, and no VSS bar is drawn under the leaves. A margin of 1.00 um on the west (more if the first leaf's hole asks for it) holds the ring's VDD tap clear of the first leaf's VSS line. A tree of row and sorted leaves, or of a leaf of another kind, is refused.
+``ladder::tree`` places sorted leaves as it places row leaves, with these differences. It cuts each leaf's own hole out of the n-well over the shared deep n-well, rather than one hole for the tree, and leaves the pfets' n-wells to the leaves. VDD and VSS each take a metal 2 track across the tree to every leaf's tap and are pins at the left edge, like the inputs, and no VSS bar is drawn under the leaves. The ring's VDD tap in the west joins the VDD track, so the farthest VDD node of the extracted tree is 566 ohm from the pin, where the well alone gave 24.1 kohm (GR1). A margin of 1.00 um on the west (more if the first leaf's hole asks for it) holds that tap clear of the first leaf's VSS line, and the deep n-well reaches east past the last leaf's VDD tap. A tree of row and sorted leaves, or of a leaf of another kind, is refused.
 
 .. list-table:: global16 ports
    :header-rows: 1
@@ -67,11 +69,15 @@ The tree
    * - S4, S4_B to S7, S7_B
      - selects of levels 4 to 7 (gate 1, A1 to Y, is on while S is high)
    * - VDD
-     - the deep n-well and its ring
+     - the deep n-well, its ring and every pair's tap, on metal 2
    * - VSS
-     - the substrate taps
+     - the substrate taps, on metal 2
 
-``global16`` is 93.84 um x 13.87 um (1302 um2 by signoff), with 18 of the 25 metal 2 tracks in use. The deep n-well is 92.93 um x 4.74 um. The study's area model priced the global tree at 1355 um2. Its placement beside the decoder column and the 16 local trees is part of ``rstring8`` and is not drawn yet.
+``global16`` is 93.84 um x 13.87 um (1302 um2 by signoff), with 19 of the 25 metal 2 tracks in use. The deep n-well is 93.04 um x 4.74 um. The study's area model priced the global tree at 1355 um2. Its placement beside the decoder column and the 16 local trees is part of ``rstring8`` and is not drawn yet, and it must keep these clear of the cell (GR2):
+
+* The deep n-well ends 0.40 um inside the west edge and about 0.5 um inside the north and east edges, so another deep n-well must stay 5.8 to 5.9 um outside them (dnwell.3) unless it is joined to this one, which the local trees' deep n-wells on VDD could be. An n-well outside a deep n-well must stay about 4.0 to 4.1 um outside them (nwell.7).
+* With that margin the tree takes about 105.6 um x 19.8 um (2,090 um2).
+* The 16 inputs, VDD and VSS are metal 2 pins stacked at about 0.55 um pitch at the west edge, where the S4 select line starts 1.3 um in, so they are brought in on metal 2 from a channel west of the tree, inside the margin (GR6).
 
 Each sorted leaf is also built alone in its own deep n-well, as ``pair_mux2_sorted`` (7.24 um x 13.87 um), ``pair_mux2_sorted_lp25`` (7.80 um) and ``pair_mux2_sorted_half`` (5.37 um), by ``designs/pair/build.tcl`` with the leaf in ``PAIR_LEAF``. These cells are what the gate tables of the drawn leaves are run on, and sign-off checks them with the others.
 
@@ -116,12 +122,12 @@ The fault ``sorted_pwell_open`` (tests/faults/sorted_pwell_open.patch) removes t
 Gate tables of the drawn pairs
 ------------------------------
 
-We ran the study's gate tables on their extracted netlists and held them against the study's model leaves of the same specs at ss_cold and ff_hot. Every figure agrees within 20 % except the capacitance of Y, which is 28 to 50 % higher in every pair.
+We ran the study's gate tables on their extracted netlists and held them against the study's model leaves of the same specs at ss_cold and ff_hot. Every figure agrees within 20 % except the capacitance of Y, which is 26 to 45 % higher in every pair after one mend of the drawing, and was 28 to 50 % higher before it.
 
 Method
 ~~~~~~
 
-* ``signoff extract signoff/rstring8.toml pair_mux2_sorted pair_mux2_sorted_lp25 pair_mux2_sorted_half`` writes the flat netlists with R and C to ``build/extracted`` (113, 130 and 57 resistors, 84, 84 and 81 capacitors).
+* ``signoff extract signoff/rstring8.toml pair_mux2_sorted pair_mux2_sorted_lp25 pair_mux2_sorted_half`` writes the flat netlists with R and C to ``build/extracted`` (104, 115 and 55 resistors, 84, 84 and 81 capacitors).
 * ``python3 -m ladder_study.gates --netlist FILE --spec SPEC`` runs the study's deck with the extracted pair in place of the model leaf and nothing else changed. The netlist must hold exactly one ``.subckt``, named ``pair_LEAF`` for the drawn leaf of the spec, with the ports A0 A1 Y S S_B VDD VSS in this order. Every node must belong to a port, and the fingers' widths, lengths and bodies must match the spec. Anything else stops the run with the file and line.
 * The tables of an extracted pair go to ``build/study/extracted`` by default and can never be written to ``build/study/tables`` or ``doc/study/gates.csv``.
 * The study's own tables for the three specs were rerun into ``build/gates/study``. Their summary matches ``doc/study/gates.csv`` in every field.
@@ -130,7 +136,7 @@ Method
 Wells
 ~~~~~
 
-Magic extracts each well at its area only, at 0.12 fF/um2 (``sky130A.tech``), and with no junction or perimeter. In the extracted netlists A0 holds the p-well hole's area to VDD and A1 the n-well's to VSS, plus 0.2 and 0.6 fF of wiring to the same nets.
+Magic extracts each well at its area only, at 0.12 fF/um2 (``sky130A.tech``), and with no junction or perimeter. In the extracted netlists A0 holds the p-well hole's area to VDD and A1 the n-well's to VSS, plus 0.3 to 0.4 fF of wiring to the same nets.
 
 .. list-table:: Drawn wells and what Magic gives for them
    :header-rows: 1
@@ -144,24 +150,24 @@ Magic extracts each well at its area only, at 0.12 fF/um2 (``sky130A.tech``), an
      - n-well at 0.12 fF/um2 (fF)
    * - pair_mux2_sorted
      - 3.29 x 2.68
-     - 1.245
+     - 1.380
      - 1.058
      - 4.97 x 2.36
-     - 2.043
+     - 1.789
      - 1.408
    * - pair_mux2_sorted_lp25
      - 3.29 x 2.68
-     - 1.251
+     - 1.386
      - 1.058
      - 5.53 x 2.36
-     - 2.198
+     - 1.942
      - 1.566
    * - pair_mux2_sorted_half
      - 2.41 x 2.68
-     - 0.948
+     - 1.083
      - 0.775
      - 3.09 x 2.36
-     - 1.491
+     - 1.243
      - 0.875
 
 We therefore add the kit's diodes to each extracted pair, sized from the wells drawn in the leaf (its ``hole`` and ``nwell`` properties), by the rule that doc/tree16.rst, section Wells, sets for the extracted tree:
@@ -175,7 +181,7 @@ At 0.81 V and ss_cold the added diodes carry 4.5 to 5.5 fF on A0 and 5.1 to 7.4 
 Results
 ~~~~~~~
 
-The figures are from ``make pair-gates`` at commit 7942ee7. A first run of the same code at efb19b4, where the one-pair cells stood 0.59 um higher in their box, differed by at most 0.06 fF and by 1 % of the femtoamp off currents at ss_cold.
+The figures are from ``make pair-gates`` at commit fce289c, on the mended drawing. The first drawing's figures (``make pair-gates`` at commit 7942ee7) are quoted with the finding below.
 
 .. list-table:: Extracted pairs against the study's model leaves (worst over the sweep)
    :header-rows: 1
@@ -191,40 +197,40 @@ The figures are from ``make pair-gates`` at commit 7942ee7. A first run of the s
    * - 4/8, 0.18
      - on-resistance, level 4, low (ohm)
      - 20289
-     - 20354
+     - 20359
      - 1.003
      - 1136
-     - 1226
-     - 1.079
+     - 1233
+     - 1.085
    * - 4/8, 0.18
      - on-resistance, level 4, high (ohm)
      - 19857
-     - 19921
-     - 1.003
+     - 19926
+     - 1.004
      - 1122
-     - 1214
-     - 1.082
+     - 1220
+     - 1.088
    * - 4/8, 0.18
      - on-resistance, level 5, low (ohm)
      - 25489
-     - 25554
-     - 1.002
+     - 25559
+     - 1.003
      - 1190
-     - 1279
-     - 1.074
+     - 1285
+     - 1.080
    * - 4/8, 0.18
      - on-resistance, level 5, high (ohm)
      - 24314
-     - 24378
+     - 24383
      - 1.003
      - 1159
-     - 1251
-     - 1.079
+     - 1257
+     - 1.084
    * - 4/8, 0.18
      - off current, level 4
      - 3.7 fA
-     - 3.2 fA
-     - 0.854
+     - 2.9 fA
+     - 0.786
      - 2.92 nA
      - 2.89 nA
      - 0.989
@@ -239,137 +245,137 @@ The figures are from ``make pair-gates`` at commit 7942ee7. A first run of the s
    * - 4/8, 0.18
      - on input (fF)
      - 37.17
-     - 36.36
-     - 0.978
+     - 36.74
+     - 0.988
      - 34.62
-     - 34.11
-     - 0.985
+     - 34.44
+     - 0.995
    * - 4/8, 0.18
      - Y (fF)
      - 16.05
-     - 22.04
-     - 1.373
+     - 21.04
+     - 1.311
      - 17.66
-     - 23.56
-     - 1.334
+     - 22.53
+     - 1.276
    * - 4/8, 0.18
      - off input (fF)
      - 40.71
-     - 44.13
-     - 1.084
+     - 43.65
+     - 1.072
      - 38.26
-     - 41.95
-     - 1.097
+     - 41.46
+     - 1.084
    * - 4/8, 0.25
      - on-resistance, level 6, low (ohm)
      - 82855
-     - 82919
+     - 82924
      - 1.001
      - 2084
-     - 2166
-     - 1.039
+     - 2172
+     - 1.042
    * - 4/8, 0.25
      - on-resistance, level 6, high (ohm)
      - 67051
-     - 67119
+     - 67124
      - 1.001
      - 1886
-     - 1974
-     - 1.047
+     - 1980
+     - 1.050
    * - 4/8, 0.25
      - off current, level 6
      - 7.7 fA
-     - 7.5 fA
-     - 0.978
+     - 7.2 fA
+     - 0.931
      - 0.362 nA
      - 0.325 nA
      - 0.898
    * - 4/8, 0.25
      - on input (fF)
      - 44.08
-     - 43.28
-     - 0.982
+     - 43.64
+     - 0.990
      - 41.84
-     - 41.39
-     - 0.989
+     - 41.68
+     - 0.996
    * - 4/8, 0.25
      - Y (fF)
      - 18.68
-     - 24.71
-     - 1.323
+     - 23.83
+     - 1.276
      - 19.68
-     - 25.23
-     - 1.282
+     - 24.76
+     - 1.258
    * - 4/8, 0.25
      - off input (fF)
      - 47.61
-     - 51.00
-     - 1.071
+     - 50.59
+     - 1.063
      - 45.38
-     - 48.57
-     - 1.070
+     - 48.64
+     - 1.072
    * - 2/4, 0.18
      - on-resistance, level 7, low (ohm)
      - 118838
-     - 118937
+     - 118940
      - 1.001
      - 2903
-     - 3029
-     - 1.044
+     - 3034
+     - 1.045
    * - 2/4, 0.18
      - on-resistance, level 7, high (ohm)
      - 128964
-     - 129071
+     - 129074
      - 1.001
      - 2740
-     - 2888
-     - 1.054
+     - 2893
+     - 1.056
    * - 2/4, 0.18
      - off current, level 7
-     - 44 fA
-     - 44 fA
-     - 0.988
+     - 44.3 fA
+     - 43.8 fA
+     - 0.987
      - 4.03 nA
      - 3.99 nA
      - 0.990
    * - 2/4, 0.18
      - on input (fF)
      - 21.53
-     - 21.32
-     - 0.990
+     - 21.42
+     - 0.995
      - 20.24
-     - 20.19
-     - 0.997
+     - 20.29
+     - 1.002
    * - 2/4, 0.18
      - Y (fF)
      - 8.05
-     - 12.06
-     - 1.499
+     - 11.67
+     - 1.450
      - 8.85
-     - 12.54
-     - 1.417
+     - 12.16
+     - 1.374
    * - 2/4, 0.18
      - off input (fF)
      - 23.26
-     - 26.31
-     - 1.131
+     - 26.18
+     - 1.125
      - 22.03
-     - 24.89
-     - 1.130
+     - 24.99
+     - 1.134
 
 Each extracted figure is the same kind of worst as the study's. On-resistance is the peak over the sweep with the sibling 2^k LSB away, the off current is the larger of the two sides, and the capacitance is the largest over the biases from 0.1 V to 1.52 V and the two selections.
 
-* The on-resistance is within 0.3 % at ss_cold and 4 to 8 % higher at ff_hot, where Magic's resistors in the local interconnect and the contacts add about 90 ohm to a 4/8 um gate.
-* The off currents are within 15 % and lower in every case. At ss_cold they are 3 to 44 fA, where the deck's gmin of 1e-15 S sets much of the figure.
-* The on input is 0.3 to 2.2 % lower. The drawn wells are 0.56 um narrower than the study's (3.29 against 3.85 um for the 4/8 um hole), and A0 and A1 hold fewer diffusion stripes than the model in most strips. The wiring to VSS, VDD and the selects makes up most of the difference.
-* The off input is 7 to 13 % higher, because its coupling to Y (3.0 to 3.2 fF in the 4/8 um pairs) counts there.
+* The on-resistance is within 0.4 % at ss_cold and 4 to 9 % higher at ff_hot, where Magic's resistors in the local interconnect and the contacts add about 100 ohm to a 4/8 um gate.
+* The off currents are lower in every case, within 11 % at ff_hot. At ss_cold they are 3 to 44 fA, where the deck's gmin of 1e-15 S sets much of the figure and two runs of the same netlist differ by several per cent.
+* The on input is up to 1.2 % lower, and 0.2 % higher on the 2/4 um pair at ff_hot. The drawn wells are 0.56 um narrower than the study's (3.29 against 3.85 um for the 4/8 um hole), and A0 and A1 hold fewer diffusion stripes than the model in most strips. The wiring to VSS, VDD and the selects makes up most of the difference.
+* The off input is 6 to 13 % higher, because its coupling to Y (2.4 to 2.5 fF in the 4/8 um pairs) counts there.
 
-The one finding is that Y carries 28 to 50 % more than the study assumed, which is +5.98 fF (+37 %) at ss_cold and +5.90 fF (+33 %) at ff_hot on the 4/8 um, L 0.18 pair, +6.04 fF (+32 %) and +5.55 fF (+28 %) with L 0.25, and +4.01 fF (+50 %) and +3.69 fF (+42 %) on the 2/4 um pair. The likely causes are in the drawing:
+The one finding is that Y carries 26 to 45 % more than the study assumed: +4.99 fF (+31 %) at ss_cold and +4.87 fF (+28 %) at ff_hot on the 4/8 um, L 0.18 pair, +5.15 fF (+28 %) and +5.08 fF (+26 %) with L 0.25, and +3.62 fF (+45 %) and +3.31 fF (+37 %) on the 2/4 um pair. The causes are in the drawing:
 
-* The wiring on Y adds 5.2 fF in both 4/8 um pairs and 3.2 fF in the 2/4 um pair. Most of it (3.0 to 3.2 fF, and 2.0 fF) is Y's coupling to the off input. In each strip the Y stripes alternate with the A0 and A1 stripes, their metal 1 lines 0.18 to 0.28 um apart along the 2 um fingers and on to the comb and the bars, and the three lines A0, Y and A1 run side by side 0.30 um apart through the 6.05 um gap between the strips. The coupling to S and S_B adds 1.1 fF (0.55 fF in the 2/4 um pair) and to the rails 1.0 fF (0.6 fF).
+* Most of the wiring on Y is coupling finger to finger along the strips, because every finger has Y on one side and an input on the other, whatever the order of the stripes. Moving the A0 and A1 lines in the gap apart did not change it (GR5 in doc/design_review.rst), and narrowing the metal 1 on the stripes to 0.23 um, the least that m1.4 allows around an mcon, took only 3 % off it.
 * Y takes every second stripe of each strip, counted from the middle one. In the 4/8 um pairs that is 3 of 5 nfet stripes and 5 of 9 pfet stripes, 1.74 and 2.90 um2 against the model's 1.16 and 2.32 um2. The schematic leaf, which has the drawn junctions and no wiring, reads 0.8 fF more on Y than the model in every pair.
 
-A global node carries Y of one pair and an input of the next level's pair. Summing the worst figures of the two, the extracted pairs add about 9 to 22 % to a node at ss_cold before the tree's own tracks, the most on the node from level 6 to level 7. Whether that reaches the settling is for the path bench on the extracted global tree.
+The mend keeps the mcon and metal 1 of every Y stripe but the middle one in the last 0.40 um at the comb, and li carries those stripes along the fingers. In the extraction of ``pair_mux2_sorted`` it took Y's coupling to A0 and A1 from 3.20 and 3.16 fF to 2.50 and 2.49 fF, and the wiring on Y from 8.43 to 6.92 fF. Before the mend (commit 7942ee7) Y read +5.98 fF (+37 %) and +5.90 fF (+33 %) on the 4/8 um, L 0.18 pair, +6.04 fF (+32 %) and +5.55 fF (+28 %) with L 0.25, and +4.01 fF (+50 %) and +3.69 fF (+42 %) on the 2/4 um pair. The on-resistance at ff_hot rose by under 1 % with it. The rest of the excess would need the inputs on the end stripes, with heads of their own for the outer fingers, and we leave the drawing here, because the path bench on the extracted tree moves the settling by little (below). The miss is listed as ``miss:global16:y_capacitance``.
 
 Second calculation
 ~~~~~~~~~~~~~~~~~~
@@ -385,10 +391,10 @@ Second calculation
      - second calculation
      - how
    * - on-resistance, level 4, low side
-     - ff_hot, 0.9935 V
-     - 1225.9 ohm
-     - 1225.4 ohm
-     - each finger of the on gate in a kit device deck at the point (1134.2 ohm in parallel), then the fingers and Magic's resistors on A0 and Y solved as a network
+     - ff_hot, 0.9998 V
+     - 1232.7 ohm
+     - 1232.2 ohm
+     - each finger of the on gate in a kit device deck at the point (1132.0 ohm in parallel), then the fingers and Magic's resistors on A0 and Y solved as a network
    * - off current, level 5
      - ff_hot, high side, 1.4175 V
      - -3.449 nA
@@ -396,11 +402,11 @@ Second calculation
      - the off gate's six fingers alone, with their drawn junctions
    * - capacitance of Y
      - ss_cold, 1.52 V, gate 0 on
-     - 22.04 fF
-     - 22.13 fF
-     - the schematic leaf's Y (``leaf/leaf.spice``, 16.89 fF) plus the extracted capacitors from Y to every net but A0 (5.24 fF)
+     - 21.04 fF
+     - 21.31 fF
+     - the schematic leaf's Y (``leaf/leaf.spice``, 16.89 fF) plus the extracted capacitors from Y to every net but A0 (4.42 fF)
 
-They agree within 0.04 %, 2.6 % and 0.4 %, against tolerances of 5, 10 and 5 %. The same sum for Y gives the other two pairs within 0.3 % at ss_cold. The model leaf in the small capacitance deck reads 16.05 fF, as the study's table does at that point.
+They agree within 0.04 %, 2.6 % and 1.3 %, against tolerances of 5, 10 and 5 %. On the first drawing the same sum for Y gave all three pairs within 0.4 % at ss_cold. The model leaf in the small capacitance deck reads 16.05 fF, as the study's table does at that point.
 
 Note that the capacitance of Y at ff_hot at the top of the sweep is uncertain by up to 0.75 fF. There the off pfets sit with exactly 0 V from drain to source, and the sign of a residue near 1e-16 V decides which end the model's charge partition gives to Y. The same model leaf reads 16.91 fF alone in a deck and 17.66 fF beside a copy of itself. The findings do not depend on it.
 
