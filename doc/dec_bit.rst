@@ -68,7 +68,7 @@ From west to east the cell holds the Q_B stage, the input and matching inverters
      - metal 1
      - rail along the bottom
 
-``signoff run signoff/rstring8.toml --only drc,lvs,pex -v`` on the worktree of base commit 5966c2d, with this work uncommitted, passes ``dec_bit`` in drc (no violation in the kit's deck and Magic's full rules), lvs (16 devices and 5 ports match) and pex (13.39 fF and 290 resistors of wiring), and still passes ``ladder16``, ``ladder256`` and ``tree16``. ``signoff/rstring8.toml`` lists the leaf as a ``[[cell]]`` with ``layout = "leaf/dec_bit.mag"`` and ``schematic = "leaf/leaf.spice"``.
+``signoff run signoff/rstring8.toml --only drc,lvs,pex -v`` at commit e4c7850 passes ``dec_bit`` in drc (no violation in the kit's deck and Magic's full rules), lvs (16 devices and 5 ports match) and pex (13.39 fF and 290 resistors of wiring), beside the other cells. ``signoff/rstring8.toml`` lists the leaf as a ``[[cell]]`` with ``layout = "leaf/dec_bit.mag"`` and ``schematic = "leaf/leaf.spice"``.
 
 Note that Magic's extraction puts 150 to 600 ohm between a finger's drain and its metal 1, most of it in the diffusion contacts, for which the kit's Magic rules give 185 ohm (n) and 585 ohm (p) each. The bench below carries it, and the schematic does not.
 
@@ -87,7 +87,7 @@ The wiring between the trees is not drawn, so it is an estimate from the floorpl
 Figures
 -------
 
-The figures below come from ``make dec-bit-figures``, which runs ``python3 -m ladder_study.dec_bit_bench --corner tt --corner ss --corner ff --corner ss_cold --corner ff_hot --corner tt_cold --study --run-dir build/dec_bit/final --csv doc/study/dec_bit.csv``, on the worktree of base commit 5966c2d with this work uncommitted (to be committed by the lead). Every row is in ``doc/study/dec_bit.csv``. The ss_rlow and ff_rhigh corners were not run, because no resistor corner enters this bench.
+The figures below come from ``make dec-bit-figures``, which runs ``python3 -m ladder_study.dec_bit_bench --corner tt --corner ss --corner ff --corner ss_cold --corner ff_hot --corner tt_cold --study --run-dir build/dec_bit/final --csv doc/study/dec_bit.csv``, at commit fce289c, which gave the same file as the first run on uncommitted work. Every row is in ``doc/study/dec_bit.csv``. The ss_rlow and ff_rhigh corners were not run, because no resistor corner enters this bench.
 
 .. list-table:: The drawn dec_bit on level 0's extracted load, far tree (ns)
    :header-rows: 1
@@ -135,7 +135,7 @@ The settling figures of the switch study take ideal 1 ns select edges, and the d
 First drawing and mend
 ----------------------
 
-The leaf was first drawn at the study's pick, 1/2 um in every stage (5.17 um by 5.595 um, 28.93 um2). On the extracted load it misses, which is a finding. The Q stage's pfet edge is slow, and at ss_cold Q rises 2.24 ns after Q_B falls. We then drew output stages of 1/4, 1/3, 1.5/4.5 and 2/6 um, extracted each as signoff does and ran the same bench. The rows are in ``doc/study/dec_bit_first.csv``, from ``python3 -m ladder_study.dec_bit_bench --dut first=build/dec_bit/netlists/first.spice --dut out_1_4=build/dec_bit/netlists/out_1.0_4.0.spice --dut out_1_3=build/dec_bit/netlists/out_1.0_3.0.spice --dut out_1.5_4.5=build/dec_bit/netlists/out_1.5_4.5.spice --corner tt --corner ss --corner ff --corner ss_cold --corner ff_hot --corner tt_cold --run-dir build/dec_bit/trials --csv doc/study/dec_bit_first.csv`` on the same worktree. Those netlists were extracted from ``leaf/decoder.tcl`` with ``output`` set to each size, and only the 2/6 um leaf is kept.
+The leaf was first drawn at the study's pick, 1/2 um in every stage (5.17 um by 5.595 um, 28.93 um2). On the extracted load it misses, which is a finding. The Q stage's pfet edge is slow, and at ss_cold Q rises 2.24 ns after Q_B falls. We then drew output stages of 1/4, 1/3, 1.5/4.5 and 2/6 um, extracted each as signoff does and ran the same bench. The rows are in ``doc/study/dec_bit_first.csv``, from ``python3 -m ladder_study.dec_bit_bench --dut first=build/dec_bit/netlists/first.spice --dut out_1_4=build/dec_bit/netlists/out_1.0_4.0.spice --dut out_1_3=build/dec_bit/netlists/out_1.0_3.0.spice --dut out_1.5_4.5=build/dec_bit/netlists/out_1.5_4.5.spice --corner tt --corner ss --corner ff --corner ss_cold --corner ff_hot --corner tt_cold --run-dir build/dec_bit/trials --csv doc/study/dec_bit_first.csv`` on uncommitted work based on commit 5966c2d. Those netlists were extracted from ``leaf/decoder.tcl`` with ``output`` set to each size, and only the 2/6 um leaf is kept.
 
 .. list-table:: Output stages on the extracted load, worst over the six corners (ns)
    :header-rows: 1

@@ -84,7 +84,7 @@ Each sorted leaf is also built alone in its own deep n-well, as ``pair_mux2_sort
 Sign-off
 --------
 
-``signoff run signoff/rstring8.toml --only drc,lvs,pex`` at commit 74916d9 passes all four new cells.
+``signoff run signoff/rstring8.toml --only drc,lvs,pex`` at commit e4c7850 passes all four new cells, on the drawing mended after the review.
 
 .. list-table:: Sign-off of the new cells
    :header-rows: 1
@@ -97,22 +97,22 @@ Sign-off
    * - ``global16``
      - no violation
      - 174, 27
-     - 437.0 fF, 1562 resistors
+     - 443.7 fF, 1520 resistors
      - 1302 um2
    * - ``pair_mux2_sorted``
      - no violation
      - 12, 7
-     - 26.25 fF, 113 resistors
+     - 27.32 fF, 104 resistors
      - 100.45 um2
    * - ``pair_mux2_sorted_lp25``
      - no violation
      - 12, 7
-     - 26.96 fF, 130 resistors
+     - 28.32 fF, 115 resistors
      - 108.22 um2
    * - ``pair_mux2_sorted_half``
      - no violation
      - 6, 7
-     - 19.45 fF, 57 resistors
+     - 21.02 fF, 55 resistors
      - 74.58 um2
 
 The first build of ``pair_mux2_sorted_half`` failed drc (nwell.6 in the kit's deck and Magic), because the tree's fixed west margin left the narrow leaf's hole 1.015 um inside the deep n-well. The margin now grows with the first leaf's hole (``tree-sorted-narrow-first`` in tests/magic/tree_test.tcl).
