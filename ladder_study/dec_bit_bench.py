@@ -6,10 +6,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from ladder_study import area, corners, decoder, local_tree, wells
-from ladder_study.treedeck import DeckError, command_line, number, read_choice, read_table, run_ngspice, write_csv
+from ladder_study.treedeck import DeckError, command_line, number, read_choice, run_ngspice, write_csv
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "bench" / "study" / "dec_bit.sp"
@@ -278,15 +276,7 @@ def write_run(folder, corner, dut, tree, scale=1.0, deck=DECK):
 # MEASUREMENT
 def read_wave(path, stop):
     """Arrays of the bench's wrdata file, which must run to stop (s)."""
-    try:
-        rows = read_table(path, COLUMNS)
-    except DeckError as error:
-        raise BenchError(str(error)) from None
-    if len(rows) < 3:
-        raise BenchError(f"{path}: {len(rows)} samples, too few for a transient")
-    data = np.array(rows, dtype=float).T
-    if np.any(np.diff(data[0]) <= 0):
-        raise BenchError(f"{path}: time does not increase")
+    data = decoder.transient_columns(path, COLUMNS, BenchError)
     if data[0][-1] < stop * (1 - 1e-6):
         raise BenchError(f"{path}: the transient ends at {data[0][-1]:g} s, before {stop:g} s")
     names = ["time", "d", "q", "q_b", "near_s", "near_sb", "far_s", "far_sb", "idd"]

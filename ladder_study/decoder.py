@@ -209,17 +209,23 @@ class MeasureError(DecoderError):
     pass
 
 
-def read_wave(path):
-    """time, d, q, q_b, idd arrays (s, V, A) of a bench's wrdata file."""
+def transient_columns(path, columns, error=MeasureError):
+    """Columns of a wrdata transient as one array, time first and rising."""
     try:
-        rows = read_table(path, COLUMNS)
-    except DeckError as error:
-        raise MeasureError(str(error)) from None
+        rows = read_table(path, columns)
+    except DeckError as problem:
+        raise error(str(problem)) from None
     if len(rows) < 3:
-        raise MeasureError(f"{path}: {len(rows)} samples, too few for a transient")
+        raise error(f"{path}: {len(rows)} samples, too few for a transient")
     data = np.array(rows, dtype=float).T
     if np.any(np.diff(data[0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+        raise error(f"{path}: time does not increase")
+    return data
+
+
+def read_wave(path):
+    """time, d, q, q_b, idd arrays (s, V, A) of a bench's wrdata file."""
+    data = transient_columns(path, COLUMNS)
     return {"time": data[0], "d": data[1], "q": data[2], "q_b": data[3], "idd": data[4]}
 
 

@@ -115,6 +115,17 @@ proc gate {centres length y0 y1 side offset busY run} {
     return $box
 }
 
+# Centres of the select rows, nearest first: south S then S_B below the
+# pfets, north S_B then S above the nfets, whose top is at nTop.
+proc selectRows {nTop} {
+    set rowStep [expr {$::busHeight + $::busSpace}]
+    set pHeadFar [expr {[lindex [dict get $::heads pfet] 1] + 0.33 + $::stagger}]
+    set southS [expr {-$pHeadFar - 0.06 - $::busHeight / 2 - 0.17}]
+    set nHeadFar [expr {[lindex [dict get $::heads nfet] 1] + 0.33 + $::stagger}]
+    set northSB [expr {$nTop + $nHeadFar + 0.21 + $::busHeight / 2}]
+    return [list $southS [expr {$southS - $rowStep}] $northSB [expr {$northSB + $rowStep}]]
+}
+
 # PAIR LEAF
 # A transmission-gate pair in one column: the pfets (2 um) at the bottom in
 # their n-well, the nfets (1 um) above in the tree's p-well hole, each kind
@@ -137,14 +148,7 @@ proc pairLeaf {name pLength} {
     set nBottom $::nBottom
     set nTop $::nTop
 
-    # select rows, nearest first: south S then S_B, north S_B then S
-    set rowStep [expr {$::busHeight + $::busSpace}]
-    set pHeadFar [expr {[lindex [dict get $::heads pfet] 1] + 0.33 + $::stagger}]
-    set southS [expr {-$pHeadFar - 0.06 - $::busHeight / 2 - 0.17}]
-    set southSB [expr {$southS - $rowStep}]
-    set nHeadFar [expr {[lindex [dict get $::heads nfet] 1] + 0.33 + $::stagger}]
-    set northSB [expr {$nTop + $nHeadFar + 0.21 + $::busHeight / 2}]
-    set northS [expr {$northSB + $rowStep}]
+    lassign [selectRows $nTop] southS southSB northSB northS
 
     cellname create $name
     load $name
@@ -287,14 +291,7 @@ proc sortedLeaf {name nFingers pFingers pLength} {
     set nPlan [stripPlan $centre $nFingers $nPitch]
     set lines [dict create A0 [expr {$centre - $nPitch}] Y $centre A1 [expr {$centre + $nPitch}]]
 
-    # select rows, nearest first: south S then S_B, north S_B then S
-    set rowStep [expr {$::busHeight + $::busSpace}]
-    set pHeadFar [expr {[lindex [dict get $::heads pfet] 1] + 0.33 + $::stagger}]
-    set southS [expr {-$pHeadFar - 0.06 - $::busHeight / 2 - 0.17}]
-    set southSB [expr {$southS - $rowStep}]
-    set nHeadFar [expr {[lindex [dict get $::heads nfet] 1] + 0.33 + $::stagger}]
-    set northSB [expr {$nTop + $nHeadFar + 0.21 + $::busHeight / 2}]
-    set northS [expr {$northSB + $rowStep}]
+    lassign [selectRows $nTop] southS southSB northSB northS
 
     cellname create $name
     load $name
