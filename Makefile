@@ -146,6 +146,23 @@ dec-bit-figures: build/mag/tree16.mag leaf/dec_bit.mag leaf/leaf.spice venv
 
 .PHONY: dec-bit-figures
 
+# GLOBAL TREE FIGURES
+# Not run by CI: about eleven minutes on three cores.  The drawn global tree
+# against its schematic and the study's own pairs of levels 4 to 7, on the
+# same bench.  The wells' diodes and the probes of the extracted tree go on
+# the piece of each inner net at the well taps of the pair that it feeds.
+GLOBAL16_RUN = python3 -m ladder_study.global_tree --corner ss_cold --corner ss
+
+global16-figures: build/mag/global16.mag netlist/global16.spice leaf/leaf.spice venv
+	signoff extract signoff/rstring8.toml global16
+	mkdir -p doc/global16
+	$(WITH_VENV) $(GLOBAL16_RUN) --study --run-dir build/global16/study --csv doc/global16/study.csv
+	$(WITH_VENV) $(GLOBAL16_RUN) --run-dir build/global16/schematic --csv doc/global16/schematic.csv
+	$(WITH_VENV) $(GLOBAL16_RUN) --netlist build/extracted/global16.spice --extracted --pieces \
+		--run-dir build/global16/extracted --csv doc/global16/extracted.csv
+
+.PHONY: global16-figures
+
 # TESTS
 test: venv
 	$(WITH_VENV) tclsh tests/run.tcl

@@ -94,12 +94,12 @@ def deck_node(name, nodes=SCHEMATIC_NODES):
     return f"{INSTANCE}.{nodes[name]}".lower()
 
 
-def node_map(pairs):
+def node_map(pairs, schematic_nodes=SCHEMATIC_NODES):
     """The schematic names with the given (schematic, netlist) pairs in place."""
-    nodes = dict(SCHEMATIC_NODES)
+    nodes = dict(schematic_nodes)
     for schematic, name in pairs:
-        if schematic not in SCHEMATIC_NODES:
-            raise DeckError(f"'{schematic}' is not an inner node of the tree ({', '.join(SCHEMATIC_NODES)})")
+        if schematic not in schematic_nodes:
+            raise DeckError(f"'{schematic}' is not an inner node of the tree ({', '.join(schematic_nodes)})")
         if not re.fullmatch(r"[A-Za-z0-9_#\[\]<>.$:-]+", name or ""):
             raise DeckError(f"netlist node name {name!r} for {schematic} is not one SPICE word")
         nodes[schematic] = name
@@ -137,7 +137,7 @@ ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "f": 2,
                  "e": 4, "g": 4, "s": 4, "m": 4, "q": 3, "j": 3}
 
 
-def subckt_nodes(text, name=SUBCKT, where="netlist"):
+def subckt_nodes(text, name=SUBCKT, where="netlist", expected=PORTS):
     """Ports and the set of every node (lower case) of the one subcircuit of that name."""
     found = []
     open_subckts = []
@@ -160,16 +160,16 @@ def subckt_nodes(text, name=SUBCKT, where="netlist"):
     if len(found) != 1:
         raise DeckError(f"{where}: expected one subcircuit '{name}', found {len(found)}")
     ports = found[0]["ports"]
-    if [port.lower() for port in ports] != [port.lower() for port in PORTS]:
+    if [port.lower() for port in ports] != [port.lower() for port in expected]:
         raise DeckError(f"{where}: subcircuit {name} has ports '{' '.join(ports)}',"
-                        f" expected '{' '.join(PORTS)}'")
+                        f" expected '{' '.join(expected)}'")
     return ports, found[0]["nodes"] | {port.lower() for port in ports}
 
 
-def check_netlist(netlist, nodes=SCHEMATIC_NODES, name=SUBCKT):
+def check_netlist(netlist, nodes=SCHEMATIC_NODES, name=SUBCKT, expected=PORTS):
     """The netlist's absolute path, once its tree has the right ports and every node asked for."""
     netlist = Path(netlist).resolve()
-    _, found = subckt_nodes(read_netlist(netlist), name, netlist)
+    _, found = subckt_nodes(read_netlist(netlist), name, netlist, expected)
     missing = [f"{netlist_name} (for {schematic})" for schematic, netlist_name in nodes.items()
                if netlist_name.lower() not in found]
     if missing:
@@ -353,9 +353,9 @@ OWN_NODES = ([f"n{level}_{index}" for level in range(LEVELS - 1) for index in ra
              + ["Y", "T13"])
 
 
-def tree_body(text, name=SUBCKT, where="netlist"):
+def tree_body(text, name=SUBCKT, where="netlist", expected=PORTS):
     """(statements outside the tree, ports, statements inside it) of a netlist's tree subcircuit."""
-    ports, _ = subckt_nodes(text, name, where)
+    ports, _ = subckt_nodes(text, name, where, expected)
     outside, inside = [], []
     depth = 0
     within = False
@@ -393,15 +393,30 @@ def rename_nodes(statement, rename):
     return " ".join(words)
 
 
-def own_deck(netlist, vdd, header, probe, nodes=SCHEMATIC_NODES, frequency=OWN_FREQUENCY, name=SUBCKT):
-    """Deck giving 'own', the capacitance of one node of the tree with every other node held."""
+def absolute_include(statement, netlist):
+    """An .include statement of the netlist with its file taken from the netlist's folder."""
+    words = statement.split()
+    if words[0].lower() != ".include" or len(words) != 2:
+        return statement
+    included = Path(words[1].strip("'\""))
+    return f".include {included if included.is_absolute() else (Path(netlist).parent / included).resolve()}"
+
+
+def own_deck(netlist, vdd, header, probe, nodes=SCHEMATIC_NODES, frequency=OWN_FREQUENCY, name=SUBCKT,
+             expected=PORTS, probes=OWN_NODES, hold_tap=None, lift_volts=0.0, feed_henry=None):
+    """Deck giving 'own', the capacitance of one node of the tree with every other node held.
+
+    Every node is held at hold_tap's voltage, the centre tap of the tree's row unless given.
+    The probe's bias resistor goes to lift_volts above it, or with feed_henry an inductor
+    of that value pins it there.
+    """
     netlist = Path(netlist)
     text = read_netlist(netlist)
-    outside, ports, inside = tree_body(text, name, netlist)
-    hold = area.centre_tap(FIRST_TAP) * vdd / treedeck.CODES
-    inner = {nodes[schematic].lower(): schematic for schematic in SCHEMATIC_NODES}
-    if probe not in OWN_NODES:
-        raise DeckError(f"own capacitance is taken at {', '.join(OWN_NODES)}, not {probe}")
+    outside, ports, inside = tree_body(text, name, netlist, expected)
+    hold = (area.centre_tap(FIRST_TAP) if hold_tap is None else hold_tap) * vdd / treedeck.CODES
+    inner = {nodes[schematic].lower(): schematic for schematic in nodes}
+    if probe not in probes:
+        raise DeckError(f"own capacitance is taken at {', '.join(probes)}, not {probe}")
     port_nodes = {}
     for port in ports:
         if port.upper() == "VDD":
@@ -417,12 +432,7 @@ def own_deck(netlist, vdd, header, probe, nodes=SCHEMATIC_NODES, frequency=OWN_F
 
     lines = [f"Own capacitance of {probe} in {name} with every other node held at {hold:.6g} V"]
     lines += header
-    for statement in outside:
-        words = statement.split()
-        if words[0].lower() == ".include" and len(words) == 2:
-            included = Path(words[1].strip("'\""))
-            statement = f".include {included if included.is_absolute() else (netlist.parent / included).resolve()}"
-        lines.append(statement)
+    lines += [absolute_include(statement, netlist) for statement in outside]
     lines += [rename_nodes(statement, rename) for statement in inside]
     lines += treedeck.supply_lines(vdd)
     lines.append(f"vhold hold 0 dc {hold!r}")
@@ -431,9 +441,14 @@ def own_deck(netlist, vdd, header, probe, nodes=SCHEMATIC_NODES, frequency=OWN_F
     probed = f"p_{probe.lower()}" if probe in ports else f"i_{nodes[probe].lower()}" if probe in nodes else None
     if probed not in held:
         raise DeckError(f"{netlist}: subcircuit {name} has no node for {probe}")
+    if lift_volts:
+        lines.append(f"vlift lift hold dc {lift_volts!r}")
     for index, node in enumerate(held):
         if node == probed:
-            lines += [f"rbias {node} hold {OWN_BIAS_OHM!r}", f"iprobe 0 {node} dc 0 ac 1"]
+            bias = "lift" if lift_volts else "hold"
+            lines.append(f"lfeed {node} {bias} {feed_henry!r}" if feed_henry else
+                         f"rbias {node} {bias} {OWN_BIAS_OHM!r}")
+            lines.append(f"iprobe 0 {node} dc 0 ac 1")
         else:
             lines.append(f"vheld{index} {node} hold dc 0")
     # With every gate off, a piece of an extracted net that reaches the rest
@@ -449,21 +464,33 @@ def own_deck(netlist, vdd, header, probe, nodes=SCHEMATIC_NODES, frequency=OWN_F
     return "\n".join(lines) + "\n"
 
 
-def own_capacitance(netlist, setup, probe, folder, nodes=SCHEMATIC_NODES):
-    """(own capacitance in F, its relative change at a tenth of the frequency) of one node."""
-    deck = own_deck(netlist, setup["vdd"], setup["header"], probe, nodes)
+def own_capacitance(netlist, setup, probe, folder, nodes=SCHEMATIC_NODES, lift_volts=0.0, **deck_options):
+    """(own capacitance in F, its relative change at a tenth of the frequency) of one node.
+
+    deck_options go to own_deck (name, expected, probes, hold_tap, feed_henry).
+    """
+    deck = own_deck(netlist, setup["vdd"], setup["header"], probe, nodes, lift_volts=lift_volts, **deck_options)
     folder = Path(folder) / f"own_{probe}"
     output = treedeck.run_ngspice(deck, folder, "own")
+    return read_own(output, probe, folder / "own.log", lift_volts)
+
+
+def read_own(output, probe, where="own", lift_volts=0.0):
+    """(own capacitance in F, its relative change at a tenth of the frequency) from an own deck's output."""
     # Off devices hold the free node only by their leakage, so a solution
     # away from the held level would give junctions at another bias.
-    offset = corners.read_printed(output, "own_offset", folder / "own.log", DeckError)
-    if abs(offset) > SETTLED_VOLTS:
-        raise DeckError(f"{folder / 'own.log'}: {probe} settles {offset * 1e3:+.3g} mV from the held level,"
-                        f" more than {SETTLED_VOLTS * 1e3:g} mV")
-    own = corners.read_printed(output, "own", folder / "own.log", DeckError)
-    tenth = corners.read_printed(output, "own_tenth", folder / "own.log", DeckError)
+    offset = corners.read_printed(output, "own_offset", where, DeckError)
+    if abs(offset - lift_volts) > SETTLED_VOLTS:
+        raise DeckError(f"{where}: {probe} settles {offset * 1e3:+.3g} mV from the held level,"
+                        f" more than {SETTLED_VOLTS * 1e3:g} mV"
+                        + (f" from its lift of {lift_volts * 1e3:+g} mV" if lift_volts else ""))
+    if lift_volts and offset * lift_volts <= 0:
+        raise DeckError(f"{where}: {probe} settles {offset * 1e3:+.3g} mV from the held level,"
+                        f" not on the side of its lift of {lift_volts * 1e3:+g} mV")
+    own = corners.read_printed(output, "own", where, DeckError)
+    tenth = corners.read_printed(output, "own_tenth", where, DeckError)
     if not own > 0:
-        raise DeckError(f"{folder / 'own.log'}: {probe} reads {own:g} F, not a positive capacitance")
+        raise DeckError(f"{where}: {probe} reads {own:g} F, not a positive capacitance")
     return own, tenth / own - 1
 
 

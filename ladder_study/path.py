@@ -62,11 +62,25 @@ def select_lines(from_code, to_code, vdd):
     return lines
 
 
-def pair_network(choice, from_code, to_code, local=None):
+def tied_input(level, index, side, from_code, to_code):
+    """Node that a free input of pair (level, index) is tied to, and the switches of its tie."""
+    before = anchor(level, index, side, from_code)
+    after = anchor(level, index, side, to_code)
+    if before == after:
+        return treedeck.tap_node(after), []
+    # A tie whose tap moves with the code changes over at the edge through
+    # ideal switches, so that it sits at its own tap before and after.
+    tie = f"tie{level}_{index}_{side}"
+    return tie, [f"sa{level}_{index}_{side} {treedeck.tap_node(before)} {tie} one phase tieswitch",
+                 f"sb{level}_{index}_{side} {treedeck.tap_node(after)} {tie} phase 0 tieswitch"]
+
+
+def pair_network(choice, from_code, to_code, local=None, global_tree=None):
     """Pair instances of the bench and the ties of their free inputs.
 
     With local, the pairs of levels 0 to 3 are left to the local trees of
-    local_tree_lines, which hold every input of those levels.
+    local_tree_lines, which hold every input of those levels.  With
+    global_tree, the pairs of levels 4 to 7 are left to global_tree_lines.
     """
     pairs = bench_pairs(to_code)
     present = set(pairs)
@@ -74,23 +88,17 @@ def pair_network(choice, from_code, to_code, local=None):
     for level, index in pairs:
         if local is not None and level in area.LOCAL_LEVELS:
             continue
+        if global_tree is not None and level in area.GLOBAL_LEVELS:
+            continue
         count = choice[level][1]
         inputs = []
         for side, node in enumerate(treedeck.input_nodes(level, index)):
             if level == 0 or (level - 1, 2 * index + side) in present:
                 inputs.append(node)
                 continue
-            before = anchor(level, index, side, from_code)
-            after = anchor(level, index, side, to_code)
-            if before == after:
-                inputs.append(treedeck.tap_node(after))
-                continue
-            # A tie whose tap moves with the code changes over at the edge through
-            # ideal switches, so that it sits at its own tap before and after.
-            tie = f"tie{level}_{index}_{side}"
-            inputs.append(tie)
-            ties += [f"sa{level}_{index}_{side} {treedeck.tap_node(before)} {tie} one phase tieswitch",
-                     f"sb{level}_{index}_{side} {treedeck.tap_node(after)} {tie} phase 0 tieswitch"]
+            node, switches = tied_input(level, index, side, from_code, to_code)
+            inputs.append(node)
+            ties += switches
         lines += treedeck.pair_lines(level, index, count, *inputs, treedeck.output_node(level, index),
                                      treedeck.wells_node(choice, level, index))
     return lines + ties
@@ -116,13 +124,44 @@ def local_tree_lines(local, rows):
     return lines
 
 
+# GLOBAL TREE FROM A NETLIST
+# global_tree names a netlist file and a 16:1 tree subcircuit in it, whose
+# ports are GLOBAL_PORTS in that order (as in netlist/global16.spice).  One
+# instance of it takes the place of the bench's pairs of levels 4 to 7, OUT
+# on the bench's out.  Its input Y(r) sits on the level-3 output of row r
+# when that row is in the bench, and is otherwise tied, as a free level-4
+# input of pair_network, to the tap that its subtree selects.  The netlist
+# must hold its own wells.
+GLOBAL_PORTS = ([f"Y{row}" for row in range(area.LOCAL_TREES)] + ["OUT"]
+                + [name for level in area.GLOBAL_LEVELS for name in (f"S{level}", f"S{level}_B")] + ["VDD", "VSS"])
+
+
+def global_tree_lines(global_tree, from_code, to_code, rows):
+    netlist = str(global_tree["netlist"])
+    if not Path(netlist).is_absolute() or any(character.isspace() for character in netlist):
+        raise DeckError(f"global tree netlist '{netlist}' must be an absolute path without spaces")
+    level = area.GLOBAL_LEVELS[0]
+    inputs, ties = [], []
+    for row in range(area.LOCAL_TREES):
+        if row in rows:
+            inputs.append(treedeck.output_node(level - 1, row))
+            continue
+        node, switches = tied_input(level, row // 2, row % 2, from_code, to_code)
+        inputs.append(node)
+        ties += switches
+    selects = " ".join(f"s{level} sb{level}" for level in area.GLOBAL_LEVELS)
+    return [f".include {netlist}",
+            f"xglobal {' '.join(inputs)} out {selects} vdd 0 {global_tree['subckt']}"] + ties
+
+
 def bench_rows(choice, to_code):
     """Local trees that hold a pair of the bench."""
     return sorted({treedeck.local_row(level, index) for level, index in bench_pairs(to_code)
                    if level in area.LOCAL_LEVELS})
 
 
-def bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf, title, wiring=None, local=None):
+def bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf, title, wiring=None, local=None,
+               global_tree=None):
     treedeck.check_choice(choice)
     treedeck.check_code(from_code)
     treedeck.check_code(to_code)
@@ -133,9 +172,11 @@ def bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf, title, w
     lines += treedeck.supply_lines(vdd)
     lines += treedeck.string_lines(unit_ohm, vdd)
     lines += select_lines(from_code, to_code, vdd)
-    lines += pair_network(choice, from_code, to_code, local)
+    lines += pair_network(choice, from_code, to_code, local, global_tree)
     if local is not None:
         lines += local_tree_lines(local, bench_rows(choice, to_code))
+    if global_tree is not None:
+        lines += global_tree_lines(global_tree, from_code, to_code, bench_rows(choice, to_code))
     lines += treedeck.load_lines(choice, bench_rows(choice, to_code), wiring)
     lines.append(f"cload out 0 {LOAD!r}")
     return lines
@@ -153,9 +194,11 @@ def transient_lines(hold=HOLD, nodes=()):
 
 
 def step_deck(choice, vdd, unit_ohm, header, from_code, to_code, leaf=treedeck.mux2_subckt, hold=HOLD,
-              wiring=None, local=None):
-    lines = bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf,
-                       f"Eight-pair path from code {from_code} to {to_code} into 1 pF", wiring, local)
+              wiring=None, local=None, global_tree=None):
+    title = f"Eight-pair path from code {from_code} to {to_code} into 1 pF"
+    if global_tree is not None:
+        title = f"Path from code {from_code} to {to_code} into 1 pF, levels 4 to 7 from {global_tree['subckt']}"
+    lines = bench_body(choice, vdd, unit_ohm, header, from_code, to_code, leaf, title, wiring, local, global_tree)
     lines += transient_lines(hold)
     return "\n".join(lines) + "\n"
 
@@ -230,9 +273,11 @@ def tree_step_deck(choice, vdd, unit_ohm, header, from_code, to_code, leaf=treed
     return "\n".join(lines) + "\n"
 
 
-def dc_deck(choice, vdd, unit_ohm, header, code, leaf=treedeck.mux2_subckt, local=None):
-    lines = bench_body(choice, vdd, unit_ohm, header, code, code, leaf,
-                       f"Eight-pair path at code {code}, operating point", local=local)
+def dc_deck(choice, vdd, unit_ohm, header, code, leaf=treedeck.mux2_subckt, local=None, global_tree=None):
+    title = f"Eight-pair path at code {code}, operating point"
+    if global_tree is not None:
+        title = f"Path at code {code}, operating point, levels 4 to 7 from {global_tree['subckt']}"
+    lines = bench_body(choice, vdd, unit_ohm, header, code, code, leaf, title, local=local, global_tree=global_tree)
     lines += [".options klu", ".control", "set num_threads=1", "option reltol=1e-6", "op",
               "set numdgt=12", "let out_volts = v(out)", f"let tap_volts = v({treedeck.tap_node(code)})",
               "print out_volts", "print tap_volts", ".endc", ".end"]
@@ -280,28 +325,28 @@ def worst(results, key):
 
 # RUNS
 def run_step(choice, setup, from_code, to_code, folder, leaf=treedeck.mux2_subckt, whole=False, hold=HOLD,
-             forward=False, local=None):
+             forward=False, local=None, global_tree=None):
     """The step's OUT file, and with forward set the worst forward bias per level of the whole tree."""
     folder = Path(folder) / f"{'tree_' if whole else ''}step_{from_code}_{to_code}"
     wiring = setup.get("wiring_farad")
-    if whole and local is not None:
-        raise DeckError("the whole tree takes no local tree netlist")
+    if whole and (local is not None or global_tree is not None):
+        raise DeckError("the whole tree takes no tree netlist")
     if whole:
         nodes = tree_nodes() if forward else ()
         deck = tree_step_deck(choice, setup["vdd"], setup["unit_ohm"], setup["header"], from_code, to_code, leaf,
                               hold, wiring, nodes)
     else:
         deck = step_deck(choice, setup["vdd"], setup["unit_ohm"], setup["header"], from_code, to_code, leaf, hold,
-                         wiring, local)
+                         wiring, local, global_tree)
     treedeck.run_ngspice(deck, folder, "step")
     if whole and forward:
         return folder / "step.txt", forward_bias(choice, read_nodes(folder / "nodes.txt", nodes))
     return folder / "step.txt", None
 
 
-def run_dc(choice, setup, code, folder, leaf=treedeck.mux2_subckt, local=None):
+def run_dc(choice, setup, code, folder, leaf=treedeck.mux2_subckt, local=None, global_tree=None):
     folder = Path(folder) / f"dc_{code}"
-    deck = dc_deck(choice, setup["vdd"], setup["unit_ohm"], setup["header"], code, leaf, local)
+    deck = dc_deck(choice, setup["vdd"], setup["unit_ohm"], setup["header"], code, leaf, local, global_tree)
     output = treedeck.run_ngspice(deck, folder, "dc")
     return dc_result(output, code, setup["vdd"], folder / "dc.log")
 
@@ -316,17 +361,19 @@ def run_tree_dc(choice, setup, codes, folder, leaf=treedeck.mux2_subckt):
 
 
 def run_corner(choice, setup, folder, steps=STEPS, dc_codes=DC_CODES, jobs=2, leaf=treedeck.mux2_subckt,
-               whole=False, hold=HOLD, forward=False, local=None):
+               whole=False, hold=HOLD, forward=False, local=None, global_tree=None):
     """Step and dc results of one corner; every step's end code also gets an operating point.
 
     With whole set, every step is also run on the whole tree, and measured
     against the whole tree's operating point at its end code.  With local,
-    the bench's rows are local trees from a netlist (local_tree_lines).
+    the bench's rows are local trees from a netlist (local_tree_lines), and
+    with global_tree its levels 4 to 7 are one tree from a netlist
+    (global_tree_lines).
     """
     if jobs not in (1, 2):
         raise DeckError(f"at most 2 ngspice runs side by side, {jobs} asked for")
-    if whole and local is not None:
-        raise DeckError("the whole tree takes no local tree netlist")
+    if whole and (local is not None or global_tree is not None):
+        raise DeckError("the whole tree takes no tree netlist")
     codes = list(dc_codes) + sorted({b for _, b in steps} - set(dc_codes))
     ends = sorted({b for _, b in steps})
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -334,9 +381,9 @@ def run_corner(choice, setup, folder, steps=STEPS, dc_codes=DC_CODES, jobs=2, le
             tree_waves = [pool.submit(run_step, choice, setup, a, b, folder, leaf, True, hold, forward)
                           for a, b in steps]
             tree_points = pool.submit(run_tree_dc, choice, setup, ends, folder, leaf)
-        waves = [pool.submit(run_step, choice, setup, a, b, folder, leaf, False, hold, local=local)
-                 for a, b in steps]
-        points = [pool.submit(run_dc, choice, setup, code, folder, leaf, local) for code in codes]
+        waves = [pool.submit(run_step, choice, setup, a, b, folder, leaf, False, hold, local=local,
+                             global_tree=global_tree) for a, b in steps]
+        points = [pool.submit(run_dc, choice, setup, code, folder, leaf, local, global_tree) for code in codes]
         points = {code: future.result() for code, future in zip(codes, points)}
         waves = [future.result() for future in waves]
         if whole:
