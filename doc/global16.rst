@@ -375,7 +375,7 @@ The one finding is that Y carries 26 to 45 % more than the study assumed: +4.99 
 * Most of the wiring on Y is coupling finger to finger along the strips, because every finger has Y on one side and an input on the other, whatever the order of the stripes. Moving the A0 and A1 lines in the gap apart did not change it (GR5 in doc/design_review.rst), and narrowing the metal 1 on the stripes to 0.23 um, the least that m1.4 allows around an mcon, took only 3 % off it.
 * Y takes every second stripe of each strip, counted from the middle one. In the 4/8 um pairs that is 3 of 5 nfet stripes and 5 of 9 pfet stripes, 1.74 and 2.90 um2 against the model's 1.16 and 2.32 um2. The schematic leaf, which has the drawn junctions and no wiring, reads 0.8 fF more on Y than the model in every pair.
 
-The mend keeps the mcon and metal 1 of every Y stripe but the middle one in the last 0.40 um at the comb, and li carries those stripes along the fingers. In the extraction of ``pair_mux2_sorted`` it took Y's coupling to A0 and A1 from 3.20 and 3.16 fF to 2.50 and 2.49 fF, and the wiring on Y from 8.43 to 6.92 fF. Before the mend (commit 7942ee7) Y read +5.98 fF (+37 %) and +5.90 fF (+33 %) on the 4/8 um, L 0.18 pair, +6.04 fF (+32 %) and +5.55 fF (+28 %) with L 0.25, and +4.01 fF (+50 %) and +3.69 fF (+42 %) on the 2/4 um pair. The on-resistance at ff_hot rose by under 1 % with it. The rest of the excess would need the inputs on the end stripes, with heads of their own for the outer fingers, and we leave the drawing here, because the path bench on the extracted tree moves the settling by little (below). The miss is listed as ``miss:global16:y_capacitance``.
+The mend keeps the mcon and metal 1 of every Y stripe but the middle one in the last 0.40 um at the comb, and li carries those stripes along the fingers. In the extraction of ``pair_mux2_sorted`` it took Y's coupling to A0 and A1 from 3.20 and 3.16 fF to 2.50 and 2.49 fF, and the wiring on Y from 8.43 to 6.92 fF. Before the mend (commit 7942ee7) Y read +5.98 fF (+37 %) and +5.90 fF (+33 %) on the 4/8 um, L 0.18 pair, +6.04 fF (+32 %) and +5.55 fF (+28 %) with L 0.25, and +4.01 fF (+50 %) and +3.69 fF (+42 %) on the 2/4 um pair. The on-resistance at ff_hot rose by under 1 % with it. The rest of the excess would need the inputs on the end stripes, with heads of their own for the outer fingers, and we leave the drawing here, because the path bench on the extracted tree moves the settling by little (Global tree on the path bench, below). The miss is listed as ``miss:global16:y_capacitance``.
 
 Second calculation
 ~~~~~~~~~~~~~~~~~~
@@ -414,8 +414,158 @@ Not run here
 ~~~~~~~~~~~~
 
 * Only ss_cold and ff_hot were run. The other six study corners were not.
-* The pairs were extracted alone, so the global tree's tracks between levels and the neighbouring pairs are not in these figures. The extracted ``global16`` was not run through the gate tables or the path bench.
+* The pairs were extracted alone, so the global tree's tracks between levels and the neighbouring pairs are not in these figures. The extracted ``global16`` is measured on the path bench below.
 * The settling and leakage estimate was not rerun with the extracted figures.
+
+Global tree on the path bench
+-----------------------------
+
+We ran the drawn tree on the switch study's path bench (``ladder_study.path``) against its schematic and against the study's own pairs, as doc/tree16.rst does for the local tree. Levels 0 to 3 are the study's pairs, with its model wells and its estimated tap wiring, in all three versions.
+
+Method
+~~~~~~
+
+* The path bench has a new hook, ``global_tree``, that puts one instance of a 16:1 tree netlist in place of the bench's pairs of levels 4 to 7. Input Y(r) sits on the level-3 output of row r when that row is in the bench. Otherwise it is tied to the tap that its subtree selects, through the bench's tie switches where that tap moves at the edge. Without the hook the bench writes the same deck text as before.
+* The tree's pairs carry no well junctions, because LVS compares devices only. ``ladder_study.global_tree`` therefore copies the tree into a wrapper, ``global16_wells``, that adds the kit diodes of every pair's drawn wells (the ``hole`` and ``nwell`` properties of the three sorted leaves): pw2dn from A0 to VDD and ps2nw from VSS to A1. The schematic's diodes take each well whole.
+* Magic extracts a well's capacitance from its area only, at 0.12 fF/um2. The extracted netlist's diodes therefore take the wells' perimeter and only the part of the area that the kit holds beyond Magic. For pw2dn that is 63 % of the area at ss_cold and 67 % at ss, from its area capacitance at tap 136 (0.326 and 0.361 fF/um2). For ps2nw it is none, because its area term (0.063 and 0.066 fF/um2) lies below Magic's.
+* The extraction splits each inner net into pieces. Each net's diode and probe go on the piece at the well taps of the pair that the net feeds (the nfets' body for an A0, the pfets' for an A1, the first that Magic numbers), which ``--pieces`` finds in the netlist. The run stops if a net has no such piece.
+* The steps are the study's four and 0 to 255, with holds of 4 us at ss_cold and 1.5 us at ss.
+* A node's own capacitance is taken as for tree16, with every other node held at tap 128 (0.81 V) and 1 A ac at 1 MHz into the node. At 125 C the kit's off devices read a capacitance that jumps with the sign of Vds at zero. The schematic's n1_0 reads 33.9 fF with the probe 0.1 mV below the held level, 30.9 fF at 0.1 mV above it, 31.2 fF at 5 mV above and 31.5 to 31.7 fF at 20 mV either side. Leakage alone leaves a free probe a few uV either side, which moved n1_0 by 3.1 fF between two netlists of the same devices. The probe is therefore pinned 5 mV above the rest through 1 MH, which takes 2.5e-20 F off the reading. At ss_cold the reading moves by 0.3 fF over the same range.
+
+Results
+~~~~~~~
+
+Settling after the edge, in ns, to within 0.5 LSB of the mean of the hold's last 100 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step
+     - study's pairs
+     - drawn, schematic
+     - drawn, extracted
+     - extracted against the study
+   * - ss_cold
+     - 0 to 144
+     - 1595.9
+     - 1593.8
+     - 1622.5
+     - +1.7 %
+   * - ss_cold
+     - 255 to 144
+     - 1602.7
+     - 1600.2
+     - 1634.5
+     - +2.0 %
+   * - ss_cold
+     - 0 to 145
+     - 1625.0
+     - 1622.7
+     - 1652.6
+     - +1.7 %
+   * - ss_cold
+     - 255 to 141
+     - 1609.6
+     - 1607.0
+     - 1640.0
+     - +1.9 %
+   * - ss_cold
+     - 0 to 255
+     - 94.0
+     - 93.8
+     - 99.8
+     - +6.2 %
+   * - ss
+     - 0 to 144
+     - 501.6
+     - 508.9
+     - 520.7
+     - +3.8 %
+   * - ss
+     - 255 to 144
+     - 490.7
+     - 498.3
+     - 510.7
+     - +4.1 %
+   * - ss
+     - 0 to 145
+     - 502.7
+     - 510.1
+     - 521.9
+     - +3.8 %
+   * - ss
+     - 255 to 141
+     - 495.8
+     - 504.0
+     - 516.1
+     - +4.1 %
+   * - ss
+     - 0 to 255
+     - 85.8
+     - 85.6
+     - 91.1
+     - +6.2 %
+
+Own capacitance at ss_cold in fF, the range over each level's nodes, with the wells' diodes in every version:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - study's pairs
+     - drawn, schematic
+     - drawn, extracted
+     - extracted wiring on the net
+     - extracted against the study
+   * - level 4 outputs (n0_0 to n0_7)
+     - 35.66 to 45.27
+     - 35.89 to 45.55
+     - 52.85 to 66.08
+     - 17.75 to 22.27
+     - +38 to +60 %
+   * - level 5 outputs (n1_0 to n1_3)
+     - 35.66 to 48.86
+     - 35.89 to 49.14
+     - 50.50 to 64.30
+     - 15.32 to 15.99
+     - +30 to +42 %
+   * - level 6 outputs (n2_0, n2_1)
+     - 28.12 to 31.63
+     - 27.30 to 32.95
+     - 38.65 to 43.73
+     - 11.24 to 12.11
+     - +37 to +38 %
+   * - OUT
+     - 7.52
+     - 7.37
+     - 11.86
+     - 4.49
+     - +58 %
+
+At ss the inner nodes read 30 to 57 % above the study's pairs, and the figures of every node are in the files. OUT ends within 0.003 LSB of its ideal tap in every run.
+
+Findings
+~~~~~~~~
+
+* No step of the drawn tree settles more than 20 % slower than with the study's pairs. The extracted tree adds 1.7 to 2.0 % at ss_cold and 3.8 to 4.1 % at ss on the study's four steps. The step from 0 to 255 takes 6.2 % longer at both corners, but it settles within 100 ns, near the top of the string, where the string's Thevenin resistance is smallest. The schematic lies within 0.2 % of the study at ss_cold and 1.5 to 1.7 % above it at ss on the four steps, which we did not take apart.
+* The inner nodes carry 30 to 60 % more capacitance than the study's pairs, which is a finding by the 20 % rule, as it was for tree16. The drawn devices with their drawn wells match the study within 0.3 fF on levels 4 and 5 and 1.3 fF on level 6, so the wiring is the cause. About two thirds of a level-4 output's wiring is in the pairs it joins (the Y of one and an input of the next, gate tables above), and the rest in the tree's metal 2 tracks from level 4 to level 5. Before the mend of the Y stripes the inner nodes read 35 to 66 % over the study at ss_cold, 2 fF more on each level-4 output, and the steps took the same time within 0.2 %.
+* The capacitance does not reach the settling, because the string's resistance and the 1 pF load set the time, so the choice stands. It is listed as ``miss:global16:node_capacitance``.
+* Magic's n-well area term lies above the kit's ps2nw, so the extraction holds 0.4 to 0.7 fF too much on every A1 net, which we leave in.
+
+As a hand check, the schematic's own capacitance without the diodes plus the sum of the extracted capacitors from the net to other nets gives the extracted own capacitance without the diodes within 0.0001 fF at every inner node and OUT at ss_cold, and within 0.007 fF at ss.
+
+The figures were made by ``make global16-figures`` at commit f2c5713, which runs ``signoff extract signoff/rstring8.toml global16`` and then ``python3 -m ladder_study.global_tree --corner ss_cold --corner ss`` three times (``--study``, the schematic, and ``--netlist build/extracted/global16.spice --extracted --pieces``). It writes ``doc/global16/study.csv``, ``schematic.csv`` and ``extracted.csv`` in about eleven minutes on three cores. The figures before the mend came from the same runner on uncommitted work at commit 5ba8fce.
+
+Not done here
+~~~~~~~~~~~~~
+
+* Only ss_cold and ss were run.
+* The study's column is the study's bench, which holds 10 of the 15 global pairs. The study's leaves in a full 15-pair tree were used only for the own capacitance.
+* The drawn local trees and the drawn global tree were not run together, though the bench takes both hooks.
+* The forward bias of the global tree's junctions during the steps (BF5) was not run, and the whole tree of 255 pairs takes no tree netlist.
+* The own capacitances of tree16 at ss (doc/tree16) were taken without the pin and move with the same jump. The schematic's level-0 output reads 6.98 fF there, 5.97 fF pinned 5 mV above and 6.69 fF pinned 5 mV below. They were not rerun.
+* Every step uses the ideal 1 ns select edges of the study's bench, not the decoder bit's.
 
 Tests
 -----

@@ -133,7 +133,7 @@ def test_ideal_global_tree_settles_as_rc(cases, ideal_leaf, tmp_path):
 
 # The same step with 20 kohm gates leaves the string tens of mV off after the
 # edge, OUT at 0.256 V against tap 141's 0.991 V.
-@pytest.mark.xfail(strict=True, reason="ngspice solves this bench wrongly with sw gates of 20 kohm and 1e16 ohm")
+@pytest.mark.xfail(strict=True, reason="miss:global16:ideal_bench")
 def test_ideal_global_tree_of_20_kohm_gates_settles_as_rc(cases, ideal_leaf, tmp_path):
     need_ngspice()
     netlist = tmp_path / "ideal_20k.spice"
