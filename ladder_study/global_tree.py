@@ -6,7 +6,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ladder_study import area, corners, leaves, local_tree, path, treedeck, wells
+from ladder_study import area, corners, drawn, leaves, local_tree, path, treedeck, wells
 from ladder_study.treedeck import DeckError
 
 # THE GLOBAL TREE ON THE PATH BENCH
@@ -60,53 +60,21 @@ def pairs():
 
 
 # DRAWN WELLS
-# A sorted leaf's .mag carries its p-well hole and the n-well of its pfets as
-# properties 'hole' and 'nwell', each x0 y0 x1 y1 in Magic's internal units.
-MAG_UNIT_UM = 0.005
-
-
 def leaf_wells(leaf, folder=LEAF_FOLDER):
     """(x, y) in um of the p-well hole ('hole') and the pfets' n-well ('nwell') of one sorted leaf."""
-    where = Path(folder) / f"{leaf}.mag"
     try:
-        text = where.read_text()
-    except OSError as error:
-        raise DeckError(f"{where}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise DeckError(f"{where}: file is not text") from None
-    found = {}
-    for key in ("hole", "nwell"):
-        lines = re.findall(rf"^string {key} (.*)$", text, re.M)
-        if len(lines) != 1:
-            raise DeckError(f"{where}: expected one property '{key}', found {len(lines)}")
-        words = lines[0].split()
-        if len(words) != 4 or not all(re.fullmatch(r"-?\d+", word) for word in words):
-            raise DeckError(f"{where}: property {key} '{lines[0]}' is not four whole numbers x0 y0 x1 y1")
-        x0, y0, x1, y1 = map(int, words)
-        if x1 <= x0 or y1 <= y0:
-            raise DeckError(f"{where}: property {key} '{lines[0]}' is not a box")
-        found[key] = ((x1 - x0) * MAG_UNIT_UM, (y1 - y0) * MAG_UNIT_UM)
-    return found
+        wells_um = drawn.drawn_wells(leaf, folder)
+    except drawn.DrawnError as error:
+        raise DeckError(str(error)) from None
+    return {"hole": wells_um["pw2dn"], "nwell": wells_um["ps2nw"]}
 
 
 def magic_farad_um2():
     """Magic's well capacitance per um^2 (F) from the kit's tech file, p-well hole over deep n-well and n-well."""
-    where = Path(corners.pdk_root(), wells.TECH)
     try:
-        text = where.read_text()
-    except OSError as error:
-        raise DeckError(f"cannot read {where} ({error.strerror})") from None
-    section = re.search(r"^extract\b", text, re.M)
-    if section is None:
-        raise DeckError(f"{where} has no extract section")
-    found = {}
-    for junction, pattern in (("pw2dn", r"defaultoverlap\s+pwell\s+well\s+dnwell\s+dwell"),
-                              ("ps2nw", r"defaultareacap\s+nwell\s+well\s+dnwell\s+dwell")):
-        match = re.search(rf"^\s*{pattern}\s+([0-9.]+)\s*$", text[section.start():], re.M)
-        if match is None:
-            raise DeckError(f"{where} gives no well capacitance for {junction} in its extract section")
-        found[junction] = float(match[1]) * 1e-18
-    return found
+        return dict(drawn.magic_farad_um2())
+    except drawn.DrawnError as error:
+        raise DeckError(str(error)) from None
 
 
 def kit_farad_um2(corner):

@@ -207,7 +207,7 @@ def test_magic_well_capacitance_from_the_kit():
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("string hole 0 0 1000 400\n", "", "expected one property 'hole', found 0"),
+    ("string hole 0 0 1000 400\n", "", "property hole is set 0 times"),
     ("string nwell 100 -50 900 350", "string nwell 100 -50 900", "not four whole numbers"),
     ("string hole 0 0 1000 400", "string hole 0 0 1000 0.5", "not four whole numbers"),
     ("string hole 0 0 1000 400", "string hole 1000 0 0 400", "is not a box"),
