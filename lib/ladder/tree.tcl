@@ -9,8 +9,8 @@ namespace eval ladder {}
 # a metal 3 line for each select net. The nfets sit in a deep n-well with its
 # VDD ring. Row leaves share one p-well hole there, and every leaf's well
 # taps go to the centre input. Sorted leaves bring their own n-wells and
-# taps, each hole is cut where its leaf asks, and VSS takes a track to the
-# leaves' substrate taps.
+# taps, each hole is cut where its leaf asks, and VDD and VSS take tracks to
+# the leaves' taps.
 
 proc ladder::tree {{given {}}} {
     set defaults {
