@@ -31,6 +31,8 @@ The flow runs on a machine with the SKY130 PDK under `$PDK_ROOT` (sky130A) and t
 | `make study` | reruns the switch study (doc/switch_study.rst): gate and well tables into `build/study/tables`, then the chooser and its attempts, estimates, plots, path bench, whole tree, whole-tree dc and the decoder bit's bench into `doc/study`; not run by CI, several hours (the gate tables alone take about 40 minutes on eight cores) |
 | `make tree16-figures` | extracts `tree16` with `signoff extract` and measures it, its schematic and the study's own tree on a row of the string with `ladder_study.local_tree` (on-resistance, each node's own capacitance, the path bench's steps) into `doc/tree16`; not run by CI, about ten minutes on three cores |
 | `make dec-bit-figures` | extracts `dec_bit` and `tree16` with `signoff extract` and runs `ladder_study.dec_bit_bench`, the decoder bit on level 0's load of 16 extracted trees with the select wiring estimated, beside the study's own decoder bench, into `doc/study/dec_bit.csv`; not run by CI, about eight minutes on three cores |
+| `make global16-figures` | extracts `global16` with `signoff extract` and runs `ladder_study.global_tree` on it, its schematic and the study's own pairs of levels 4 to 7 on the path bench (steps at ss, -40 C and ss, 125 C, each inner node's own capacitance) into `doc/global16`; not run by CI, about eleven minutes on three cores |
+| `make pair-gates` | extracts the three one-pair cells and runs the study's gate tables on them and on the study's model leaves at ss, -40 C and ff, 125 C, then `ladder_study.pairs` writes the comparison to `doc/study/sorted_extracted.csv`; not run by CI, about three minutes on three cores |
 | `make check-layout` | writes the GDS of both cells from Magic and runs `checks/layout_check.py` on each |
 | `make layout` | builds `ladder16`, `ladder256`, `tree16` and `global16` into `build/mag` with `designs/CELL/build.tcl`, and the three one-pair cells with `designs/pair/build.tcl` |
 | `make netlist` | retypes `netlist/ladder256.spice` and `netlist/global16.spice` with the scripts beside them when a script changes |
