@@ -126,6 +126,23 @@ proc selectRows {nTop} {
     return [list $southS [expr {$southS - $rowStep}] $northSB [expr {$northSB + $rowStep}]]
 }
 
+# The abutment box, from half a row spacing past the outer select rows, and
+# the rows (net and y range of each pad, north S_B and S, south S and S_B)
+# of a pair leaf, then the leaf is saved.
+proc finishPair {name pitch nTop pads} {
+    lassign [selectRows $nTop] southS southSB northSB northS
+    set low [expr {$southSB - $::busHeight / 2 - $::busSpace / 2}]
+    set high [expr {$northS + $::busHeight / 2 + $::busSpace / 2}]
+    property FIXED_BBOX "0 [um $low] [um $pitch] [um $high]"
+    set rows {}
+    foreach net {S_B S S S_B} padBox $pads {
+        lappend rows $net [um [lindex $padBox 1]] [um [lindex $padBox 3]]
+    }
+    property rows $rows
+    property generated "painted by leaf/paint.tcl from leaf/switch.tcl; do not edit"
+    save [file join $::leafDir $name.mag]
+}
+
 # PAIR LEAF
 # A transmission-gate pair in one column: the pfets (2 um) at the bottom in
 # their n-well, the nfets (1 um) above in the tree's p-well hole, each kind
@@ -191,23 +208,14 @@ proc pairLeaf {name pLength} {
 
     # The tree reads its rows from these: the hole that the nfets need, the
     # span of the terminals' metal 1, and the select rows (net and y range).
-    set low [expr {$southSB - $::busHeight / 2 - $::busSpace / 2}]
-    set high [expr {$northS + $::busHeight / 2 + $::busSpace / 2}]
-    property FIXED_BBOX "0 [um $low] [um $pitch] [um $high]"
     property hole "[um [expr {$nBottom - $::nToNwell}]] [um [expr {$nTop + $::nToNwell}]] [um [expr {$::nToNwell - $::edge}]]"
     property tracks "0 [um $nTop]"
     property taps "[um $tapCentre] [um $pWidth] [um $nBottom]"
     # the n-well's right side is given past the pitch, so that leaves of
     # different pitch share the property
     property nwell "[um -0.05] [um [expr {-$::pToNwell}]] [um 0.05] [um [expr {$pWidth + $::pToNwell}]]"
-    set rows {}
-    foreach {net padBox} [list S_B $nsbPad S $nsPad S $sPad S_B $sbPad] {
-        lappend rows $net [um [lindex $padBox 1]] [um [lindex $padBox 3]]
-    }
-    property rows $rows
     property kind row
-    property generated "painted by leaf/paint.tcl from leaf/switch.tcl; do not edit"
-    save [file join $::leafDir $name.mag]
+    finishPair $name $pitch $nTop [list $nsbPad $nsPad $sPad $sbPad]
 }
 
 # SORTED PAIR LEAF
@@ -404,29 +412,12 @@ proc sortedLeaf {name nFingers pFingers pLength} {
 
     # The tree reads these: the hole it cuts, the span of the tracks, the
     # bars that a track's pad may run on to, the select rows and the n-well.
-    set low [expr {$southSB - $::busHeight / 2 - $::busSpace / 2}]
-    set high [expr {$northS + $::busHeight / 2 + $::busSpace / 2}]
-    property FIXED_BBOX "0 [um $low] [um $pitch] [um $high]"
     property kind sorted
-    set holeBox {}
-    foreach value $hole {
-        lappend holeBox [um $value]
-    }
-    property hole $holeBox
+    property hole [lmap value $hole {um $value}]
     property tracks "0 [um $nTop]"
     property taps "[um $vssCentre] [um $pBar] [um $nBar]"
-    set wellBox {}
-    foreach value $nwell {
-        lappend wellBox [um $value]
-    }
-    property nwell $wellBox
-    set rows {}
-    foreach {net padBox} [list S_B $nsbPad S $nsPad S $sPad S_B $sbPad] {
-        lappend rows $net [um [lindex $padBox 1]] [um [lindex $padBox 3]]
-    }
-    property rows $rows
-    property generated "painted by leaf/paint.tcl from leaf/switch.tcl; do not edit"
-    save [file join $::leafDir $name.mag]
+    property nwell [lmap value $nwell {um $value}]
+    finishPair $name $pitch $nTop [list $nsbPad $nsPad $sPad $sbPad]
 }
 
 pairLeaf mux2_row 0.15
