@@ -146,11 +146,7 @@ def drawn_shapes(folder=LEAF_FOLDER):
 def study_netlist(choice):
     """Text of a subcircuit global16 of the study's leaves for levels 4 to 7, wells in the leaves."""
     lines = ["* global16 of the study's leaf model, written by ladder_study.global_tree"]
-    for level in area.GLOBAL_LEVELS:
-        spec, _ = choice[level]
-        if spec["kind"] != "sorted":
-            raise DeckError(f"level {level} of the choice is a {spec['kind']} leaf, not a sorted leaf")
-        lines.append(treedeck.mux2_subckt(spec, f"global16_l{level}").rstrip("\n"))
+    lines += local_tree.study_leaves(choice, area.GLOBAL_LEVELS, "sorted", "global16")
     lines.append(f".subckt {SUBCKT} {' '.join(PORTS)}")
     for level, index in pairs():
         study_level = area.GLOBAL_LEVELS[level]

@@ -181,17 +181,24 @@ def check_netlist(netlist, nodes=SCHEMATIC_NODES, name=SUBCKT, expected=PORTS):
 # The same tree written from the study's leaf model (ladder_study.leaves), at
 # the levels and counts of the choice, so that the drawn tree can be held to
 # the figures that the study chose it by.
+def study_leaves(choice, levels, kind, prefix):
+    """Subcircuits PREFIX_lK of the choice's leaves on the given levels, which must all be of kind."""
+    lines = []
+    for level in levels:
+        spec, _ = choice[level]
+        if spec["kind"] != kind:
+            raise DeckError(f"level {level} of the choice is a {spec['kind']} leaf, not a {kind} leaf")
+        lines.append(treedeck.mux2_subckt(spec, f"{prefix}_l{level}").rstrip("\n"))
+    return lines
+
+
 def study_netlist(choice):
     """Text of a subcircuit tree16 of the study's leaves for levels 0 to 3, ports as PORTS.
 
     Its leaves are named tree16_lK, apart from the path bench's own mux2_lK.
     """
     lines = ["* tree16 of the study's leaf model, written by ladder_study.local_tree"]
-    for level in area.LOCAL_LEVELS:
-        spec, _ = choice[level]
-        if spec["kind"] != "row":
-            raise DeckError(f"level {level} of the choice is a {spec['kind']} leaf, not a row leaf")
-        lines.append(treedeck.mux2_subckt(spec, f"tree16_l{level}").rstrip("\n"))
+    lines += study_leaves(choice, area.LOCAL_LEVELS, "row", "tree16")
     lines.append(".subckt tree16 " + " ".join(PORTS))
     centre = f"T{CENTRE}"
     for level in area.LOCAL_LEVELS:
