@@ -6,7 +6,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ladder_study import area, corners, decoder, local_tree, wells
+from ladder_study import area, corners, decoder, local_tree, treedeck, wells
 from ladder_study.treedeck import DeckError, command_line, number, read_choice, run_ngspice, write_csv
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -242,11 +242,10 @@ def corner_lines(name):
 
 # DECK
 def spice_number(text):
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
-    if found is None:
-        raise BenchError(f"'{text}' is not a SPICE number")
-    scale = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    return float(found[1]) * scale[found[2]]
+    try:
+        return treedeck.spice_number(text)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_deck(path=DECK):

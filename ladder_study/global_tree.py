@@ -162,15 +162,11 @@ def study_netlist(choice):
 # EXTRACTED WIRING
 # The pieces of one net are joined by the extraction's resistors, and the
 # net's wiring is every capacitor from one of its pieces to another net.
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-            "a": 1e-18}
-
-
 def spice_value(word, where):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", word.lower())
-    if match is None:
-        raise DeckError(f"{where}: value '{word}' is not a number")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+    try:
+        return treedeck.spice_number(word, units=True)
+    except ValueError:
+        raise DeckError(f"{where}: value '{word}' is not a number") from None
 
 
 def net_wiring(text, node, name=SUBCKT, where="netlist"):

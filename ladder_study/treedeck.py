@@ -320,6 +320,20 @@ def write_csv(path, command, notes, columns, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
+# SPICE NUMBERS
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+          "a": 1e-18}
+
+
+def spice_number(text, units=False):
+    """Value of a SPICE number with its scale suffix; with units, letters may follow it as SPICE allows."""
+    pattern = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?" + ("[a-z]*" if units else "")
+    found = re.fullmatch(pattern, text.strip().lower())
+    if found is None:
+        raise ValueError(f"'{text}' is not a SPICE number")
+    return float(found[1]) * SCALES.get(found[2], 1.0)
+
+
 def number(value, digits=6):
     return "" if value is None else f"{value:.{digits}g}"
 
