@@ -74,7 +74,7 @@ Each finding below has the failing case, its severity, the fix that was made to 
      - medium
      - With VREFH at 1.8 V and VDD at 1.62 V the off p-switches at the top taps get 0.18 V of drive, and code 127 moves by 7.3 LSB at ff and 125 C.
      - VREFH must not exceed VDD, written as an operating condition, and benches tie VREFH to VDD.
-     - The condition stands in doc/rstring8.rst (Selects, supplies and ports, and the VREFH port) and in the README, and ``bench/rstring8_code0.inc`` ties VREFH to VDD for every bench. No committed run drives VREFH above VDD.
+     - The condition stands in doc/rstring8.rst (Selects, supplies and ports, and the VREFH port) and in the README, and ``bench/rstring8_code0.inc`` ties VREFH to VDD for both benches of ``rstring8``. No committed run drives VREFH above VDD.
    * - DR10
      - low
      - Magic writes the save time into every cell and every use, so two builds of the same sources differ in those lines.

@@ -87,7 +87,7 @@ The select lines of levels 0 to 3 run through each column from tree to tree on m
 
 VSS runs on from the string ring's north rail on metal 2, under the upper bits, to the bus. VDD runs on metal 2 over the upper bits. Each column has a VSS spine on metal 3 over a substrate tap along its west side, strapped to every tree's VSS bar below the tree, and a VDD spine over the tree's west side, joined to every tree's ring tap. The spines end on the upper rails. The last two columns of the bus carry VDD and VSS from the upper rails to the lower bits' rails and to the global tree's supply pins.
 
-VREFH must not exceed VDD, and every bench ties it to VDD. With VREFH above VDD the tree's off p-switches conduct, because their gates are held at VDD while their sources sit on the upper taps, and at ff and 125 C with VREFH at 1.8 V over a 1.62 V supply the step from code 127 to 128 fails the DNL row.
+VREFH must not exceed VDD, and every bench of ``rstring8`` ties it to VDD. With VREFH above VDD the tree's off p-switches conduct, because their gates are held at VDD while their sources sit on the upper taps, and at ff and 125 C with VREFH at 1.8 V over a 1.62 V supply the step from code 127 to 128 fails the DNL row.
 
 .. list-table::
    :header-rows: 1

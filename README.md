@@ -2,7 +2,7 @@
 
 maze-ladder is a Magic Tcl library that tiles SKY130 leaf cells into linear resistor DACs. The leaves are a unit `sky130_fd_pr__res_high_po` resistor, its dummy, a ptap guard-ring segment and corner, two transmission-gate pairs for the local switch trees (`mux2_row` and `mux2_row_lp18`), three for the global tree (`mux2_sorted`, `mux2_sorted_lp25` and `mux2_sorted_half`) and the decoder bit `dec_bit`. `leaf/paint.tcl` paints all of them in Magic: the unit and the dummy are the kit's own resistor generator output at the size in `sizing/unit.tcl`, with our metal 1 jumpers or tie bar added, and the ring pieces are painted box by box. It sources `leaf/switch.tcl`, which paints the pairs box by box, and `leaf/decoder.tcl`, which paints the decoder bit the same way. The library places them into rows of units with end dummies, dummy rows and a closed guard ring, and labels the taps on metal in the top cell, so that the extracted layout keeps the INL of the schematic.
 
-The reference design is `rstring8`, an 8-bit resistor-string DAC on 1.8 V devices (doc/rstring8.rst). It is built whole from its blocks and passes DRC, LVS and R-C extraction in sign-off, and so does each block: `ladder16`, one row of 16 units with its dummies and ring, `ladder256`, the whole string of 16 rows in interleaved order with its straps (doc/ladder256.rst), `tree16`, one local 16:1 switch tree (doc/tree16.rst), `global16`, the global 16:1 tree (doc/global16.rst), each global pair alone in its own deep n-well (`pair_mux2_sorted`, `pair_mux2_sorted_lp25` and `pair_mux2_sorted_half`), and the decoder bit `dec_bit` as a leaf (doc/dec_bit.rst). `rstring8` places the string on the left, the 16 local trees in two columns on its right, the global tree below them and four decoder bits in a row above and four below. VREFH must not exceed VDD, and every bench ties it to VDD. Two benches run on the extracted `rstring8` at every corner: `bench/supply.sp` gives the string current and the current from VDD, and `bench/mc.sp` the tap voltages of each mismatch sample, which `ladder_eval.mc` turns into INL and DNL. The switch study (doc/switch_study.rst) has chosen a body-free tree, with each local tree's wells on its row's centre tap and each global pair's wells on its own inputs. The study's schematic tree settles every corner inside 1 us but ss at -40 C and 1.62 V, where it takes 1.65 us. The extracted `rstring8` misses the 1 us row at both tt and ss at -40 C and 1.62 V, as `signoff/pending` lists. The dc and tran benches of `rstring8` are not built yet. `signoff/pending` lists every part and row that is still open.
+The reference design is `rstring8`, an 8-bit resistor-string DAC on 1.8 V devices (doc/rstring8.rst). It is built whole from its blocks and passes DRC, LVS and R-C extraction in sign-off, and so does each block: `ladder16`, one row of 16 units with its dummies and ring, `ladder256`, the whole string of 16 rows in interleaved order with its straps (doc/ladder256.rst), `tree16`, one local 16:1 switch tree (doc/tree16.rst), `global16`, the global 16:1 tree (doc/global16.rst), each global pair alone in its own deep n-well (`pair_mux2_sorted`, `pair_mux2_sorted_lp25` and `pair_mux2_sorted_half`), and the decoder bit `dec_bit` as a leaf (doc/dec_bit.rst). `rstring8` places the string on the left, the 16 local trees in two columns on its right, the global tree below them and four decoder bits in a row above and four below. VREFH must not exceed VDD, and every bench of `rstring8` ties it to VDD. Two benches run on the extracted `rstring8` at every corner: `bench/supply.sp` gives the string current and the current from VDD, and `bench/mc.sp` the tap voltages of each mismatch sample, which `ladder_eval.mc` turns into INL and DNL. The switch study (doc/switch_study.rst) has chosen a body-free tree, with each local tree's wells on its row's centre tap and each global pair's wells on its own inputs. The study's schematic tree settles every corner inside 1 us but ss at -40 C and 1.62 V, where it takes 1.65 us. The extracted `rstring8` misses the 1 us row at both tt and ss at -40 C and 1.62 V, as `signoff/pending` lists. The dc and tran benches of `rstring8` are not built yet. `signoff/pending` lists every part and row that is still open.
 
 ## Set-up
 
